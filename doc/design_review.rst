@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan ("havstep architecture") was given with the requirements alone to
+three reviewers who had no part in it. They tested it by working concrete
+cases by hand, with charge models and short ngspice runs on the kit's models,
+and the plan was changed wherever "Design review of the architecture" says so.
+None of the pulser is built yet. Each row below therefore names the figure,
+test or run that will cover the finding, and the step of the order of work
+("havstep architecture", section "Order of work") that adds it.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - At the top code with C_S of 120 pF and C_DEC of 50 pF, the three rising
+       steps draw about 60 pC within 40 ns, and only the capacitance on V_DDR
+       can supply it. V_DDR falls through 1.65, 1.59, 1.49 and 1.16 V, the
+       losses of steps 1 and 2 are locked into C_S1 and C_S2, and vpulse
+       reaches only 3.9 to 4.2 V against the 4.2 V row. The plan's 4.4 V came
+       from a prototype on an ideal rail. All three reviewers found this.
+     - high
+     - C_DEC of about 200 pF in stacked MiM, V_DDR(31) raised to 1.735 V and
+       an LDO loop time constant of about 150 ns or less. The model gains the
+       finite reservoir and the prototype is rerun on the real rail ("havstep
+       architecture", section "LDO and ladder").
+     - codes.amp_top_v at every corner and drive.train_drift_lsb, added in
+       step 7 (post-extraction closure). The finite reservoir enters the model
+       in step 5.
+   * - 2
+     - The codes bench read a single pulse after an operating point. With an
+       LDO that only just met its 5 µs settling row, the first pulse read
+       4.29 V while pulses 3 and 4 read 4.02 and 4.00 V, so the bench passed a
+       block that failed at 1 MHz.
+     - high
+     - Every amplitude is read in steady state. Each code runs a train until
+       two pulses agree within 0.1 LSB, at most four pulses, and otherwise the
+       bench fails. A drift row on an 8-pulse train is added (section
+       "Verification").
+     - The convergence rule of the codes bench and drive.train_drift_lsb
+       ≤ 0.1 LSB, added in step 7.
+   * - 3
+     - Each SLSL turned its PMOS off on ph2, the same edge that turns on M7,
+       M3 and the bottom pull-downs. ngspice runs of the OM and SAM2 falling
+       edges showed 3 to 12 ns of overlap, 4 to 6 mA peaks, 4 to 15 pC lost
+       per edge and dips of about 1 LSB on V_DDR.
+     - medium
+     - The SLSL off pull-down is driven by the complement of ph1, so turn-off
+       starts when ph1 falls. The logic sets 10 ns of dead time and the latch
+       pull-up is sized at the slowest corner (section "Gate drive and the
+       self-level-shifting latch").
+     - drive.shoot_pc on every edge, added in step 7. The latch schematic
+       comes with step 3.
+   * - 4
+     - With one finger leaf per polarity, hav::pair -w 4 -l 0.6 and
+       hav::switch -w 40 -fingers 8 need other finger sizes. The extracted W
+       and L then differ from the written subcircuit and LVS fails on
+       properties.
+     - high
+     - Finger leaves are stretched along marked lines to each (W, L) in
+       build/. The SPICE is written from what was placed, and sizes below the
+       minimum or off the grid are refused (section "Layout generators").
+     - The prims LVS on the fixed list of switch instances, and the
+       generator's argument and finger-derivation tests in tests/. Step 1
+       (this release's foundation) adds them. The list grows with each
+       command to at least 20 parameter sets, and the hav::pair example joins
+       it in step 2.
+   * - 5
+     - Device limits were measured only in steady state. With an LDO that
+       only just met its rows, power-up with EN pulsing took V_DDR to 1.79 to
+       2.08 V and vpulse to 4.57 to 5.25 V, and a fine step from 0 to 31
+       while pulsing took vpulse to 4.79 V. The worst case left 0.25 V below
+       the 5.5 V limit.
+     - medium
+     - The drive bench covers power-up with pulses running and both code
+       steps. The V_REF buffer has a soft start and the LDO has a sink
+       (sections "LDO and ladder" and "Verification").
+     - drive.vgs_max_v, vgd_max_v, vds_max_v, vbs_max_v and vmim_max_v over
+       the whole drive run at every corner, added in step 7. The device-limit
+       check itself comes with step 3.
+   * - 6
+     - The plan said the fall returns charge to V_DDR and asked for a quiet
+       sink to hold it. Charge runs of a top-code pulse show 56 to 62 pC drawn
+       and 0 to 0.07 pC returned, because each falling step refills the C_S
+       that lent the charge. The energy floor V_DDI·Q/(C_L·Vpp²) is about
+       0.72 to 0.95, and 100 µA of LDO current takes it up to 1.65.
+     - medium
+     - The premise is corrected and the quiet-sink requirement dropped. The
+       sink is sized for the 31 to 0 step, and the energy stretch row is
+       recorded as out of reach with its floor analysis (section "LDO and
+       ladder").
+     - drive.energy_ratio printed at every corner and the floor analysis in
+       the datasheet, added in step 7.
+   * - 7
+     - The plan allowed about 100 core-minutes of CI. The block has about 530
+       devices and cost grows faster than the device count (1.0 s with 12
+       devices and 20 s with 120 devices per simulated µs). 96-code sweeps at
+       every corner, 40 full mismatch samples and two faults that re-simulate
+       the block then need at least 320 core-minutes, which is 160 minutes on
+       2 cores.
+     - high
+     - Short forms are defined now (V_DDR by operating point at all codes,
+       trains at four codes per coarse setting, mismatch through V_DDR). The
+       logic is replayed as PWL in codes and mc, the full forms run at a
+       release, and the budget is redone once the first extracted netlist is
+       timed (sections "Verification" and "CI budget").
+     - The measured CI time of the first full signoff run of the pulser,
+       taken as soon as step 6 yields the first extracted netlist.
+       codes.interp_err_lsb guards the short forms from step 7.
+   * - 8
+     - For N of 3 or more the plan gave the divider at an intermediate node
+       as C_S/(C_S + C_P), but it is C_k/(C_k + C_P), with C_k the capacitance
+       looking down the stack. At the paper's values the printed equation is
+       0.3 % off at coarse 6, so a coarse proof run could not tell the derived
+       form from the printed one.
+     - low
+     - The wording is fixed, and the paper proof must resolve 0.01 % (section
+       "Model, fit and calibration").
+     - The model's paper-proof test at that tolerance, added in step 5.
+
+Second review
+-------------
+
+These cases were raised against the revised plan. The cells marked FILL are
+completed by the lead once the numbers have been measured.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 4 50 23 23
+
+   * - #
+     - Case
+     - Finding
+     - Covered by
+   * - 1
+     - No code lies between coarse 0 and coarse 1. V_DDR spans 0.96 to
+       1.735 V, so coarse 0 fine 31 (about 1.735 V) sits below coarse 1
+       fine 0 (about 1.81 V). The calibration stretch row would hide this gap
+       if its error were computed against the same code.
+     - FILL
+     - FILL
+   * - 2
+     - The drift row is measured on a train that is already in steady state.
+       The drive bench starts its 8-pulse train right after power-up, with
+       pulses running, so pulse 2 is not the second pulse after idle.
+     - FILL
+     - FILL
+   * - 3
+     - CI time. Simulation cost grows faster than the device count, so a
+       single drive run per corner may take longer than the whole CI limit.
+     - FILL
+     - FILL

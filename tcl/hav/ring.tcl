@@ -1,0 +1,44 @@
+# guard rings tiled from straight and corner segments
+
+# length and width of a ring's straight segment, read from its leaf
+proc hav::segment {command type} {
+    foreach leaf [list hav_${type}tap_straight hav_${type}tap_corner] {
+        if {![file readable [file join $hav::root leaf $leaf.mag]]} {
+            fail $command "leaf $leaf.mag is missing"
+        }
+    }
+    load hav_${type}tap_straight -silent
+    set tap [extent [expr {$type eq "p" ? "mvpsubdiff,mvpsc" : "mvnsubdiff,mvnsc"}]]
+    return [list [expr {[lindex $tap 2] - [lindex $tap 0]}] [expr {[lindex $tap 3] - [lindex $tap 1]}]]
+}
+
+# Place a ring of tap type p or n around the inner rectangle, grown to whole
+# segments and centred on it. Returns the ring's outer rectangle.
+proc hav::drawring {type segment inner} {
+    lassign $segment length width
+    lassign $inner x0 y0 x1 y1
+    set columns [expr {int(ceil(double($x1 - $x0) / $length))}]
+    set rows [expr {int(ceil(double($y1 - $y0) / $length))}]
+    set x0 [expr {$x0 - ($columns * $length - ($x1 - $x0)) / 2}]
+    set y0 [expr {$y0 - ($rows * $length - ($y1 - $y0)) / 2}]
+    set x1 [expr {$x0 + $columns * $length}]
+    set y1 [expr {$y0 + $rows * $length}]
+
+    set straight hav_${type}tap_straight
+    set corner hav_${type}tap_corner
+    for {set k 0} {$k < $columns} {incr k} {
+        set x [expr {$x0 + $k * $length}]
+        place $straight $x [expr {$y0 - $width}] 0 ring_b$k
+        place $straight $x $y1 0 ring_t$k
+    }
+    for {set k 0} {$k < $rows} {incr k} {
+        set y [expr {$y0 + $k * $length}]
+        place $straight [expr {$x0 - $width}] $y 90 ring_l$k $length 0
+        place $straight $x1 $y 90 ring_r$k $length 0
+    }
+    place $corner [expr {$x0 - $width}] [expr {$y0 - $width}] 0 ring_c0
+    place $corner $x1 [expr {$y0 - $width}] 0 ring_c1
+    place $corner $x1 $y1 0 ring_c2
+    place $corner [expr {$x0 - $width}] $y1 0 ring_c3
+    return [list [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}]]
+}

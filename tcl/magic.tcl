@@ -1,0 +1,45 @@
+# entry point for batch Magic runs: HAV_DO names the job
+lappend auto_path [file join [file dirname [file normalize [info script]]]]
+package require hav
+
+proc finish {code} {
+    flush stdout
+    exit $code
+}
+
+set status [catch {
+    switch -- $env(HAV_DO) {
+        build {
+            # run every command of a list file and record the cells made
+            set handle [open $env(HAV_LIST)]
+            set lines [split [read $handle] \n]
+            close $handle
+            set made {}
+            foreach line $lines {
+                if {[string trim $line] eq "" || [string match "#*" [string trim $line]]} {
+                    continue
+                }
+                set name [uplevel #0 $line]
+                puts "built $name: $line"
+                lappend made $name
+            }
+            set handle [open $env(HAV_OUT) w]
+            puts $handle [join $made \n]
+            close $handle
+        }
+        ringcheck {
+            foreach cell $env(HAV_CELLS) {
+                set count [hav::ringcheck $cell]
+                puts "ring check $cell: $count device areas enclosed"
+            }
+        }
+        default {
+            error "unknown job $env(HAV_DO)"
+        }
+    }
+} message]
+if {$status} {
+    puts stderr "error: $message"
+    finish 1
+}
+finish 0
