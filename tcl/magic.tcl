@@ -23,6 +23,19 @@ set status [catch {
                 puts "built $name: $line"
                 lappend made $name
             }
+            # the list must make exactly the cells that the configuration names
+            if {[info exists env(HAV_TOML)]} {
+                set handle [open $env(HAV_TOML)]
+                set toml [read $handle]
+                close $handle
+                if {![regexp {\ncells = \[([^\]]*)\]} $toml -> listed]} {
+                    error "$env(HAV_TOML) has no cells list"
+                }
+                set listed [lsort [regexp -all -inline {[A-Za-z0-9_]+} $listed]]
+                if {$listed ne [lsort $made]} {
+                    error "$env(HAV_LIST) makes [lsort $made] but $env(HAV_TOML) lists $listed"
+                }
+            }
             set handle [open $env(HAV_OUT) w]
             puts $handle [join $made \n]
             close $handle
@@ -32,6 +45,9 @@ set status [catch {
                 set count [hav::ringcheck $cell]
                 puts "ring check $cell: $count device areas enclosed"
             }
+        }
+        test {
+            source [file join $hav::root tests all.tcl]
         }
         default {
             error "unknown job $env(HAV_DO)"

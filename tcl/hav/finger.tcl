@@ -7,6 +7,9 @@ proc hav::finger {command device w l} {
     set leaf [dict get $info leaf]
     set name hav_[dict get $info tag]fin_w[tag $w]_l[tag $l]
 
+    if {[done $name]} {
+        return [measure $name $info]
+    }
     if {![file readable [file join $hav::root leaf $leaf.mag]]} {
         fail $command "leaf $leaf.mag is missing"
     }

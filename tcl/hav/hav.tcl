@@ -4,6 +4,9 @@ namespace eval hav {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable build [file join $root build]
 
+    # cells generated in this Magic session, which are reused as they are
+    variable made {}
+
     # 5 nm grid; every coordinate below is in Magic internal units
     variable grid 0.005
 
@@ -100,6 +103,14 @@ proc hav::setup {} {
     addpath [file join $build mag]
 }
 
+# true when this session has already generated the cell into the current build folder
+proc hav::done {name} {
+    variable made
+    variable build
+    return [expr {[dict exists $made $name] && [dict get $made $name] eq [file join $build mag]
+        && [file exists [file join $build mag $name.mag]]}]
+}
+
 # drop any copy of a cell in memory or on disk
 proc hav::forget {name} {
     variable build
@@ -153,6 +164,8 @@ proc hav::pin {name layer x1 y1 x2 y2} {
 
 proc hav::store {name} {
     variable build
+    variable made
+    dict set made $name [file join $build mag]
     select clear
     set path [file join $build mag $name.mag]
     magic::save $path

@@ -115,7 +115,8 @@ proc hav::enclosure {rects} {
                     set enclosed 0
                     break
                 }
-                foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+                # diagonal steps too, since taps that meet only at a corner are not joined
+                foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
                     set key [expr {$i + $di}],[expr {$j + $dj}]
                     if {![info exists seen($key)] && ![info exists blocked($key)]} {
                         set seen($key) 1

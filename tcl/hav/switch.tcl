@@ -30,6 +30,9 @@ proc hav::switch {args} {
 
     setup
     set name sw_[dict get $info tag]_w[tag $total]_f${fingers}_l[tag $l]_r$ring
+    if {[done $name]} {
+        return $name
+    }
     set segment [segment $command $ring]
     set finger [finger $command [dict get $options -dev] $w $l]
     fresh $name
