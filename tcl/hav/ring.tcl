@@ -13,15 +13,15 @@ proc hav::segment {command type} {
 }
 
 # Place a ring of tap type p or n around the inner rectangle, grown to whole
-# segments and centred on it. Returns the ring's outer rectangle.
+# segments. The ring keeps the inner rectangle's right and bottom edges and
+# takes up the rounding on the left and top, where the gate pad and drain
+# bus are. Returns the ring's outer rectangle.
 proc hav::drawring {type segment inner} {
     lassign $segment length width
     lassign $inner x0 y0 x1 y1
     set columns [expr {int(ceil(double($x1 - $x0) / $length))}]
     set rows [expr {int(ceil(double($y1 - $y0) / $length))}]
-    set x0 [expr {$x0 - ($columns * $length - ($x1 - $x0)) / 2}]
-    set y0 [expr {$y0 - ($rows * $length - ($y1 - $y0)) / 2}]
-    set x1 [expr {$x0 + $columns * $length}]
+    set x0 [expr {$x1 - $columns * $length}]
     set y1 [expr {$y0 + $rows * $length}]
 
     set straight hav_${type}tap_straight
