@@ -119,7 +119,7 @@ proc ronhand::finger_current {w l} {
     return $current
 }
 
-# A figure of report.json; it must have run
+# One figure of signoff's report
 proc ronhand::report_figure {path name} {
     set text [read_text $path report]
     if {[catch {json::json2dict $text} report]} {

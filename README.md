@@ -1,0 +1,54 @@
+# havstep
+
+havstep is a set of Magic Tcl procedures that tile hand-drawn leaf cells into matched analog structures on SKY130 5 V devices. Each command draws a DRC-clean cell and writes a SPICE subcircuit from what it placed, so LVS compares like with like. The structures are the parts of an amplitude-trimmed, supply-multiplying pulse driver, which the project builds with them and signs off over corners and mismatch after extraction.
+
+## Getting started
+
+    make prims     # builds every example instance and its SPICE view into build/
+    make check     # builds everything, runs the tests and signoff on every configuration
+
+`make check` is the test command. It also prints the pending list, signoff/pending, which holds every figure, cell and fault not met or built yet.
+
+## The commands
+
+Inside `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`:
+
+    lappend auto_path /path/to/havstep/tcl
+    package require hav
+    hav::switch -dev pfet_g5v0d10v5 -w 40 -fingers 8 -ring n
+
+Each command returns the name of the cell it made. Layouts go to build/mag and subcircuits to build/spice. A bad argument is refused with a one-line error before anything is drawn, and `-help` prints the usage.
+
+| Command | Makes | State |
+|---|---|---|
+| `hav::switch -dev D -w W -fingers F -ring p\|n [-l L]` | a wide switch of total width W in F fingers inside its own guard ring | written |
+| `hav::caparray -unit cap_mim_m3_1 -rows 6 -cols 6 -shield m2` | a MiM array with an optional met2 shield | not written yet |
+| `hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p` | a differential pair with dummies and one shared ring | not written yet |
+| `hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -pattern centroid -ring n` | a ratioed current mirror in a centroid placement | not written yet |
+| `hav::r2r -unit res_xhigh_po -bits 5 -dummies 2` | an R-2R ladder of identical units | not written yet |
+| `hav::block pulser -coarse 3` | the pulse driver | not written yet |
+
+`hav::ringcheck CELL` tests that every MOS device of a cell lies inside a closed tap ring of its type (`make ringcheck` runs it on every example instance). The generator reference is doc/generators.rst.
+
+## Make targets
+
+| Target | Does |
+|---|---|
+| `make prims` | runs cells/prims.tcl, the fixed list of example instances that signoff/prims.toml names |
+| `make test` | the tcltest suite in tests/, inside Magic |
+| `make ringcheck` | the guard-ring check on every example instance |
+| `make check` | all of the above, then `signoff run` on every configuration and the on-resistance hand calculation |
+| `make drc lvs pex sim CELL=... CORNER=...` | thin calls of `signoff` for one check, extraction or bench |
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and every figure of the specification. Only a last line of SIGNOFF PASS is signed off. |
+| Magic 8.3 | the generators, the ring check and the tests |
+| ngspice | the benches and the hand calculations |
+| netgen, KLayout | used by signoff |
+| tclsh with tcllib | the own scripts |
+| the SKY130 PDK (sky130A) in $PDK_ROOT | devices, models and rules |
+
+.ci/run installs the Debian packages it needs (tcl, tcllib, make, patch) and runs `make check`.
