@@ -23,4 +23,6 @@ rect 158 0 204 84
 << labels >>
 rlabel space 0 42 206 42 0 stretch_w
 rlabel space 103 -26 103 110 0 stretch_l
+rlabel space 25 0 25 84 0 stretch_sl
+rlabel space 181 0 181 84 0 stretch_sr
 << end >>

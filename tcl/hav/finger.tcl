@@ -1,11 +1,15 @@
 # finger cells derived from the leaves by stretching along their marked lines
 
 # Derive (or rebuild) the finger of one device at width w and length l, both
-# in internal units, and return a dict of what the derived cell holds.
-proc hav::finger {command device w l} {
+# in internal units, with the given number of contact columns in each source and drain
+# strip, and return a dict of what the derived cell holds.
+proc hav::finger {command device w l {columns 1}} {
     set info [devinfo $command $device]
     set leaf [dict get $info leaf]
     set name hav_[dict get $info tag]fin_w[tag $w]_l[tag $l]
+    if {$columns > 1} {
+        append name _c$columns
+    }
 
     if {[done $name]} {
         return [measure $name $info]
@@ -20,7 +24,7 @@ proc hav::finger {command device w l} {
 
     # the stretch lines are labels in the leaf
     set lines [leaflabels [file join $hav::root leaf $leaf.mag]]
-    foreach line {stretch_w stretch_l} {
+    foreach line {stretch_w stretch_l stretch_sl stretch_sr} {
         if {![dict exists $lines $line]} {
             fail $command "leaf $leaf has no $line label"
         }
@@ -38,12 +42,18 @@ proc hav::finger {command device w l} {
         select area
         stretch up [expr {$w - $leafw}]
     }
-    if {$l != $leafl} {
-        set x [lindex [dict get $lines stretch_l] 0]
-        select clear
-        box values $x -$far $far $far
-        select area
-        stretch right [expr {$l - $leafl}]
+    # the right strip first, so the other lines keep their places
+    set moves [list stretch_sr [expr {($columns - 1) * $hav::contactpitch}] \
+        stretch_l [expr {$l - $leafl}] \
+        stretch_sl [expr {($columns - 1) * $hav::contactpitch}]]
+    foreach {line distance} $moves {
+        if {$distance > 0} {
+            set x [lindex [dict get $lines $line] 0]
+            select clear
+            box values $x -$far $far $far
+            select area
+            stretch right $distance
+        }
     }
     select clear
     box values -$far -$far $far $far

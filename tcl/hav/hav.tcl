@@ -10,6 +10,9 @@ namespace eval hav {
     # 5 nm grid; every coordinate below is in Magic internal units
     variable grid 0.005
 
+    # licon size plus spacing, the step from one contact column to the next
+    variable contactpitch 68
+
     # device table: leaf, diffusion and contact types, ring tap type, minima in um
     variable devices {
         nfet_g5v0d10v5 {leaf hav_nfet5_finger model sky130_fd_pr__nfet_g5v0d10v5

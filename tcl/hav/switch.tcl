@@ -34,7 +34,9 @@ proc hav::switch {args} {
         return $name
     }
     set segment [segment $command $ring]
-    set finger [finger $command [dict get $options -dev] $w $l]
+    # two contact columns per strip, since each p+ diffusion contact is
+    # several hundred ohms and one column adds about 15 % to the on-resistance
+    set finger [finger $command [dict get $options -dev] $w $l 2]
     fresh $name
 
     # fingers share their source and drain strips

@@ -1,0 +1,173 @@
+Generator reference
+===================
+
+The ``hav`` package runs inside Magic with the sky130A technology loaded.
+Every command checks all of its arguments first and refuses a bad one with a
+one-line error, so a refused call writes nothing. A good call draws the cell
+into ``build/mag``, writes its subcircuit into ``build/spice`` and returns the
+cell name. Coordinates are kept in Magic's internal units of 5 nm, so every
+length a user gives must lie on the 5 nm grid.
+
+Leaves
+------
+
+The leaves in ``leaf/`` are drawn by hand as plain ``.mag`` text, one cell per
+file. No kit cell or device-generator output is used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Contents
+   * - ``hav_nfet5_finger``
+     - one nfet_g5v0d10v5 gate at W = 0.42 um, L = 0.5 um, with a contacted
+       source and drain strip on each side (licon, li1, mcon, met1)
+   * - ``hav_pfet5_finger``
+     - the same for pfet_g5v0d10v5, inside an n-well that encloses the
+       diffusion by 0.33 um
+   * - ``hav_ptap_straight``, ``hav_ntap_straight``
+     - a 1 um long, 0.41 um wide piece of p-tap or n-tap ring with contacts,
+       li1 and met1; the n-tap piece carries its own n-well
+   * - ``hav_ptap_corner``, ``hav_ntap_corner``
+     - the 0.41 um square corner piece, whose li1 and met1 reach all four
+       sides so that it needs no rotation
+
+A finger leaf is drawn at the device minimum and carries two labels that mark
+its stretch lines: ``stretch_w`` runs across the diffusion halfway up, and
+``stretch_l`` runs down the middle of the gate.
+
+Derived fingers
+---------------
+
+For each width and length that a command needs, ``hav::finger`` copies the
+leaf into a new cell in ``build/mag`` (for example ``hav_pfin_w5_l0p5``) and
+stretches it with Magic's ``stretch`` command, first upward across
+``stretch_w`` and then rightward across ``stretch_l``. The stretch drags the
+diffusion, the gate, the contact areas and the metal along with it, and Magic
+cuts the longer contact areas into arrays when it writes GDS. The gate of the
+derived cell is then measured, and the command fails if it is not the size
+that was asked for. The labels are erased from the derived cell.
+
+Because fingers only ever grow from the leaf, a finger below 0.42 um wide or
+0.5 um long is refused before anything is drawn.
+
+hav::switch
+-----------
+
+::
+
+    hav::switch -dev nfet_g5v0d10v5|pfet_g5v0d10v5 -w TOTAL -fingers F -ring p|n [-l L]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``-dev``
+     - the 5 V device, nfet_g5v0d10v5 or pfet_g5v0d10v5
+   * - ``-w``
+     - total width in um, split evenly into the fingers
+   * - ``-fingers``
+     - finger count, at least 1
+   * - ``-ring``
+     - tap type of the guard ring, ``p`` for an NMOS and ``n`` for a PMOS
+   * - ``-l``
+     - gate length in um, 0.5 by default
+
+The fingers are placed side by side on the pitch of the derived finger, so
+neighbours share a source or drain strip. Strips alternate between source and
+drain from the left, starting with a source, which puts sources at both ends
+when F is even. Source strips run down to a met1 source bus below the
+fingers, and drain strips run up to a met1 drain bus above them. The gates
+join a poly strap above the diffusion, covered by li1 over a row of poly
+contacts, and the gate pin is a met1 pad at the strap's left end.
+
+The ring is tiled from the straight and corner leaves around everything drawn,
+with 0.4 um of clearance. On the right the ring stands 0.44 um from the last
+diffusion strip, above the 0.37 um that the tap spacing rules ask for. The
+ring is rounded up to whole 1 um pieces on the left and top, where there is
+only the gate pad and the drain bus. For a PMOS the n-well covers the whole
+ring with 0.33 um to spare.
+
+The pins are labelled on met1 and ordered ``d g s b``, with ``b`` on the
+ring. The cell name records the arguments, as in ``sw_p_w40_f8_l0p5_rn``.
+
+The subcircuit is written after the cell is saved, from what the layout
+holds. The writer counts the finger instances in the saved cell and measures
+the gate of the finger cell, then writes one device line with that W and L,
+``nf=1`` and ``m`` equal to the count::
+
+    .subckt sw_p_w40_f8_l0p5_rn d g s b
+    X0 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 m=8
+    .ends
+
+Errors
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Message
+   * - ``-dev nokit``
+     - unknown device nokit (known: nfet_g5v0d10v5, pfet_g5v0d10v5)
+   * - ``-w 0.415 -fingers 1``
+     - W 0.415 is below the minimum of 0.42 um
+   * - ``-w 0.83 -fingers 2``
+     - finger width 0.415 is below the minimum of 0.42 um
+   * - ``-l 0.495``
+     - L 0.495 is below the minimum of 0.5 um
+   * - ``-w 1.0025``
+     - W 1.0025 is off the 5 nm grid
+   * - ``-w 1.005 -fingers 2``
+     - W 1.005 does not split into 2 fingers on the 5 nm grid
+   * - ``-fingers 0``
+     - finger count 0 must be a whole number of at least 1
+   * - ``-ring x``, or ``-ring p`` with a PMOS
+     - ring type x must be p or n, or a pfet_g5v0d10v5 needs a n ring
+   * - ``-width 3``
+     - unknown option -width, followed by the usage
+
+Guard-ring check
+----------------
+
+``hav::ringcheck CELL`` flattens the cell, reads its shapes back and floods
+the area outside the tap shapes from every MOS gate. NMOS gates are tested
+against p-tap and PMOS gates against n-tap. A gate is enclosed when its flood
+never reaches the edge of the layout. The flood also steps diagonally, so two
+ring pieces that touch only at a corner count as a gap, as they do
+electrically. The check fails when any gate is not enclosed, when the cell
+has no layout or cannot be read, and when it meets a device layer that it
+does not know. A cell with no MOS device passes with none checked.
+
+Extraction with capacitance only cannot see a missing ring, which is why the
+project has this check. The planted fault ``ring_removed`` in
+``signoff/prims.toml`` leaves the ring out of ``hav::switch`` and must make
+``make ringcheck`` fail.
+
+Example instances
+-----------------
+
+``cells/prims.tcl`` holds the fixed list of instances that ``make prims``
+builds and ``signoff/prims.toml`` names. The build stops if the two lists
+differ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Cell
+   * - ``hav::switch -dev pfet_g5v0d10v5 -w 40 -fingers 8 -ring n``
+     - ``sw_p_w40_f8_l0p5_rn``, the README example
+   * - ``hav::switch -dev nfet_g5v0d10v5 -w 100 -fingers 10 -ring p``
+     - ``sw_n_w100_f10_l0p5_rp``, the NMOS half of the pulser's switches
+   * - ``hav::switch -dev pfet_g5v0d10v5 -w 200 -fingers 20 -ring n``
+     - ``sw_p_w200_f20_l0p5_rn``, the PMOS half
+   * - ``hav::switch -dev nfet_g5v0d10v5 -w 10 -fingers 2 -l 1 -ring p``
+     - ``sw_n_w10_f2_l1_rp``, a long gate
+   * - ``hav::switch -dev nfet_g5v0d10v5 -w 0.42 -fingers 1 -ring p``
+     - ``sw_n_w0p42_f1_l0p5_rp``, the smallest NMOS
+   * - ``hav::switch -dev pfet_g5v0d10v5 -w 0.42 -fingers 1 -ring n``
+     - ``sw_p_w0p42_f1_l0p5_rn``, the smallest PMOS
+   * - ``hav::switch -dev pfet_g5v0d10v5 -w 12 -fingers 3 -l 0.8 -ring n``
+     - ``sw_p_w12_f3_l0p8_rn``, an odd finger count with a drain at the right end
