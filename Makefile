@@ -9,7 +9,7 @@ CORNER ?= tt
 BENCH ?= switch
 CONFIG := $(if $(filter pulser,$(CELL)),pulser,prims)
 
-.PHONY: all prims ringcheck test check signoff pending drc lvs pex sim clean
+.PHONY: all prims ringcheck test hand check signoff pending drc lvs pex sim clean
 
 all: prims
 
@@ -17,7 +17,7 @@ all: prims
 prims: build/prims.cells
 
 build/prims.cells: cells/prims.tcl signoff/prims.toml $(wildcard tcl/hav/*.tcl leaf/*.mag)
-	@mkdir -p build
+	@rm -rf build/mag build/spice; mkdir -p build
 	HAV_DO=build HAV_LIST=cells/prims.tcl HAV_OUT=$@ HAV_TOML=signoff/prims.toml \
 		$(MAGIC) tcl/magic.tcl > build/prims.log 2>&1 || { tail -5 build/prims.log; rm -f $@; exit 1; }
 	@grep '^built' build/prims.log
@@ -31,14 +31,15 @@ test: build/prims.cells
 	HAV_DO=test $(MAGIC) tcl/magic.tcl 2>&1 | tee build/test.log | grep -v '^\(Cell\|Loading\|Processing\)'; \
 		grep -q '^[0-9]* passed, 0 failed' build/test.log
 
-# the hand calculation reads the report of the last prims run
-ronhand:
-	tclsh tests/ron_hand.tcl
+# the hand calculations read the report of the last prims run
+hand:
+	tclsh tests/hand.tcl ron
+	tclsh tests/hand.tcl cap
 
 signoff: prims
 	@status=0; for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || status=1; \
-		if [ $$config = prims ]; then $(MAKE) --no-print-directory ronhand || status=1; fi; \
+		if [ $$config = prims ]; then $(MAKE) --no-print-directory hand || status=1; fi; \
 	done; exit $$status
 
 pending:

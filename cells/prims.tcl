@@ -6,3 +6,10 @@ hav::switch -dev nfet_g5v0d10v5 -w 10 -fingers 2 -l 1 -ring p
 hav::switch -dev nfet_g5v0d10v5 -w 0.42 -fingers 1 -ring p
 hav::switch -dev pfet_g5v0d10v5 -w 0.42 -fingers 1 -ring n
 hav::switch -dev pfet_g5v0d10v5 -w 12 -fingers 3 -l 0.8 -ring n
+hav::caparray -unit cap_mim_m3_1 -rows 6 -cols 6 -shield m2
+hav::caparray -unit cap_mim_m3_1 -rows 1 -cols 1
+hav::caparray -unit cap_mim_m3_1 -rows 2 -cols 3
+hav::caparray -unit cap_mim_m3_1 -rows 4 -cols 4 -stack 2
+hav::caparray -unit cap_mim_m3_1 -rows 3 -cols 3 -dummies 1
+hav::caparray -unit cap_mim_m3_1 -rows 10 -cols 15
+hav::caparray -unit cap_mim_m3_1 -rows 11 -cols 11 -stack 2

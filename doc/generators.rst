@@ -31,6 +31,13 @@ file. No kit cell or device-generator output is used.
    * - ``hav_ptap_corner``, ``hav_ntap_corner``
      - the 0.41 um square corner piece, whose li1 and met1 reach all four
        sides so that it needs no rotation
+   * - ``hav_mim1_unit``
+     - one cap_mim_m3_1 unit, a 20 x 20 um capm plate on a metal3 bottom
+       plate that fills the 20.84 um cell, with a via3 array over the plate
+       and metal4 over the whole cell
+   * - ``hav_mim2_unit``
+     - one cap_mim_m3_2 unit of the same size for the second layer, on metal4,
+       with a via4 array and metal5
 
 A finger leaf is drawn at the device minimum and carries two labels that mark
 its stretch lines: ``stretch_w`` runs across the diffusion halfway up, and
@@ -47,6 +54,15 @@ diffusion, the gate, the contact areas and the metal along with it, and Magic
 cuts the longer contact areas into arrays when it writes GDS. The gate of the
 derived cell is then measured, and the command fails if it is not the size
 that was asked for. The labels are erased from the derived cell.
+
+The finger leaves also mark the middle of each source and drain strip
+(``stretch_sl`` and ``stretch_sr``). A strip stretched there by 0.34 um holds
+a second column of contacts. ``hav::switch`` asks for two columns, because
+every p+ diffusion contact is several hundred ohms in the extraction and one
+column added about 15 % to the on-resistance of the README switch. With two
+columns the extracted on-resistance at ss and 125 C came to 249.7 ohm
+against the 260 ohm limit (``signoff run signoff/prims.toml``, switch bench,
+wire resistance extracted).
 
 Because fingers only ever grow from the leaf, a finger below 0.42 um wide or
 0.5 um long is refused before anything is drawn.
@@ -128,6 +144,85 @@ Errors
    * - ``-width 3``
      - unknown option -width, followed by the usage
 
+hav::caparray
+-------------
+
+::
+
+    hav::caparray -unit cap_mim_m3_1 -rows R -cols C [-shield none|m2] [-stack 1|2] [-dummies N]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``-unit``
+     - the kit device of the first layer, cap_mim_m3_1
+   * - ``-rows``, ``-cols``
+     - active units, at least 1 each
+   * - ``-shield``
+     - ``m2`` puts a metal2 plate under the whole array on its own pin
+   * - ``-stack``
+     - ``2`` adds a cap_mim_m3_2 unit over every active unit, in parallel
+   * - ``-dummies``
+     - rings of dummy units around the active ones, 0 by default
+
+The unit leaf fixes the plate at 20 x 20 um. capm units must stand 0.84 um
+apart, so a unit fills (20 / 20.84)^2 = 92 % of its cell, against 85 % for a
+10 um unit and 95 % for a 30 um one. At 20 um one unit is 0.8 pF, which sizes
+the pulser's 120 pF flying capacitors to 150 units and its 200 pF reservoir
+to 121 stacked units, fine enough for both. The pitch is the width of the
+leaf's bottom plate, so neighbouring units share one metal3 sheet.
+
+The generator paints one metal4 sheet over the active units, 0.2 um inside
+their cells, which joins every top plate. The bottom plate is the metal3
+sheet, grown by a margin of 0.5 um (3 um for a stack) around the array. The
+pins are ``top`` on metal4, ``bot`` on metal3 and, with a shield, ``shield``
+on metal2. The shield is never tied to either plate inside the cell.
+
+In a stack the second layer's bottom plate is the metal4 sheet, so its top
+plate, the metal5 sheet, is tied to the bottom-plate net through a metal4
+island with via3 and via4 rows in the left margin. The stack then has more
+plate area on the ``bot`` net, which is why the pulser keeps its flying
+capacitors single-layer and stacks only the reservoir. The island stands
+1.34 um from the nearest second plate, as cap2m.11 requires.
+
+Dummy units get their own metal4, which forms a ring on the bottom-plate net
+0.4 um from the active sheet and is tied down to metal3 by via3 rows in the
+margin. A dummy therefore has both plates on ``bot``, and LVS drops it as a
+shorted device. A stacked array cannot have dummies, because a second-layer
+dummy needs metal4 under it within 0.7 um of the next active plate, where
+cap2m.11 asks for 1.34 um, so that combination is refused.
+
+The subcircuit counts the unit instances of the saved cell by leaf and by
+instance name, and measures the plate of each leaf::
+
+    .subckt cap_m3_r3_c3_d1 top bot
+    X0 bot bot sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=16
+    X1 top bot sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=9
+    .ends
+
+Each array also gets ``build/spice/NAME.area`` with its cell area as a SPICE
+parameter, which the density bench divides by.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Message
+   * - ``-unit nokit``
+     - unknown unit nokit (known: cap_mim_m3_1)
+   * - ``-rows 0`` or ``-cols 0``
+     - row count 0 must be a whole number of at least 1
+   * - ``-shield m1``
+     - unknown shield layer m1 (known: none, m2)
+   * - ``-stack 3``
+     - stack 3 must be 1 or 2
+   * - ``-dummies -1``
+     - dummy ring count -1 must be a whole number of at least 0
+   * - ``-stack 2 -dummies 1``
+     - a stacked array cannot have dummies
+
 Guard-ring check
 ----------------
 
@@ -171,3 +266,17 @@ differ.
      - ``sw_p_w0p42_f1_l0p5_rn``, the smallest PMOS
    * - ``hav::switch -dev pfet_g5v0d10v5 -w 12 -fingers 3 -l 0.8 -ring n``
      - ``sw_p_w12_f3_l0p8_rn``, an odd finger count with a drain at the right end
+   * - ``hav::caparray -unit cap_mim_m3_1 -rows 6 -cols 6 -shield m2``
+     - ``cap_m3_r6_c6_sm2``, the README example
+   * - ``hav::caparray -unit cap_mim_m3_1 -rows 1 -cols 1``
+     - ``cap_m3_r1_c1``, one unit
+   * - ``hav::caparray -unit cap_mim_m3_1 -rows 2 -cols 3``
+     - ``cap_m3_r2_c3``, no shield
+   * - ``hav::caparray -unit cap_mim_m3_1 -rows 4 -cols 4 -stack 2``
+     - ``cap_m3_r4_c4_k2``, stacked
+   * - ``hav::caparray -unit cap_mim_m3_1 -rows 3 -cols 3 -dummies 1``
+     - ``cap_m3_r3_c3_d1``, one ring of dummies
+   * - ``hav::caparray -unit cap_mim_m3_1 -rows 10 -cols 15``
+     - ``cap_m3_r10_c15``, a flying capacitor of the pulser
+   * - ``hav::caparray -unit cap_mim_m3_1 -rows 11 -cols 11 -stack 2``
+     - ``cap_m3_r11_c11_k2``, the pulser's reservoir on V_DDR

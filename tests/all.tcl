@@ -7,6 +7,15 @@ namespace import -force ::tcltest::*
 set hav::build [file join $hav::root build test]
 file delete -force $hav::build
 
+# every file that the generators have written so far
+proc built {} {
+    set files {}
+    foreach folder {mag spice} {
+        lappend files {*}[glob -nocomplain -directory [file join $hav::build $folder] *]
+    }
+    return [lsort $files]
+}
+
 foreach file [lsort [glob -directory [file join $hav::root tests] *.test]] {
     puts "== [file tail $file]"
     source $file

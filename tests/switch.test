@@ -1,13 +1,5 @@
 # hav::switch: arguments, derived fingers and the SPICE view
 
-proc built {} {
-    set files {}
-    foreach folder {mag spice} {
-        lappend files {*}[glob -nocomplain -directory [file join $hav::build $folder] *]
-    }
-    return [lsort $files]
-}
-
 # a refused call must leave no file behind
 proc refused {args} {
     set before [built]
@@ -26,15 +18,8 @@ proc refused {args} {
 
 # devices of a cell as {type w l} from its flattened layout, read independently of the SPICE writer
 proc devices {cell} {
-    load $cell -silent
-    set flat test_flat_$cell
-    hav::forget $flat
-    flatten $flat
-    load $flat -silent
-    set path [file join $hav::build $flat.mag]
-    magic::save $path
     set list {}
-    dict for {section rects} [hav::magrects $path] {
+    dict for {section rects} [hav::magrects [hav::flatcopy $cell]] {
         if {$section in {mvnmos mvpmos}} {
             foreach r $rects {
                 lassign $r x1 y1 x2 y2

@@ -42,7 +42,7 @@ proc write_deck {path devices options analysis} {
     }
     puts $deck $analysis
     puts $deck "meas tran swing pp v(n$stages) from=1.8u to=2u"
-    puts $deck "meas tran last_edge when v(n$stages)=1.65 cross=last"
+    puts $deck "meas tran delay trig v(n0) val=1.65 fall=19 targ v(n$stages) val=1.65 td=1.8555u cross=1"
     puts $deck "rusage all"
     puts $deck ".endc"
     puts $deck ".end"

@@ -7,6 +7,7 @@
 .param npre=4 idle=0 ntrain=0
 
 * LDO as a source behind a resistor
+* lift puts the source above the regulated V_DDR, zero for a loop with full DC gain
 vldo ldo 0 {vddr+lift}
 rldo ldo vddr {rldo}
 cdec vddr 0 {cdec}
@@ -50,6 +51,7 @@ xom ph1_om ph2_om phases module=0 enable=1
 xs1 ph1_s1 ph2_s1 phases module=1 enable={coarse>=1}
 xs2 ph1_s2 ph2_s2 phases module=2 enable={coarse>=2}
 
+* ngspice -D drift runs the pulse train study instead of the overlap sweep
 .control
 set num_threads=1
 set vlo=0.96

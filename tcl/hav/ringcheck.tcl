@@ -1,6 +1,8 @@
 # guard-ring check: every MOS device of a cell lies inside a closed tap ring of its type
 
 namespace eval hav {
+    variable flatcount 0
+
     # .mag section names of device and tap types, by the tap a device needs
     variable mostypes {
         nmos p mvnmos p nmoslvt p mvnnmos p nnmos p
@@ -25,17 +27,49 @@ proc hav::magrects {path} {
     }
     set rects {}
     set section ""
+    set scale [magscale $text]
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>$} $line -> section]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $section [list $x1 $y1 $x2 $y2]
+            dict lappend rects $section [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
         } elseif {[string match "rect *" $line]} {
             fail hav::ringcheck "unreadable line in $path: $line"
         }
     }
     return $rects
+}
+
+# Internal units per unit of a .mag file. Magic writes lambda, two internal
+# units, unless the file says otherwise with a magscale line.
+proc hav::magscale {text} {
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        if {(2 * $numerator) % $denominator} {
+            fail hav::magscale "magscale $numerator $denominator is not a whole number of internal units"
+        }
+        return [expr {2 * $numerator / $denominator}]
+    }
+    return 2
+}
+
+# Flatten a cell into a copy and save it, returning the copy's path. Every
+# copy gets a new name, since Magic keeps a saved cell's old name in use.
+proc hav::flatcopy {cell} {
+    variable flatcount
+    incr flatcount
+    set flat hav_flat${flatcount}_$cell
+    forget $flat
+    load $cell -silent
+    flatten $flat
+    load $flat -silent
+    set path [file join $hav::build flat $flat.mag]
+    file mkdir [file dirname $path]
+    file delete $path
+    magic::save $path
+    load $cell -silent
+    cellname delete $flat
+    return $path
 }
 
 # Flood the area outside the taps from each device; a device whose flood
@@ -148,16 +182,7 @@ proc hav::ringcheck {cell} {
     if {[cellname list self] ne $cell} {
         fail $command "cell $cell could not be loaded"
     }
-    set flat hav_flat_$cell
-    forget $flat
-    flatten $flat
-    load $flat -silent
-    set path [file join $hav::build ringcheck $flat.mag]
-    file mkdir [file dirname $path]
-    file delete $path
-    magic::save $path
-    set rects [magrects $path]
-    cellname delete $flat
+    set rects [magrects [flatcopy $cell]]
 
     set bare {}
     set results [enclosure $rects]

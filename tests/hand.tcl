@@ -1,20 +1,27 @@
 #!/usr/bin/env tclsh
-# Hand check of the switch on-resistance against signoff's extracted figure
+# Hand checks of the primitives' figures against signoff's extracted ones
 
 package require json
 
-namespace eval ronhand {
+namespace eval hand {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable corner tt
+    variable tolerance 0.25
+
+    # switch on-resistance
     variable cell sw_p_w40_f8_l0p5_rn
     variable model sky130_fd_pr__pfet_g5v0d10v5
-    variable row switch_ron
-    variable corner tt
     variable vds 0.1
     variable vdd 3.3
-    variable tolerance 0.25
+
+    # MiM array; area and periphery capacitance from the kit's electrical table
+    variable capcell cap_m3_r6_c6_sm2
+    variable capmodel sky130_fd_pr__cap_mim_m3_1
+    variable cmima 2.0
+    variable cmimp 0.19
 }
 
-proc ronhand::read_text {path what} {
+proc hand::read_text {path what} {
     if {![file isfile $path]} {
         error "no $what at $path"
     }
@@ -25,7 +32,7 @@ proc ronhand::read_text {path what} {
 }
 
 # Width, length and multiplier of the cell's one device line
-proc ronhand::netlist_device {path cell model} {
+proc hand::netlist_device {path cell model} {
     set text [read_text $path netlist]
     set inside 0
     set found {}
@@ -68,7 +75,7 @@ proc ronhand::netlist_device {path cell model} {
 }
 
 # Drain current of one finger, from ngspice at tt and 27 C
-proc ronhand::finger_current {w l} {
+proc hand::finger_current {w l} {
     variable model
     variable vdd
     variable vds
@@ -120,7 +127,7 @@ proc ronhand::finger_current {w l} {
 }
 
 # One figure of signoff's report
-proc ronhand::report_figure {path name} {
+proc hand::report_figure {path name} {
     set text [read_text $path report]
     if {[catch {json::json2dict $text} report]} {
         error "$path is not readable JSON: $report"
@@ -135,7 +142,7 @@ proc ronhand::report_figure {path name} {
 }
 
 # The value of a row at one corner, from spec/values.csv next to the report
-proc ronhand::corner_value {path row corner} {
+proc hand::corner_value {path row corner} {
     set text [read_text $path "per-corner table"]
     set lines [split [string trim $text] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -158,7 +165,7 @@ proc ronhand::corner_value {path row corner} {
 }
 
 # Relative deviation of the extracted figure from the hand one
-proc ronhand::compare {hand extracted tolerance} {
+proc hand::compare {hand extracted tolerance} {
     if {![string is double -strict $hand] || $hand <= 0} {
         error "hand figure '$hand' is not a positive number"
     }
@@ -167,21 +174,15 @@ proc ronhand::compare {hand extracted tolerance} {
     return [dict create deviation $deviation agrees $agrees]
 }
 
-proc ronhand::main {arguments} {
+proc hand::ron {report} {
     variable root
     variable cell
     variable model
-    variable row
     variable corner
     variable vds
     variable tolerance
+    set row switch_ron
 
-    set report [file join $root build signoff prims report.json]
-    if {[llength $arguments] == 1} {
-        set report [file normalize [lindex $arguments 0]]
-    } elseif {[llength $arguments] > 1} {
-        error "usage: ron_hand.tcl ?report.json?"
-    }
     set netlist [file join $root build spice $cell.spice]
     set values [file join [file dirname $report] spec values.csv]
 
@@ -204,9 +205,89 @@ proc ronhand::main {arguments} {
     return [dict get $result agrees]
 }
 
+# Capacitance of the array's active units by the kit's area and periphery values
+proc hand::capacitance {units w l} {
+    variable cmima
+    variable cmimp
+    return [expr {$units * ($cmima * $w * $l + $cmimp * 2 * ($w + $l)) * 1e-15}]
+}
+
+# Active MiM units of a cell's subcircuit: count, w and l of the lines between top and bot
+proc hand::capunits {path cell model} {
+    set text [read_text $path netlist]
+    set found {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [lrange $words 1 3] eq [list top bot $model]} {
+            lappend found $words
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path has [llength $found] active $model lines in $cell, expected exactly 1"
+    }
+    set unit [dict create m 1]
+    foreach word [lindex $found 0] {
+        if {[regexp {^(w|l|m)=([0-9.eE+-]+)$} $word -> key value] && [string is double -strict $value]} {
+            dict set unit $key $value
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $unit $key]} {
+            error "$path gives no $key for $model in $cell"
+        }
+    }
+    return $unit
+}
+
+# The density row against the hand capacitance over signoff's own cell area,
+# so that the area the bench divides by is checked too.
+proc hand::cap {report} {
+    variable root
+    variable capcell
+    variable capmodel
+    variable corner
+    variable tolerance
+    set row caparray_density
+
+    set values [file join [file dirname $report] spec values.csv]
+    report_figure $report spec.$row
+    set extracted [corner_value $values $row $corner]
+    set area [report_figure $report $capcell.area_um2]
+
+    set unit [capunits [file join $root build spice $capcell.spice] $capcell $capmodel]
+    dict with unit {}
+    set farad [capacitance $m $w $l]
+    set density [expr {$farad * 1e15 / $area}]
+
+    set result [compare $density $extracted $tolerance]
+    set verdict [expr {[dict get $result agrees] ? "ok" : "MISMATCH"}]
+    puts [format "%s %s: extracted %.4f fF/um2, hand %.4f fF/um2 (%s units of %s x %s um, %.3f pF over %.1f um2), %+.2f %%, limit %.0f %%: %s" \
+        $row $corner $extracted $density $m $w $l [expr {$farad * 1e12}] $area \
+        [expr {100 * [dict get $result deviation]}] [expr {100 * $tolerance}] $verdict]
+    return [dict get $result agrees]
+}
+
+proc hand::main {arguments} {
+    variable root
+    set checks {ron cap}
+    if {[llength $arguments] < 1 || [lindex $arguments 0] ni $checks || [llength $arguments] > 2} {
+        error "usage: hand.tcl ron|cap ?report.json?"
+    }
+    set report [file join $root build signoff prims report.json]
+    if {[llength $arguments] == 2} {
+        set report [file normalize [lindex $arguments 1]]
+    }
+    return [[lindex $arguments 0] $report]
+}
+
 if {[info script] eq $::argv0} {
-    if {[catch {ronhand::main $::argv} agrees]} {
-        puts stderr "ron_hand: $agrees"
+    if {[catch {hand::main $::argv} agrees]} {
+        puts stderr "hand: $agrees"
         exit 1
     }
     exit [expr {$agrees ? 0 : 1}]

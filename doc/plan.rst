@@ -1,0 +1,111 @@
+Changes to the plan
+===================
+
+The plan of the pulser is "havstep architecture". This page holds the
+changes that we made to it after the second review, with the runs that
+showed the need for each. Where this page and the architecture disagree,
+this page holds. The review itself is in the design review table.
+
+Overlap of the coarse ranges
+----------------------------
+
+The coarse ranges must overlap, so that every amplitude from the bottom code
+to the top code has a code within half a fine LSB. Coarse 0 reaches
+V_DDR(31) and coarse 1 starts near twice V_DDR(0) less charge sharing, so the
+overlap depends only on the ratio V_DDR(31)/V_DDR(0). The ideal-switch study
+deck ``benches/study/overlap.sp`` (C_S = 120 pF, 2 pF of parasitic per module
+output, C_L = 10 pF, C_DEC = 200 pF, one pass with ``ngspice -b``) gave these
+amplitudes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - V_DDR(0) to V_DDR(31)
+     - A(0,31)
+     - A(1,0)
+     - coarse 0 to coarse 1
+   * - 0.96 to 1.735 V (old plan, ratio 1.807)
+     - 1.721 V
+     - 1.779 V
+     - gap of 58.5 mV, 2.36 fine LSB at coarse 0
+   * - 0.921 to 1.735 V (ratio 1.883)
+     - 1.721 V
+     - 1.708 V
+     - overlap of 0.5 fine LSB
+
+The amplitude in that deck is linear in V_DDR within 10 µV, so the same ratio
+holds at any scale. We keep the top at 1.735 V, because raising it would move
+the highest node of the stack 0.19 V closer to the 5.5 V gate limit, and
+lower the bottom instead. The ladder keeps R1 at one unit and takes R2 as
+eleven units, which gives a ratio of 1 + 31/32 · 11/12 = 1.888. With V_REF at
+0.842 V, V_DDR runs from 0.919 V to 1.735 V in 31 steps of 26.3 mV, and the
+bottom code comes to about 0.91 V against its 1.0 V limit. Below about 1.1 V
+of rail the latch is weak, but the PMOS halves are not needed there (the
+architecture's section on gate drive), so the lower rail changes nothing in
+the switch table. The latch is still sized at V_DDR(31) and the slowest
+corner, and drive.shoot_pc watches the lowest code.
+
+The calibration row is judged on requests, not on codes. The table is asked
+for at least 200 amplitudes spread evenly from A(0,0) to A(2,31), and
+codes.cal_err_lsb is the largest difference between each request and the
+simulated amplitude of the code the table returns, in fine LSB of that code's
+coarse setting. Comparing the table's own prediction with the simulation of
+the same code would pass a table with a gap.
+
+Drift from idle
+---------------
+
+The drift row must see the LDO recover from idle, since that is how a user
+starts a train. After power-up the ``drive`` bench holds the phases idle at
+code 31 for 10 µs, until V_DDR and both C_S have settled, and only then runs
+the 8-period train. The 2nd and 8th pulses are counted from the first pulse
+after the idle time. The study deck with an LDO modelled as a source behind
+3 kΩ (1.3 µs on the 440 pF that the rail sees between pulses) read a drift of
+under 0.001 LSB on a train that was already running and 1.80 LSB on a train
+started from idle, against the 0.1 LSB limit. With 750 Ω it read 0.025 LSB
+from idle. The ``codes`` bench starts every train from an operating point,
+which is idle already, and its convergence rule stays as it is.
+
+Simulation time
+---------------
+
+The pulser's benches are sized from measured time, not from the plan's
+estimate. Inverter chains of 5 V devices (``benches/study/chain.tcl``, one
+thread, tt, 2 µs each, two serial passes) took these transient times per
+simulated µs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Seconds per µs
+   * - 12
+     - 0.13 to 0.16
+   * - 120
+     - 6.5 to 6.7
+   * - 280
+     - 32 to 36
+   * - 530
+     - 112 to 159
+
+Every ngspice start also spends 6 to 9 s loading the kit's models. The cost
+per solver iteration grows with the device count, and the chain's staggered
+edges add timepoints, so the chain is a pessimistic stand-in for the pulser,
+whose switches move on a few shared edges. At the chain's cost one 30 µs
+``drive`` run with live logic would take about an hour per corner, which is
+the whole CI limit. So three rules hold from step 3 on.
+
+- The schematic pulser, with estimated parasitics, is timed at step 3, and
+  the short forms are sized from that measurement before step 6.
+- ``drive`` is split into independent short transients that replay the
+  phases as PWL sources (power-up with pulses running, idle settling and the
+  8-period train, the 31 to 0 step while idle, the 0 to 31 step while
+  pulsing). The live logic runs in one brief transient of its own.
+- Operating points of one corner or sample share one ngspice session, so
+  the models load once.
+
+The levers of the architecture's CI budget were tried on the 280-device
+chain. ``reltol=1e-3`` is ngspice's default and changed nothing. 1e-2 was
+2.2 times faster but halved the chain's delay, so it is not used for any
+timed figure. A 10 ns maximum step changed nothing, and a 0.1 ns step cost
+1.5 times more.

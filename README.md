@@ -22,7 +22,7 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 | Command | Makes | State |
 |---|---|---|
 | `hav::switch -dev D -w W -fingers F -ring p\|n [-l L]` | a wide switch of total width W in F fingers inside its own guard ring | written |
-| `hav::caparray -unit cap_mim_m3_1 -rows 6 -cols 6 -shield m2` | a MiM array with an optional met2 shield | not written yet |
+| `hav::caparray -unit cap_mim_m3_1 -rows R -cols C [-shield m2] [-stack 2] [-dummies N]` | an array of 20 um MiM units with an optional met2 shield, second layer or dummy rings | written |
 | `hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p` | a differential pair with dummies and one shared ring | not written yet |
 | `hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -pattern centroid -ring n` | a ratioed current mirror in a centroid placement | not written yet |
 | `hav::r2r -unit res_xhigh_po -bits 5 -dummies 2` | an R-2R ladder of identical units | not written yet |
@@ -37,7 +37,7 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 | `make prims` | runs cells/prims.tcl, the fixed list of example instances that signoff/prims.toml names |
 | `make test` | the tcltest suite in tests/, inside Magic |
 | `make ringcheck` | the guard-ring check on every example instance |
-| `make check` | all of the above, then `signoff run` on every configuration and the on-resistance hand calculation |
+| `make check` | all of the above, then `signoff run` on every configuration and the hand calculations of the switch's on-resistance and the array's density |
 | `make drc lvs pex sim CELL=... CORNER=...` | thin calls of `signoff` for one check, extraction or bench |
 
 ## Tools
