@@ -127,32 +127,114 @@ test or run that will cover the finding, and the step of the order of work
 Second review
 -------------
 
-These cases were raised against the revised plan. The cells marked FILL are
-completed by the lead once the numbers have been measured.
+A second reviewer raised three cases by reading the plan. Each was run as the
+shortest simulation that would show it, and each held, so the plan was
+changed as "Changes to the plan" describes. None of the parts involved is
+built yet, so each case stands in the reason of a row of the pending list.
 
 .. list-table:: Second review
    :header-rows: 1
-   :widths: 4 50 23 23
+   :widths: 4 32 34 30
 
    * - #
      - Case
      - Finding
      - Covered by
    * - 1
-     - No code lies between coarse 0 and coarse 1. V_DDR spans 0.96 to
-       1.735 V, so coarse 0 fine 31 (about 1.735 V) sits below coarse 1
-       fine 0 (about 1.81 V). The calibration stretch row would hide this gap
-       if its error were computed against the same code.
-     - FILL
-     - FILL
+     - No code lies between coarse 0 and coarse 1, and a calibration row
+       judged on the table's own prediction would hide it.
+     - Held. The ideal-switch deck ``benches/study/overlap.sp`` gave a gap
+       of 58.5 mV, 2.36 fine LSB at coarse 0, at the old V_DDR range of 0.96
+       to 1.735 V. The overlap needs a ratio V_DDR(31)/V_DDR(0) of 1.883 for
+       half an LSB to spare. The ladder now takes R2 as eleven units, with
+       V_REF at 0.842 V, for a ratio of 1.888.
+     - codes.cal_err_lsb computed exactly over the sorted simulated
+       amplitudes, with the table choosing by the error in each code's own
+       LSB (step 5 and step 7), and codes.amp_bottom_v at every corner. The
+       pending rows pulser:spec:settle* and havstep:fit-and-table carry the
+       rule until then.
    * - 2
-     - The drift row is measured on a train that is already in steady state.
-       The drive bench starts its 8-pulse train right after power-up, with
-       pulses running, so pulse 2 is not the second pulse after idle.
-     - FILL
-     - FILL
+     - The drift row is measured on a train that is already in steady
+       state.
+     - Held. In the same deck with the LDO as a source behind 3 kΩ, a
+       running train drifted under 0.001 LSB and a train started from idle
+       1.71 LSB, against the 0.1 LSB limit.
+     - drive.train_drift_lsb on a train that starts from the idle operating
+       point at code 31 (step 7). The pending row pulser:spec:train* carries
+       the rule.
    * - 3
-     - CI time. Simulation cost grows faster than the device count, so a
-       single drive run per corner may take longer than the whole CI limit.
-     - FILL
-     - FILL
+     - One drive run per corner takes longer than the whole CI limit.
+     - Held in direction. Chains of 5 V inverters (``benches/study/chain.tcl``,
+       one thread, two passes) took 32 to 36 s per simulated µs with 280
+       devices and 112 to 159 s with 530, and every ngspice start spends 6 to
+       9 s on the models. At that cost one 30 µs drive run would take about an
+       hour per corner.
+     - The schematic pulser is timed at step 3, drive is split into short
+       pieces with replayed phases and one brief live-logic piece, and
+       operating points share one ngspice session. The pending row
+       havstep:hav-block carries the rule, and the measured CI time of the
+       first full run of the pulser checks it.
+
+Review of the changed plan
+--------------------------
+
+The changes were then given, with the specification, to a fresh reviewer who
+worked concrete cases for about ten minutes. It found five faults, and the
+plan was fixed for each.
+
+.. list-table:: Review of the changed plan
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Calibration picked the code nearest in volts and sampled 200
+       requests. A request of 1.7352 V got coarse 0 at 0.593 LSB when
+       coarse 1 fine 1 was 0.322 LSB off, and the sampled rule read 0.500
+       where the exact worst case was 0.597.
+     - moderate
+     - The table chooses by the error in each code's own LSB, and the figure
+       is computed exactly over the sorted amplitudes. The row sits at its
+       quantization floor, which "Changes to the plan" now says.
+     - codes.cal_err_lsb (stretch) and the table's own tests (step 5)
+   * - 2
+     - A 10 µs idle hold before the train would cost 37 to 42 core-minutes
+       over seven corners and add nothing, since an operating point at code
+       31 is the settled idle state.
+     - moderate
+     - The train starts from that operating point, and power-up is a piece
+       of its own that ends once V_DDR is within 1 LSB.
+     - drive.train_drift_lsb (step 7) and the measured CI time
+   * - 3
+     - After the split no piece ended idle at code 31, so the quiescent
+       current would have been read at code 0, where the divider draws
+       1.7 µA instead of 20.1 µA.
+     - moderate
+     - drive.iq_ua is read at the idle operating point at code 31, and the
+       device-limit figures are the largest over every piece.
+     - drive.iq_ua and the device-limit rows (step 7). The pending row
+       pulser:spec:iq* carries the rule.
+   * - 4
+     - With replayed phases no logic cell switches in the train, so the
+       energy figure would lose the V_DDL energy.
+     - low
+     - The V_DDL energy of one period of the live-logic piece is added.
+     - drive.energy_ratio (stretch, step 7)
+   * - 5
+     - The drift figures were in the old LSB, and the study deck called its
+       resistor-fed source a loop with full DC gain.
+     - low
+     - The deck's comment and its drift LSB were corrected and the figures
+       restated (1.71 and 0.024 LSB from idle).
+     - rerun of ``ngspice -D drift -b overlap.sp``
+
+The reviewer found no fault in the new ladder against the DNL row (node
+analysis gives 0.9185 to 1.7342 V in steps of 26.31 mV with no DNL, and the
+planted MSB fault still gives 10.2 LSB), the LDO's range and divider
+current, the lowest latch rail, the bottom code at the fast corner, the
+settling of the 31 to 0 step (3.99 µs at 90 µA, from 3.79 µs) or the
+coverage of power-up and the device limits.

@@ -38,33 +38,44 @@ holds at any scale. We keep the top at 1.735 V, because raising it would move
 the highest node of the stack 0.19 V closer to the 5.5 V gate limit, and
 lower the bottom instead. The ladder keeps R1 at one unit and takes R2 as
 eleven units, which gives a ratio of 1 + 31/32 · 11/12 = 1.888. With V_REF at
-0.842 V, V_DDR runs from 0.919 V to 1.735 V in 31 steps of 26.3 mV, and the
+0.842 V, V_DDR runs from 0.918 V to 1.734 V in 31 steps of 26.3 mV, and the
 bottom code comes to about 0.91 V against its 1.0 V limit. Below about 1.1 V
 of rail the latch is weak, but the PMOS halves are not needed there (the
 architecture's section on gate drive), so the lower rail changes nothing in
 the switch table. The latch is still sized at V_DDR(31) and the slowest
 corner, and drive.shoot_pc watches the lowest code.
 
-The calibration row is judged on requests, not on codes. The table is asked
-for at least 200 amplitudes spread evenly from A(0,0) to A(2,31), and
-codes.cal_err_lsb is the largest difference between each request and the
-simulated amplitude of the code the table returns, in fine LSB of that code's
-coarse setting. Comparing the table's own prediction with the simulation of
-the same code would pass a table with a gap.
+The calibration row is judged on requests, not on codes. Where the ranges
+overlap, the code nearest in volts is not always the one with the smallest
+error in fine LSB. Just above A(0,31) the next code up is A(1,1), and a
+request between the two is better served by coarse 1, whose LSB is larger.
+So the table returns, for each request, the code whose error is smallest in
+the fine LSB of that code's own coarse setting. codes.cal_err_lsb is then
+computed exactly rather than by sampling requests. The simulated amplitudes
+are sorted, and for every interval between neighbours the worst request in
+it is found under the same rule. Comparing the table's prediction with the
+simulation of the same code would pass a table with a gap, and 200 sampled
+requests read 0.500 LSB where the exact worst case is 0.597 LSB. The row
+sits at its quantization floor, 0.5 LSB wherever only one coarse setting
+covers an amplitude, so any DNL at all moves it past the limit. It is a
+stretch row and gates nothing.
 
 Drift from idle
 ---------------
 
 The drift row must see the LDO recover from idle, since that is how a user
-starts a train. After power-up the ``drive`` bench holds the phases idle at
-code 31 for 10 µs, until V_DDR and both C_S have settled, and only then runs
-the 8-period train. The 2nd and 8th pulses are counted from the first pulse
-after the idle time. The study deck with an LDO modelled as a source behind
-3 kΩ (1.3 µs on the 440 pF that the rail sees between pulses) read a drift of
-under 0.001 LSB on a train that was already running and 1.80 LSB on a train
-started from idle, against the 0.1 LSB limit. With 750 Ω it read 0.025 LSB
-from idle. The ``codes`` bench starts every train from an operating point,
-which is idle already, and its convergence rule stays as it is.
+starts a train. The 8-period train of ``drive`` therefore starts from an
+operating point at code 31 with the phases idle, which is the settled idle
+state, and its 2nd and 8th pulses are counted from its first. The study deck
+``benches/study/overlap.sp`` (``ngspice -D drift -b overlap.sp``) shows the
+difference with an LDO modelled as a source behind a resistor, which keeps
+the resistor's DC drop and so stands for a regulator with that output
+resistance. With 3 kΩ (1.3 µs on the 440 pF that the rail sees between
+pulses) a train that was already running read under 0.001 LSB of drift, and
+a train started after 10 µs of idle read 1.71 LSB, against the 0.1 LSB limit.
+With 750 Ω it read 0.024 LSB from idle. Both figures are in the fine LSB of
+coarse 2 on the new ladder, 68.3 mV. The ``codes`` bench starts every train
+from an operating point too, and its convergence rule stays as it is.
 
 Simulation time
 ---------------
@@ -98,9 +109,18 @@ the whole CI limit. So three rules hold from step 3 on.
 - The schematic pulser, with estimated parasitics, is timed at step 3, and
   the short forms are sized from that measurement before step 6.
 - ``drive`` is split into independent short transients that replay the
-  phases as PWL sources (power-up with pulses running, idle settling and the
-  8-period train, the 31 to 0 step while idle, the 0 to 31 step while
-  pulsing). The live logic runs in one brief transient of its own.
+  phases as PWL sources. Power-up with pulses running ends once V_DDR is
+  within 1 LSB of its final value. The 8-period train starts from the idle
+  operating point at code 31. The 31 to 0 step runs with the phases idle and
+  the 0 to 31 step while pulsing at coarse 2. The live logic runs in one
+  brief transient of its own.
+- Each figure names its piece. drive.iq_ua is I(vddi) of the operating
+  point at code 31 with the phases idle, where the divider draws its most
+  (20.1 µA against 1.7 µA at code 0 with a 44.4 kΩ unit). The device-limit
+  figures are the largest over every piece, the live-logic one included.
+  drive.energy_ratio adds the V_DDL energy of one period of the live-logic
+  transient to the V_DDI energy of the train's 8th period, since the
+  replayed pieces switch no logic cell.
 - Operating points of one corner or sample share one ngspice session, so
   the models load once.
 

@@ -7,7 +7,8 @@
 .param npre=4 idle=0 ntrain=0
 
 * LDO as a source behind a resistor
-* lift puts the source above the regulated V_DDR, zero for a loop with full DC gain
+* lift puts the source above the regulated V_DDR; at zero the resistor's DC drop stays,
+* so the LDO is a source with that output resistance, not a loop with full DC gain
 vldo ldo 0 {vddr+lift}
 rldo ldo vddr {rldo}
 cdec vddr 0 {cdec}
@@ -59,7 +60,8 @@ set vhi=1.735
 
 if $?drift
 
-  * fine LSB at coarse 2
+  * fine LSB at coarse 2, on the ladder of eleven R2 units
+  set vlo=0.9185
   alterparam coarse=2
   foreach f 0 31
     if $f eq 0
