@@ -13,3 +13,10 @@ hav::caparray -unit cap_mim_m3_1 -rows 4 -cols 4 -stack 2
 hav::caparray -unit cap_mim_m3_1 -rows 3 -cols 3 -dummies 1
 hav::caparray -unit cap_mim_m3_1 -rows 10 -cols 15
 hav::caparray -unit cap_mim_m3_1 -rows 11 -cols 11 -stack 2
+hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p
+hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -pattern centroid -ring n
+hav::pair -dev pfet_g5v0d10v5 -w 2 -m 4 -pattern centroid -dummies 1 -ring n
+hav::pair -dev nfet_g5v0d10v5 -w 1 -m 2 -dummies 0 -ring p
+hav::mirror -dev pfet_g5v0d10v5 -ratio 1:1 -ring n
+hav::mirror -dev pfet_g5v0d10v5 -ratio 2:3 -ring n
+hav::mirror -dev nfet_g5v0d10v5 -ratio 1:2 -ring p
