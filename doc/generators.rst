@@ -223,6 +223,90 @@ parameter, which the density bench divides by.
    * - ``-stack 2 -dummies 1``
      - a stacked array cannot have dummies
 
+hav::pair and hav::mirror
+-------------------------
+
+::
+
+    hav::pair -dev D -w FINGER_UM -m FINGERS_PER_SIDE -ring p|n [-l UM] [-pattern ABBA|centroid] [-dummies N]
+    hav::mirror -dev D -ratio IN:OUT -ring p|n [-w UM] [-l UM] [-pattern centroid] [-dummies N]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``-w``, ``-l``
+     - one finger's width and length; the pair's L is 0.5 um by default, the
+       mirror's W and L are 2 um and 1 um
+   * - ``-m``
+     - fingers per side of the pair, an even number of at least 2
+   * - ``-pattern``
+     - ``ABBA`` puts the pair in one interdigitated row, ``centroid`` in two
+       rows, the second the first with A and B swapped; the mirror is always
+       common-centroid
+   * - ``-ratio``
+     - input and output units of the mirror, two positive whole numbers
+   * - ``-dummies``
+     - dummy fingers at each end of every row, 1 by default
+
+Both commands share one placer. The fingers of a row stand on one pitch and
+share their diffusion strips, which alternate between source and drain. A
+strip between two devices must be a source, so the devices change only on
+source strips. The pair therefore places ABBA in two-finger units (AA BB BB AA)
+when M is a multiple of 4, which also gives both drains the same number of
+inner strips, and in single fingers (A B B A) otherwise, where drain A takes
+the two end strips. A mirror unit is always two fingers with a shared drain,
+and the units form one row that reads the same both ways (B B A B B for 1:4).
+When both sides of the ratio are odd no such row exists, so every unit is
+doubled, and the ratio stays.
+
+Dummies sit on their own diffusion, 0.3 um beyond the last active finger, and
+all of their strips, gates and contacts lie under one met1 plate that runs
+out to the ring, so every terminal of a dummy is on ``b``. The subcircuit
+lists them as a device with all four terminals on ``b``, which LVS drops.
+
+Each gate has a contacted poly head below its row, A's 0.72 um and B's 1.42 um
+below the diffusion, and a met2 strap joins each device's heads. The straps
+have the same length. Above the row, three met2 buses carry drain A, the
+source and drain B. Every strip's met1 column crosses all three buses and
+drops one via1 on its own, so both drains see the same metal and the same
+via count. The common-centroid pair has a second row above the buses,
+mirrored, with three buses of its own, and met3 joins at the sides connect
+the two rows: source on both sides, drain A and gate A on the left, drain B
+and gate B on the right, each across the same three tracks. The mirror ties
+its one gate strap to the drain A bus with a met2 join on the left, which
+makes the input diode-connected in the cell.
+
+The ring is tiled around the whole cell with 0.4 um of clearance. The pins
+are ``da db ga gb s b`` for the pair and ``din dout s b`` for the mirror, on
+met2 but for ``b`` on the ring's met1.
+
+.. image:: pictures/pr_n_w4_l0p6_m4_abba_d1_rp.png
+   :alt: hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p
+
+.. image:: pictures/mr_p_1to4_w2_l1_d1_rn.png
+   :alt: hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -pattern centroid -ring n
+
+The pictures are drawn by ``make pictures`` with ``doc/render.py`` from the
+GDS that Magic writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Message
+   * - ``hav::pair -m 3`` or ``-m 0``
+     - M 3 must be an even number of fingers per side, at least 2
+   * - ``hav::pair -pattern ABAB``
+     - unknown pattern ABAB (known: ABBA, centroid)
+   * - ``hav::mirror -ratio 1:0``, ``a:4`` or ``1:4:2``
+     - ratio 1:0 must be two positive whole numbers, as 1:4
+   * - ``hav::mirror -pattern ABBA``
+     - unknown pattern ABBA (known: centroid)
+   * - ``-dev nokit``, ``-w 0.415``, ``-ring q``, an unknown option
+     - as for ``hav::switch``
+
 Guard-ring check
 ----------------
 
@@ -236,8 +320,9 @@ has no layout or cannot be read, and when it meets a device layer that it
 does not know. A cell with no MOS device passes with none checked.
 
 Extraction with capacitance only cannot see a missing ring, which is why the
-project has this check. The planted fault ``ring_removed`` in
-``signoff/prims.toml`` leaves the ring out of ``hav::switch`` and must make
+project has this check. The planted faults ``ring_removed`` and
+``ring_removed_pair`` in ``signoff/prims.toml`` leave the ring out of
+``hav::switch`` and out of the pair and mirror, and each must make
 ``make ringcheck`` fail.
 
 Example instances
@@ -280,3 +365,17 @@ differ.
      - ``cap_m3_r10_c15``, a flying capacitor of the pulser
    * - ``hav::caparray -unit cap_mim_m3_1 -rows 11 -cols 11 -stack 2``
      - ``cap_m3_r11_c11_k2``, the pulser's reservoir on V_DDR
+   * - ``hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p``
+     - ``pr_n_w4_l0p6_m4_abba_d1_rp``, the README example
+   * - ``hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -pattern centroid -ring n``
+     - ``mr_p_1to4_w2_l1_d1_rn``, the README example
+   * - ``hav::pair -dev pfet_g5v0d10v5 -w 2 -m 4 -pattern centroid -dummies 1 -ring n``
+     - ``pr_p_w2_l0p5_m4_cc_d1_rn``, two rows
+   * - ``hav::pair -dev nfet_g5v0d10v5 -w 1 -m 2 -dummies 0 -ring p``
+     - ``pr_n_w1_l0p5_m2_abba_d0_rp``, single fingers and no dummies
+   * - ``hav::mirror -dev pfet_g5v0d10v5 -ratio 1:1 -ring n``
+     - ``mr_p_1to1_w2_l1_d1_rn``, doubled units
+   * - ``hav::mirror -dev pfet_g5v0d10v5 -ratio 2:3 -ring n``
+     - ``mr_p_2to3_w2_l1_d1_rn``
+   * - ``hav::mirror -dev nfet_g5v0d10v5 -ratio 1:2 -ring p``
+     - ``mr_n_1to2_w2_l1_d1_rp``, an NMOS mirror

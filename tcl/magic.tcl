@@ -46,6 +46,14 @@ set status [catch {
                 puts "ring check $cell: $count device areas enclosed"
             }
         }
+        gds {
+            hav::setup
+            file mkdir [file join $hav::build gds]
+            foreach cell $env(HAV_CELLS) {
+                load $cell -silent
+                gds write [file join $hav::build gds $cell.gds]
+            }
+        }
         test {
             source [file join $hav::root tests all.tcl]
         }

@@ -23,10 +23,12 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 |---|---|---|
 | `hav::switch -dev D -w W -fingers F -ring p\|n [-l L]` | a wide switch of total width W in F fingers inside its own guard ring | written |
 | `hav::caparray -unit cap_mim_m3_1 -rows R -cols C [-shield m2] [-stack 2] [-dummies N]` | an array of 20 um MiM units with an optional met2 shield, second layer or dummy rings | written |
-| `hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p` | a differential pair with dummies and one shared ring | not written yet |
-| `hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -pattern centroid -ring n` | a ratioed current mirror in a centroid placement | not written yet |
+| `hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p` | a differential pair, interdigitated or in two common-centroid rows, with dummies and one shared ring | written |
+| `hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -pattern centroid -ring n` | a ratioed current mirror in a centroid placement, input diode-connected | written |
 | `hav::r2r -unit res_xhigh_po -bits 5 -dummies 2` | an R-2R ladder of identical units | not written yet |
 | `hav::block pulser -coarse 3` | the pulse driver | not written yet |
+
+![hav::pair example](doc/pictures/pr_n_w4_l0p6_m4_abba_d1_rp.png)
 
 `hav::ringcheck CELL` tests that every MOS device of a cell lies inside a closed tap ring of its type (`make ringcheck` runs it on every example instance). The generator reference is doc/generators.rst.
 
@@ -37,6 +39,7 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 | `make prims` | runs cells/prims.tcl, the fixed list of example instances that signoff/prims.toml names |
 | `make test` | the tcltest suite in tests/, inside Magic |
 | `make ringcheck` | the guard-ring check on every example instance |
+| `make pictures` | redraws the PNGs of the examples in doc/pictures from Magic's GDS |
 | `make check` | all of the above, then `signoff run` on every configuration and the hand calculations of the switch's on-resistance and the array's density |
 | `make drc lvs pex sim CELL=... CORNER=...` | thin calls of `signoff` for one check, extraction or bench |
 
