@@ -1,6 +1,8 @@
 * hav::mirror current ratio, mr_p_1to4_w2_l1_d1_rn at 10 uA in and equal drain voltages
 
 .param iin=10u
+
+* 0.1 % is the default reltol
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 * input sink, output drain following the input

@@ -1,6 +1,8 @@
 * hav::pair offset and drain capacitance, pr_n_w4_l0p6_m4_abba_d1_rp at V_CM = 1.5 V and a 15 uA tail
 
 .param vcm=1.5 vdrain=2.0 itail=15u skew=0
+
+* 0.05 mV moves the drain currents by 1e-3 of their value, the default reltol
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 * gates about the common mode
@@ -44,6 +46,7 @@ let offset_sys_mv = abs(offset_signed_mv)
 print offset_sys_mv offset_signed_mv
 
 * each drain driven alone at the balanced bias
+* s is held by the tail current only, so about half of a drain's capacitance to s returns through its own side
 alter vda acmag = 1
 ac lin 1 1meg 1meg
 let ca = -imag(i(vda)) / (2 * pi * 1e6)

@@ -69,3 +69,38 @@ ss) on 65,668 um2. Its bottom plate carries 0.855 pF to the substrate, 0.67 %
 of the array at tt, which is part of C_P in the pulser's charge sharing
 (``signoff sim signoff/prims.toml capflying``). The stacked reservoir,
 ``-rows 11 -cols 11 -stack 2``, takes 55,338 um2.
+
+Pair and mirror
+---------------
+
+``hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1
+-ring p`` and ``hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -pattern centroid
+-ring n``, both extracted with wire resistance. The pair runs at a 1.5 V
+common mode on a 15 uA tail with both drains held at 2.0 V, and the mirror
+at 10 uA in with the output drain held at the input's voltage. The figures
+are from ``signoff run signoff/prims.toml`` on this tree before its commit
+of the pair and mirror benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst over the seven corners
+     - Limit
+   * - systematic input offset
+     - 0.0312 mV (ss, 125 C)
+     - 0.5 mV
+   * - drain capacitance mismatch
+     - 0.673 % (ff, -40 C)
+     - 2 %
+   * - mirror ratio error
+     - 0.0185 % (ff, -40 C)
+     - 1 %
+
+The offset comes from the wiring, and gate B must sit 0.031 mV above gate A
+to balance the drains. A solve of the extracted resistors alone with the
+devices' own gm gives the same 0.031 mV, and the schematic gives zero
+(``tests/hand.tcl pair``). Each drain carries about 9.3 fF at tt, of which
+6.55 fF is the devices' and 2.7 to 2.8 fF the wiring's. The mirror's output
+over input current is 4.0006 at tt, again from the wiring
+(``tests/hand.tcl mirror``).

@@ -272,11 +272,655 @@ proc hand::cap {report} {
     return [dict get $result agrees]
 }
 
+# Differential pair and current mirror
+namespace eval hand {
+    variable spice [file join $root build spice]
+    variable paircell pr_n_w4_l0p6_m4_abba_d1_rp
+    variable pairmodel sky130_fd_pr__nfet_g5v0d10v5
+    variable pairdeck [file join $root benches pair_offset.sp]
+    variable mirrorcell mr_p_1to4_w2_l1_d1_rn
+    variable mirrormodel sky130_fd_pr__pfet_g5v0d10v5
+    variable mirrordeck [file join $root benches mirror_ratio.sp]
+    variable mirrorratio 4
+    variable frequency 1e6
+
+    # schematic bounds (mV, %) and the sign test's shift and band (mV)
+    variable offsetideal 0.05
+    variable ratioideal 0.1
+    variable skew 1.0
+    variable skewband 0.02
+
+    # extracted against the wiring estimates: relative band, and a floor in the figure's unit
+    variable wiringtolerance 0.25
+    variable offsetfloor 0.005
+    variable ratiofloor 0.005
+    variable captolerance 0.1
+}
+
+# A SPICE number with its scale, other letters ignored as SPICE does
+proc hand::spice_number {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        error "'$text' is not a number"
+    }
+    # Small scales divide, so that 10u is exactly 1e-05.
+    set suffix [string tolower $suffix]
+    foreach {prefix operator scale} {meg * 1e6 mil * 25.4e-6 t * 1e12 g * 1e9 k * 1e3
+            m / 1e3 u / 1e6 n / 1e9 p / 1e12 f / 1e15} {
+        if {[string match $prefix* $suffix]} {
+            return [expr double($mantissa) $operator $scale]
+        }
+    }
+    return [expr {double($mantissa)}]
+}
+
+# The numbers of a deck's .param lines
+proc hand::deck_parameters {deck} {
+    set parameters {}
+    foreach line [split [read_text $deck "bench deck"] \n] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> rest]} {
+            continue
+        }
+        foreach {-> name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $rest] {
+            dict set parameters [string tolower $name] [spice_number $value]
+        }
+    }
+    return $parameters
+}
+
+proc hand::deck_parameter {parameters name deck} {
+    if {![dict exists $parameters $name]} {
+        error "$deck sets no parameter $name"
+    }
+    return [dict get $parameters $name]
+}
+
+# The kit's tt section with its includes made absolute. A .lib call reads the same files twenty times slower.
+proc hand::kit_models {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set folder [file dirname $library]
+    set lines {}
+    set inside 0
+    set closed 0
+    foreach line [split [read_text $library "model library"] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lrange $words 0 1]]
+        if {$key eq ".lib tt"} {
+            set inside 1
+        } elseif {$inside && $key eq ".endl tt"} {
+            set closed 1
+            break
+        } elseif {$inside && [string tolower [lindex $words 0]] eq ".include"} {
+            lappend lines ".include [file join $folder [string trim [lindex $words 1] {"'}]]"
+        } elseif {$inside} {
+            lappend lines $line
+        }
+    }
+    if {!$closed} {
+        error "$library has no closed tt section"
+    }
+    return [join $lines \n]
+}
+
+# Runs a deck and returns every "name = number" that it printed
+proc hand::simulate {deck what} {
+    set channel [file tempfile deckfile hand.sp]
+    puts $channel $deck
+    close $channel
+
+    # Skip any .spiceinit so a local one cannot change the models' behaviour.
+    set failed [catch {exec ngspice -n -b -D ngbehavior=hsa $deckfile 2>@1} output]
+    file delete $deckfile
+    if {$failed} {
+        error "ngspice failed on $what: [string trim $output]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error|not available|singular matrix} $line]} {
+            error "ngspice reported on $what: [string trim $line]"
+        }
+    }
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value]
+                && [string is double -strict $value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+proc hand::printed {values name what} {
+    if {![dict exists $values $name]} {
+        error "$what printed no $name"
+    }
+    return [dict get $values $name]
+}
+
+# A bench deck on one netlist at tt and 27 C. Parameters given here follow the deck's own, so they win.
+proc hand::bench {deck netlist {parameters {}}} {
+    variable vdd
+    if {![file isfile $netlist]} {
+        error "no netlist at $netlist"
+    }
+    set body {}
+    foreach line [lrange [split [read_text $deck "bench deck"] \n] 1 end] {
+        if {[string tolower [string trim $line]] eq ".end"} {
+            break
+        }
+        lappend body $line
+    }
+    set lines [list "* [file tail $deck] on $netlist" [kit_models] ".temp 27" ".param vdd=$vdd" \
+        ".include $netlist" {*}$body]
+    dict for {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines .end
+    return [simulate [join $lines \n] "[file tail $deck] on [file tail $netlist]"]
+}
+
+# Ports and element lines of one subcircuit, lower case, continuations joined
+proc hand::subckt {path cell} {
+    set lines {}
+    foreach line [split [read_text $path netlist] \n] {
+        set line [string tolower [string trim $line]]
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set ports {}
+    set elements {}
+    set found 0
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            if {$inside} {
+                incr found
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] < 0} {
+                        lappend ports $word
+                    }
+                }
+            }
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            lappend elements $words
+        }
+    }
+    if {$found != 1} {
+        error "$path has $found subcircuits $cell, expected exactly 1"
+    }
+    return [dict create ports $ports elements $elements]
+}
+
+# The port that a node lies on: the port itself, or one of its pieces NET__* after extraction with resistance
+proc hand::port_of {node ports} {
+    if {$node in $ports} {
+        return $node
+    }
+    if {[regexp {^(.+?)__} $node -> net] && $net in $ports} {
+        return $net
+    }
+    return {}
+}
+
+# The devices of one model, with the port under each terminal
+proc hand::devices {circuit model} {
+    set ports [dict get $circuit ports]
+    set found {}
+    foreach words [dict get $circuit elements] {
+        set name [lindex $words 0]
+        set at [lsearch -exact $words $model]
+        if {[string index $name 0] ne "x" || $at < 0} {
+            continue
+        }
+        if {$at != 5} {
+            error "$name has [expr {$at - 1}] terminals, expected 4"
+        }
+        set nodes [lrange $words 1 4]
+        set nets {}
+        foreach node $nodes {
+            set net [port_of $node $ports]
+            if {$net eq ""} {
+                error "node $node of $name lies on none of the ports $ports"
+            }
+            lappend nets $net
+        }
+        set sizes [dict create m 1 nf 1]
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^(w|l|m|nf)=(\S+)$} $word -> key value]} {
+                dict set sizes $key [spice_number $value]
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $sizes $key]} {
+                error "$name gives no $key"
+            }
+        }
+        dict set sizes weight [expr {[dict get $sizes w] * [dict get $sizes m] * [dict get $sizes nf]}]
+        lappend found [dict create name $name nodes $nodes nets $nets sizes $sizes \
+            instance [lrange $words 6 end]]
+    }
+    return $found
+}
+
+# Devices by the drain port that their channel reaches, gates on the port given for it.
+# A device that touches no drain or gate port is a dummy and is left out.
+proc hand::sides {devices gates source} {
+    set sides {}
+    dict for {drain gate} $gates {
+        dict set sides $drain {}
+    }
+    foreach device $devices {
+        lassign [dict get $device nets] d g s b
+        lassign [dict get $device nodes] dnode gnode snode
+        set side {}
+        if {[dict exists $gates $d] && $s eq $source} {
+            set side $d
+        } elseif {[dict exists $gates $s] && $d eq $source} {
+            set side $s
+            lassign [list $snode $dnode] dnode snode
+        }
+        if {$side ne "" && $g eq [dict get $gates $side]} {
+            dict lappend sides $side [dict merge $device [dict create drain $dnode gate $gnode source $snode]]
+            continue
+        }
+        set touches 0
+        foreach net [list $d $g $s $b] {
+            if {[dict exists $gates $net] || $net in [dict values $gates]} {
+                set touches 1
+            }
+        }
+        if {$side eq "" && !$touches} {
+            continue
+        }
+        error "[dict get $device name] joins [join [dict get $device nets] {, }], neither a side nor a dummy"
+    }
+    dict for {drain members} $sides {
+        if {[llength $members] == 0} {
+            error "no device has its drain on $drain"
+        }
+    }
+    return $sides
+}
+
+proc hand::side_weight {members} {
+    set total 0.0
+    foreach device $members {
+        set total [expr {$total + [dict get $device sizes weight]}]
+    }
+    return $total
+}
+
+# Node voltages of a subcircuit's resistors alone, every port held at 0, with currents fed in at nodes
+proc hand::wiring {circuit feeds} {
+    set ports [dict get $circuit ports]
+    set names [dict create 0 0]
+    set lines [list "* wiring alone" ".option rshunt=1e12"]
+    set count 0
+    foreach words [dict get $circuit elements] {
+        if {[string index [lindex $words 0] 0] ne "r"} {
+            continue
+        }
+        set ends {}
+        foreach node [lrange $words 1 2] {
+            if {![dict exists $names $node]} {
+                dict set names $node n[dict size $names]
+            }
+            lappend ends [dict get $names $node]
+        }
+        lappend lines "r[incr count] [join $ends] [spice_number [lindex $words 3]]"
+    }
+    foreach port $ports {
+        if {[dict exists $names $port]} {
+            lappend lines "vport_$port [dict get $names $port] 0 0"
+        }
+    }
+
+    set voltages {}
+    set probes {}
+    dict for {node current} $feeds {
+        if {$node in $ports} {
+            dict set voltages $node 0.0
+        } elseif {![dict exists $names $node]} {
+            error "node $node is reached by no resistor"
+        } else {
+            lappend lines "ifeed[incr count] 0 [dict get $names $node] $current"
+            lappend probes $node
+        }
+    }
+    if {[llength $probes] == 0} {
+        return $voltages
+    }
+
+    lappend lines .control "set num_threads=1" op
+    foreach node $probes {
+        lappend lines "print v([dict get $names $node])"
+    }
+    lappend lines .endc .end
+    set values [simulate [join $lines \n] "the wiring alone"]
+    foreach node $probes {
+        dict set voltages $node [printed $values "v([dict get $names $node])" "the wiring alone"]
+    }
+    return $voltages
+}
+
+# Current fed into the wiring at every drain and source node by each side's nominal current, split by width.
+# The polarity is +1 for n-channel and -1 for p-channel, whose drains feed current into the drain wiring.
+proc hand::feeds {sides currents polarity} {
+    set feeds {}
+    dict for {side members} $sides {
+        set total [side_weight $members]
+        foreach device $members {
+            set current [expr {[dict get $currents $side] * [dict get $device sizes weight] / $total}]
+            foreach {node sign} [list [dict get $device drain] -1 [dict get $device source] 1] {
+                set before [expr {[dict exists $feeds $node] ? [dict get $feeds $node] : 0.0}]
+                dict set feeds $node [expr {$before + $sign * $polarity * $current}]
+            }
+            if {![dict exists $feeds [dict get $device gate]]} {
+                dict set feeds [dict get $device gate] 0.0
+            }
+        }
+    }
+    return $feeds
+}
+
+# Change of a side's current from its wiring alone, with the ports held, and the side's summed gm, gds
+# and conductance into its source. Body pieces carry no current, so the body stays at its port.
+proc hand::side_change {members voltages small polarity} {
+    set change 0.0
+    set gm 0.0
+    set gds 0.0
+    set gmbs 0.0
+    foreach device $members {
+        set name [dict get $device name]
+        set vd [dict get $voltages [dict get $device drain]]
+        set vg [dict get $voltages [dict get $device gate]]
+        set vs [dict get $voltages [dict get $device source]]
+        set one [dict get $small $name]
+        set change [expr {$change + $polarity * ([dict get $one gm] * ($vg - $vs)
+            + [dict get $one gds] * ($vd - $vs) - [dict get $one gmbs] * $vs)}]
+        set gm [expr {$gm + [dict get $one gm]}]
+        set gds [expr {$gds + [dict get $one gds]}]
+        set gmbs [expr {$gmbs + [dict get $one gmbs]}]
+    }
+    return [dict create change $change gm $gm gds $gds source [expr {$gm + $gmbs + $gds}]]
+}
+
+# Devices of both sides with their wiring taken away, biased as in the bench. Returns the instance lines
+# and the let lines that read each device's gm, gmbs and gds after an op.
+proc hand::collapsed {sides model} {
+    set lines {}
+    set reads {}
+    set index 0
+    dict for {side members} $sides {
+        foreach device $members {
+            set instance xd[incr index]
+            lappend lines "$instance [join [dict get $device nets]] $model [join [dict get $device instance]]"
+            foreach key {gm gmbs gds} {
+                lappend reads "let d${index}_$key = @m.$instance.m$model\[$key\]" "print d${index}_$key"
+            }
+        }
+    }
+    return [list $lines $reads]
+}
+
+# gm, gmbs and gds of every side device by its name, from the printed values of a collapsed run
+proc hand::small_signal {sides values what} {
+    set small {}
+    set index 0
+    dict for {side members} $sides {
+        foreach device $members {
+            incr index
+            foreach key {gm gmbs gds} {
+                dict set small [dict get $device name] $key [expr {abs([printed $values d${index}_$key $what])}]
+            }
+        }
+    }
+    return $small
+}
+
+# Capacitors between a port's pieces and any other node, summed by the port on the far side
+# ("" for a node on none, such as the substrate)
+proc hand::wiring_capacitance {circuit net} {
+    set ports [dict get $circuit ports]
+    set totals {}
+    foreach words [dict get $circuit elements] {
+        if {[string index [lindex $words 0] 0] ne "c"} {
+            continue
+        }
+        set far [lmap node [lrange $words 1 2] {port_of $node $ports}]
+        if {[llength [lsearch -all -exact $far $net]] != 1} {
+            continue
+        }
+        set other [lindex [lsearch -all -inline -not -exact $far $net] 0]
+        set before [expr {[dict exists $totals $other] ? [dict get $totals $other] : 0.0}]
+        dict set totals $other [expr {$before + [spice_number [lindex $words 3]]}]
+    }
+    return $totals
+}
+
+# Agreement within a relative band plus an absolute floor, signs included
+proc hand::near {hand measured tolerance floor} {
+    set band [expr {$tolerance * abs($hand) + $floor}]
+    return [dict create difference [expr {$measured - $hand}] band $band \
+        agrees [expr {abs($measured - $hand) <= $band}]]
+}
+
+# The extracted figure that a row holds at the corner, reproduced by our own run of the deck on the same netlist
+proc hand::reproduced {values row corner ours} {
+    set theirs [corner_value $values $row $corner]
+    if {abs(abs($ours) - $theirs) > 1e-3 * $theirs + 1e-4} {
+        error "$row at $corner: our run of the deck on the extracted netlist gives [format %.6g $ours], the report $theirs; the netlist or the deck changed since signoff ran"
+    }
+    return $theirs
+}
+
+proc hand::verdict {agrees} {
+    return [expr {$agrees ? "ok" : "MISMATCH"}]
+}
+
+# The pair's offset and drain capacitance
+proc hand::pair {report} {
+    variable spice
+    variable paircell
+    variable pairmodel
+    variable pairdeck
+    variable corner
+    variable frequency
+    variable offsetideal
+    variable skew
+    variable skewband
+    variable wiringtolerance
+    variable offsetfloor
+    variable captolerance
+    set values [file join [file dirname $report] spec values.csv]
+    set extracted [file join [file dirname $report] netlists $paircell.spice]
+    set schematic [file join $spice $paircell.spice]
+    set agrees 1
+
+    # Schematic: ideal matching, then a known shift on side A
+    set ideal [printed [bench $pairdeck $schematic] offset_signed_mv "the schematic pair"]
+    set ok [expr {abs($ideal) < $offsetideal}]
+    set agrees [expr {$agrees && $ok}]
+    puts [format "pair_offset schematic %s: %+.5f mV, bound %.2f mV: %s" $corner $ideal $offsetideal [verdict $ok]]
+
+    set shifted [printed [bench $pairdeck $schematic [dict create skew [expr {$skew * 1e-3}]]] \
+        offset_signed_mv "the schematic pair with a shift"]
+    set moved [expr {$shifted - $ideal}]
+    set ok [expr {abs($moved - $skew) <= $skewband}]
+    set agrees [expr {$agrees && $ok}]
+    puts [format "pair_offset sign %s: gate A lowered by %.1f mV moves the offset by %+.5f mV, band %.2f mV: %s" \
+        $corner $skew $moved $skewband [verdict $ok]]
+
+    # Extracted, by our own run of the deck
+    report_figure $report spec.pair_offset
+    report_figure $report spec.pair_cap
+    set run [bench $pairdeck $extracted]
+    set offset [printed $run offset_signed_mv "the extracted pair"]
+    reproduced $values pair_offset $corner $offset
+    reproduced $values pair_cap $corner [printed $run drain_cap_mismatch_pct "the extracted pair"]
+
+    # Devices without wiring: small-signal values and drain capacitance
+    set parameters [deck_parameters $pairdeck]
+    foreach name {vcm vdrain itail} {
+        set $name [deck_parameter $parameters $name $pairdeck]
+    }
+    set circuit [subckt $extracted $paircell]
+    set sides [sides [devices $circuit $pairmodel] {da ga db gb} s]
+    lassign [collapsed $sides $pairmodel] instances reads
+    set deck [join [list "* $paircell devices without wiring" [kit_models] ".temp 27" \
+        {*}$instances \
+        "vga ga 0 $vcm" "vgb gb 0 $vcm" "vbody b 0 0" "itail s 0 $itail" \
+        "vda da 0 dc $vdrain ac 0" "vdb db 0 dc $vdrain ac 0" \
+        .control "set num_threads=1" op {*}$reads \
+        "alter vda acmag = 1" "ac lin 1 $frequency $frequency" "let a_im = imag(i(vda))" "print a_im" \
+        "alter vda acmag = 0" "alter vdb acmag = 1" "ac lin 1 $frequency $frequency" \
+        "let b_im = imag(i(vdb))" "print b_im" .endc .end] \n]
+    set devicerun [simulate $deck "the pair's devices"]
+    set small [small_signal $sides $devicerun "the pair's devices"]
+
+    # Offset estimate from the wiring: each side's current change over its gm
+    set half [expr {$itail / 2.0}]
+    set voltages [wiring $circuit [feeds $sides [dict create da $half db $half] 1]]
+    set a [side_change [dict get $sides da] $voltages $small 1]
+    set b [side_change [dict get $sides db] $voltages $small 1]
+    set hand [expr {1e3 * ([dict get $b change] / [dict get $b gm] - [dict get $a change] / [dict get $a gm])}]
+    set result [near $hand $offset $wiringtolerance $offsetfloor]
+    set agrees [expr {$agrees && [dict get $result agrees]}]
+    puts [format "pair_offset %s: extracted %+.5f mV, hand %+.5f mV from the wiring (%d + %d fingers), difference %+.5f mV, band %.5f mV: %s" \
+        $corner $offset $hand [llength [dict get $sides da]] [llength [dict get $sides db]] \
+        [dict get $result difference] [dict get $result band] [verdict [dict get $result agrees]]]
+
+    # Drain capacitance: the devices' own plus every wiring capacitor on the net. The tail holds the
+    # current, so a capacitor to s sends its current back through the driven side by that side's share.
+    set pi [expr {acos(-1)}]
+    set hands {}
+    set conductance [expr {[dict get $a source] + [dict get $b source]}]
+    foreach net {da db} side [list $a $b] figure {ca_ff cb_ff} current {a_im b_im} {
+        set devices [expr {-[printed $devicerun $current "the pair's devices"] / (2 * $pi * $frequency)}]
+        set wires 0.0
+        dict for {other capacitance} [wiring_capacitance $circuit $net] {
+            if {$other eq "s"} {
+                set capacitance [expr {$capacitance * (1 - [dict get $side source] / $conductance)}]
+            }
+            set wires [expr {$wires + $capacitance}]
+        }
+        set handcap [expr {($devices + $wires) * 1e15}]
+        lappend hands $handcap
+        set measured [printed $run $figure "the extracted pair"]
+        set result [compare $handcap $measured $captolerance]
+        set agrees [expr {$agrees && [dict get $result agrees]}]
+        puts [format "pair_cap %s: %s extracted %.3f fF, hand %.3f fF (devices %.3f + wiring %.3f), %+.2f %%, limit %.0f %%: %s" \
+            $corner $net $measured $handcap [expr {$devices * 1e15}] [expr {$wires * 1e15}] \
+            [expr {100 * [dict get $result deviation]}] [expr {100 * $captolerance}] [verdict [dict get $result agrees]]]
+    }
+    lassign $hands handa handb
+    puts [format "pair_cap %s: mismatch extracted %.3f %%, hand %.3f %%" $corner \
+        [printed $run drain_cap_mismatch_pct "the extracted pair"] [expr {200 * abs($handa - $handb) / ($handa + $handb)}]]
+    return $agrees
+}
+
+# Output over input width of a mirror's subcircuit, with the finger count of each side
+proc hand::finger_ratio {path cell model} {
+    set sides [sides [devices [subckt $path $cell] $model] {din din dout din} s]
+    set lengths {}
+    foreach side {din dout} {
+        foreach device [dict get $sides $side] {
+            lappend lengths [dict get $device sizes l]
+        }
+    }
+    if {[llength [lsort -unique -real $lengths]] != 1} {
+        error "$path gives the mirror's devices lengths [lsort -unique -real $lengths], expected one"
+    }
+    set counts {}
+    foreach side {din dout} {
+        set fingers 0
+        foreach device [dict get $sides $side] {
+            incr fingers [expr {int([dict get $device sizes m] * [dict get $device sizes nf])}]
+        }
+        lappend counts $fingers
+    }
+    set ratio [expr {[side_weight [dict get $sides dout]] / [side_weight [dict get $sides din]]}]
+    return [dict create ratio $ratio input [lindex $counts 0] output [lindex $counts 1]]
+}
+
+# The mirror's current ratio
+proc hand::mirror {report} {
+    variable spice
+    variable vdd
+    variable mirrorcell
+    variable mirrormodel
+    variable mirrordeck
+    variable mirrorratio
+    variable corner
+    variable ratioideal
+    variable wiringtolerance
+    variable ratiofloor
+    set values [file join [file dirname $report] spec values.csv]
+    set extracted [file join [file dirname $report] netlists $mirrorcell.spice]
+    set schematic [file join $spice $mirrorcell.spice]
+    set agrees 1
+
+    # Widths of the schematic
+    set fingers [finger_ratio $schematic $mirrorcell $mirrormodel]
+    set ok [expr {abs([dict get $fingers ratio] - $mirrorratio) < 1e-9}]
+    set agrees [expr {$agrees && $ok}]
+    puts [format "mirror_ratio widths: %d output over %d input fingers, width ratio %.6g, expected %d: %s" \
+        [dict get $fingers output] [dict get $fingers input] [dict get $fingers ratio] $mirrorratio [verdict $ok]]
+
+    # Schematic
+    set ideal [printed [bench $mirrordeck $schematic] ratio_signed_pct "the schematic mirror"]
+    set ok [expr {abs($ideal) < $ratioideal}]
+    set agrees [expr {$agrees && $ok}]
+    puts [format "mirror_ratio schematic %s: %+.5f %%, bound %.2f %%: %s" $corner $ideal $ratioideal [verdict $ok]]
+
+    # Extracted, by our own run of the deck
+    report_figure $report spec.mirror_ratio
+    set measured [printed [bench $mirrordeck $extracted] ratio_signed_pct "the extracted mirror"]
+    reproduced $values mirror_ratio $corner $measured
+
+    # Devices without wiring, biased as in the bench
+    set iin [deck_parameter [deck_parameters $mirrordeck] iin $mirrordeck]
+    set circuit [subckt $extracted $mirrorcell]
+    set sides [sides [devices $circuit $mirrormodel] {din din dout din} s]
+    lassign [collapsed $sides $mirrormodel] instances reads
+    set deck [join [list "* $mirrorcell devices without wiring" [kit_models] ".temp 27" \
+        {*}$instances \
+        "vin din sink 0" "iin sink 0 $iin" "eout dout 0 din 0 1" "vsource s 0 $vdd" "vbody b 0 $vdd" \
+        .control "set num_threads=1" op {*}$reads .endc .end] \n]
+    set small [small_signal $sides [simulate $deck "the mirror's devices"] "the mirror's devices"]
+
+    # Error estimate from the wiring. The input current is held, so the gate and both drains move
+    # together by what the input side needs, and the output follows by its own gm + gds.
+    set ratio [expr {[side_weight [dict get $sides dout]] / [side_weight [dict get $sides din]]}]
+    set voltages [wiring $circuit [feeds $sides [dict create din $iin dout [expr {$ratio * $iin}]] -1]]
+    set in [side_change [dict get $sides din] $voltages $small -1]
+    set out [side_change [dict get $sides dout] $voltages $small -1]
+    set follow [expr {([dict get $out gm] + [dict get $out gds]) / ([dict get $in gm] + [dict get $in gds])}]
+    set change [expr {[dict get $out change] - $follow * [dict get $in change]}]
+    set hand [expr {100 * ($change / ($ratio * $iin) + $ratio / $mirrorratio - 1)}]
+    set result [near $hand $measured $wiringtolerance $ratiofloor]
+    set agrees [expr {$agrees && [dict get $result agrees]}]
+    puts [format "mirror_ratio %s: extracted %+.5f %%, hand %+.5f %% from the wiring and widths, difference %+.5f %%, band %.5f %%: %s" \
+        $corner $measured $hand [dict get $result difference] [dict get $result band] [verdict [dict get $result agrees]]]
+    return $agrees
+}
+
 proc hand::main {arguments} {
     variable root
-    set checks {ron cap}
+    set checks {ron cap pair mirror}
     if {[llength $arguments] < 1 || [lindex $arguments 0] ni $checks || [llength $arguments] > 2} {
-        error "usage: hand.tcl ron|cap ?report.json?"
+        error "usage: hand.tcl ron|cap|pair|mirror ?report.json?"
     }
     set report [file join $root build signoff prims report.json]
     if {[llength $arguments] == 2} {

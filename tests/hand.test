@@ -101,7 +101,358 @@ test cap-area-missing {a report without the cell's area fails} -body {
 
 test usage {an unknown check is refused} -body {
     hand::main {nothing}
-} -returnCodes error -result {usage: hand.tcl ron|cap ?report.json?}
+} -returnCodes error -result {usage: hand.tcl ron|cap|pair|mirror ?report.json?}
+
+# Pair and mirror, on made-up netlists in a scratch folder
+set hand_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hand_test_[pid]]
+file delete -force $hand_scratch
+file mkdir $hand_scratch
+
+proc hand_file {name text} {
+    set path [file join $::hand_scratch $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+set pair_pieces [hand_file pieces.spice {* made-up extraction with pieces, a swapped finger and a dummy
+.subckt pieces da db ga gb s b
+X0 da__1 ga__1 s__1 b sky130_fd_pr__nfet_g5v0d10v5 ad=0.56 pd=4.28 as=0.56 ps=4.28 w=4 l=0.6
+X1 s__2 gb db__1 b sky130_fd_pr__nfet_g5v0d10v5 w=4
++ l=0.6
+X2 b__2 b__2 b__2 b__2 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
+R0 da da__1 10
+R1 s s__1 100
+R2 s s__2 1
+R3 ga ga__1 50
+R4 b b__2 2
+C0 da__1 0 1f
+C1 da da__1 5f
+C2 da__1 db 0.5f
+C3 da s__1 2f
+.ends
+.subckt wrong_gate da db ga gb s b
+X0 da gb s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
+X1 db gb s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
+.ends
+.subckt one_side da db ga gb s b
+X0 da ga s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
+.ends
+.subckt stray da db ga gb s b
+X0 da ga n1 b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
+.ends
+.subckt twice da s
+.ends
+.subckt twice da s
+.ends}]
+
+set mirror_cells [hand_file mirrors.spice {* made-up mirror schematics
+.subckt one_to_four din dout s b
+X0 din din s b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 m=2
+X1 dout din s b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 m=8
+X2 b b b b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 m=2
+.ends
+.subckt one_to_three din dout s b
+X0 din din s b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
+X1 s din dout b sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 m=1
+.ends
+.subckt two_lengths din dout s b
+X0 din din s b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
+X1 dout din s b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 m=4
+.ends}]
+
+# Numbers and parameters
+test number-plain {a plain number} -body {
+    hand::spice_number 2.83715e-16
+} -result 2.83715e-16
+
+test number-scales {scale suffixes, meg before m} -body {
+    lmap text {15u 1meg 2m 3.3v} {format %g [hand::spice_number $text]}
+} -result {1.5e-05 1e+06 0.002 3.3}
+
+test number-garbled {text that is no number fails} -body {
+    hand::spice_number u15
+} -returnCodes error -result {'u15' is not a number}
+
+test deck-pair {the pair bench's bias is read from its .param line} -body {
+    set parameters [hand::deck_parameters $hand::pairdeck]
+    lmap name {vcm vdrain itail skew} {format %g [dict get $parameters $name]}
+} -result {1.5 2 1.5e-05 0}
+
+test deck-mirror {the mirror bench's input current} -body {
+    format %g [hand::deck_parameter [hand::deck_parameters $hand::mirrordeck] iin mirror_ratio.sp]
+} -result 1e-05
+
+test deck-missing {a parameter that the deck does not set fails} -body {
+    hand::deck_parameter [hand::deck_parameters $hand::mirrordeck] itail mirror_ratio.sp
+} -returnCodes error -result {mirror_ratio.sp sets no parameter itail}
+
+test kit-models {the kit's tt section, with absolute includes and no .lib call} -body {
+    set models [hand::kit_models]
+    list [string match "*.include $::env(PDK_ROOT)/*/continuous/models_fet.spice*" $models] \
+        [lsearch -regexp [split $models \n] {^\s*\.lib}]
+} -result {1 -1}
+
+# Netlist
+test subckt-ports {ports and elements, the continuation joined} -body {
+    set circuit [hand::subckt $pair_pieces pieces]
+    list [dict get $circuit ports] [llength [dict get $circuit elements]] \
+        [lindex [dict get $circuit elements] 1 end]
+} -result {{da db ga gb s b} 12 l=0.6}
+
+test subckt-missing {a netlist without the cell fails} -body {
+    hand::subckt $pair_pieces nothing
+} -returnCodes error -match glob -result {*has 0 subcircuits nothing, expected exactly 1}
+
+test subckt-twice {a cell written twice fails} -body {
+    hand::subckt $pair_pieces twice
+} -returnCodes error -match glob -result {*has 2 subcircuits twice, expected exactly 1}
+
+test port-of {pieces belong to their port, other nodes to none} -body {
+    set ports {da db ga gb s b}
+    lmap node {da__label0xt1 ga s__4 untied_substrate 0} {hand::port_of $node $ports}
+} -result {da ga s {} {}}
+
+test devices-stray {a terminal on no port fails} -body {
+    hand::devices [hand::subckt $pair_pieces stray] sky130_fd_pr__nfet_g5v0d10v5
+} -returnCodes error -result {node n1 of x0 lies on none of the ports da db ga gb s b}
+
+test sides-pair {each side by its drain, a swapped finger turned round, the dummy left out} -body {
+    set circuit [hand::subckt $pair_pieces pieces]
+    set sides [hand::sides [hand::devices $circuit sky130_fd_pr__nfet_g5v0d10v5] {da ga db gb} s]
+    lmap side {da db} {
+        set device [lindex [dict get $sides $side] 0]
+        list [dict get $device name] [dict get $device drain] [dict get $device gate] [dict get $device source]
+    }
+} -result {{x0 da__1 ga__1 s__1} {x1 db__1 gb s__2}}
+
+test sides-gate {a finger on the other side's gate fails} -body {
+    set circuit [hand::subckt $pair_pieces wrong_gate]
+    hand::sides [hand::devices $circuit sky130_fd_pr__nfet_g5v0d10v5] {da ga db gb} s
+} -returnCodes error -result {x0 joins da, gb, s, b, neither a side nor a dummy}
+
+test sides-empty {a side without devices fails} -body {
+    set circuit [hand::subckt $pair_pieces one_side]
+    hand::sides [hand::devices $circuit sky130_fd_pr__nfet_g5v0d10v5] {da ga db gb} s
+} -returnCodes error -result {no device has its drain on db}
+
+# Wiring
+test wiring-drops {1 uA through 100 and 10 ohm} -body {
+    set circuit [hand::subckt $pair_pieces pieces]
+    set voltages [hand::wiring $circuit {da__1 -1e-6 s__1 1e-6 ga__1 0.0 db 0.0}]
+    lmap node {da__1 s__1 ga__1 db} {format %.4g [dict get $voltages $node]}
+} -result {-1e-05 0.0001 0 0}
+
+test wiring-unreached {a node that no resistor reaches fails} -body {
+    hand::wiring [hand::subckt $pair_pieces pieces] {db__9 1e-6}
+} -returnCodes error -result {node db__9 is reached by no resistor}
+
+test wiring-capacitance {capacitors on a net by the far port, the net's own left out} -body {
+    set totals [hand::wiring_capacitance [hand::subckt $pair_pieces pieces] da]
+    lmap other {{} db s} {format %.3g [expr {[dict get $totals $other] * 1e15}]}
+} -result {1 0.5 2}
+
+# Finger counts
+test fingers-readme {8 output over 2 input fingers} -body {
+    set fingers [hand::finger_ratio $mirror_cells one_to_four sky130_fd_pr__pfet_g5v0d10v5]
+    lmap key {ratio input output} {dict get $fingers $key}
+} -result {4.0 2 8}
+
+test fingers-width {a wider output finger counts by its width} -body {
+    dict get [hand::finger_ratio $mirror_cells one_to_three sky130_fd_pr__pfet_g5v0d10v5] ratio
+} -result 3.0
+
+test fingers-lengths {two lengths fail} -body {
+    hand::finger_ratio $mirror_cells two_lengths sky130_fd_pr__pfet_g5v0d10v5
+} -returnCodes error -match glob -result {*lengths 1.0 2.0, expected one}
+
+# Agreement with signs
+test near-inside {within 25 % plus the floor} -body {
+    dict get [hand::near 0.36 0.44 0.25 0.005] agrees
+} -result 1
+
+test near-sign {a swapped sign fails} -body {
+    dict get [hand::near 0.36 -0.36 0.25 0.005] agrees
+} -result 0
+
+test near-twice {a factor of 2 fails} -body {
+    dict get [hand::near 0.36 0.72 0.25 0.005] agrees
+} -result 0
+
+test near-floor {near zero, the floor holds} -body {
+    dict get [hand::near 0.001 -0.003 0.25 0.005] agrees
+} -result 1
+
+test reproduced-same {our run matches the table} -body {
+    set values [hand_file run/values.csv "row,where,value,unit,netlist\npair_offset,tt,0.031,mV,layout"]
+    hand::reproduced $values pair_offset tt -0.031
+} -result 0.031
+
+test reproduced-differs {a run that does not match the table fails} -body {
+    hand::reproduced [file join $hand_scratch run values.csv] pair_offset tt 0.062
+} -returnCodes error -match glob -result {pair_offset at tt: our run of the deck*gives 0.062, the report 0.031;*}
+
+# Benches on made-up cells with source resistors. 7.5 uA through 100 ohm is 0.75 mV before the body effect.
+set pair_resistor {* pair with a source resistor on one side
+.subckt pr_n_w4_l0p6_m4_abba_d1_rp da db ga gb s b
+X0 da ga s__%s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 nf=1 m=4
+X1 db gb s__%s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 nf=1 m=4
+R0 s__a s %s
+R1 s__b s %s
+.ends}
+
+test bench-pair-a {100 ohm under side A needs gate A higher, by I R to 1.5 I R} -body {
+    set netlist [hand_file resistor_a.spice [format $pair_resistor a b 100 0.001]]
+    set offset [dict get [hand::bench $hand::pairdeck $netlist] offset_signed_mv]
+    expr {$offset > 0.75 && $offset < 1.125}
+} -result 1
+
+test bench-pair-b {the same under side B reads as much the other way} -body {
+    set netlist [hand_file resistor_b.spice [format $pair_resistor a b 0.001 100]]
+    set offset [dict get [hand::bench $hand::pairdeck $netlist] offset_signed_mv]
+    expr {$offset < -0.75 && $offset > -1.125}
+} -result 1
+
+test bench-pair-skew {a 1 mV skew moves a matched pair's offset by +1 mV} -body {
+    set netlist [hand_file resistor_none.spice [format $pair_resistor a b 0.001 0.001]]
+    set offset [dict get [hand::bench $hand::pairdeck $netlist {skew 1m}] offset_signed_mv]
+    format %.3f $offset
+} -result 1.000
+
+test bench-pair-cap {10 fF on drain B alone adds 10 fF to B and nothing to A} -body {
+    set text [format $pair_resistor a b 0.001 0.001]
+    set plain [hand::bench $hand::pairdeck [hand_file cap_none.spice $text]]
+    set loaded [hand::bench $hand::pairdeck [hand_file cap_b.spice [string map {.ends "C0 db 0 10f\n.ends"} $text]]]
+    list [format %.3f [expr {[dict get $loaded cb_ff] - [dict get $plain cb_ff]}]] \
+        [expr {abs([dict get $loaded ca_ff] - [dict get $plain ca_ff]) < 1e-3}]
+} -result {10.000 1}
+
+set mirror_resistor {* mirror with source resistors
+.subckt mr_p_1to4_w2_l1_d1_rn din dout s b
+X0 din din s__in b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 m=2
+X1 dout din s__out b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 m=8
+R0 s s__in %s
+R1 s s__out %s
+.ends}
+
+test bench-mirror-output {a resistor under the output lowers the ratio} -body {
+    set netlist [hand_file mirror_out.spice [format $mirror_resistor 0.001 10]]
+    expr {[dict get [hand::bench $hand::mirrordeck $netlist] ratio_signed_pct] < -0.1}
+} -result 1
+
+test bench-mirror-input {a resistor under the input raises it} -body {
+    set netlist [hand_file mirror_in.spice [format $mirror_resistor 40 0.001]]
+    expr {[dict get [hand::bench $hand::mirrordeck $netlist] ratio_signed_pct] > 0.1}
+} -result 1
+
+test bench-mirror-scaled {resistors scaled 4 to 1 with the widths cancel} -body {
+    set netlist [hand_file mirror_both.spice [format $mirror_resistor 40 10]]
+    expr {abs([dict get [hand::bench $hand::mirrordeck $netlist] ratio_signed_pct]) < 0.005}
+} -result 1
+
+# Whole checks on made-up schematics and extractions
+proc hand_run {name cell schematic extracted figures} {
+    set folder [file join $::hand_scratch $name]
+    hand_file $name/spice/$cell.spice $schematic
+    set netlist [hand_file $name/run/netlists/$cell.spice $extracted]
+    set values "row,where,value,unit,netlist"
+    set json {}
+    foreach {row deck printed} $figures {
+        set value [expr {abs([dict get [hand::bench $deck $netlist] $printed])}]
+        append values "\n$row,tt,$value,x,layout"
+        lappend json "\"spec.$row\": $value"
+    }
+    hand_file $name/run/spec/values.csv $values
+    return [hand_file $name/run/report.json "{\"figures\": {[join $json {, }]}}"]
+}
+
+set pair_extracted {* made-up extraction
+.subckt pr_n_w4_l0p6_m4_abba_d1_rp da db ga gb s b
+X0 da__1 ga__1 s__1 b__1 sky130_fd_pr__nfet_g5v0d10v5 ad=0.56 pd=4.28 as=1.06 ps=8.53 w=4 l=0.6
+X1 s__2 ga__1 da__1 b__1 sky130_fd_pr__nfet_g5v0d10v5 ad=0.56 pd=4.28 as=0.56 ps=4.28 w=4 l=0.6
+X2 db__1 gb__1 s__2 b__1 sky130_fd_pr__nfet_g5v0d10v5 ad=0.56 pd=4.28 as=0.56 ps=4.28 w=4 l=0.6
+X3 s__3 gb__1 db__1 b__1 sky130_fd_pr__nfet_g5v0d10v5 ad=0.56 pd=4.28 as=1.06 ps=8.53 w=4 l=0.6
+X4 b__1 b__1 b__1 b__1 sky130_fd_pr__nfet_g5v0d10v5 ad=1.06 pd=8.53 as=0 ps=0 w=4 l=0.6
+R0 da da__1 25
+R1 db db__1 20
+R2 s s__1 150
+R3 s s__2 60
+R4 s s__3 90
+R5 ga ga__1 300
+R6 gb gb__1 300
+R7 b b__1 5
+C0 da__1 0 2f
+C1 db__1 0 1.5f
+C2 da__1 s__2 0.8f
+C3 da__1 db__1 0.3f
+C4 db__1 ga__1 0.2f
+.ends}
+
+test pair-whole {the pair check agrees on a made-up extraction} -body {
+    set report [hand_run pair $hand::paircell [format $pair_resistor a b 0.001 0.001] $pair_extracted \
+        [list pair_offset $hand::pairdeck offset_signed_mv pair_cap $hand::pairdeck drain_cap_mismatch_pct]]
+    set saved $hand::spice
+    set hand::spice [file join $hand_scratch pair spice]
+    try {
+        hand::pair $report
+    } finally {
+        set hand::spice $saved
+    }
+} -result 1
+
+test pair-whole-stale {a report that the netlist no longer gives fails} -body {
+    set values [file join $hand_scratch pair run spec values.csv]
+    set channel [open $values r]
+    set text [read $channel]
+    close $channel
+    hand_file pair/run/spec/values.csv [regsub {pair_offset,tt,[^,]+,} $text {pair_offset,tt,9.9,}]
+    set saved $hand::spice
+    set hand::spice [file join $hand_scratch pair spice]
+    try {
+        hand::pair [file join $hand_scratch pair run report.json]
+    } finally {
+        set hand::spice $saved
+    }
+} -returnCodes error -match glob -result {pair_offset at tt: our run*the report 9.9;*}
+
+set mirror_extracted {* made-up extraction
+.subckt mr_p_1to4_w2_l1_d1_rn din dout s b
+X0 dout__1 din__g s__1 b sky130_fd_pr__pfet_g5v0d10v5 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
+X1 s__2 din__g dout__1 b sky130_fd_pr__pfet_g5v0d10v5 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
+X2 din__1 din__g s__3 b sky130_fd_pr__pfet_g5v0d10v5 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
+X3 s__3 din__g din__1 b sky130_fd_pr__pfet_g5v0d10v5 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
+X4 dout__2 din__g s__4 b sky130_fd_pr__pfet_g5v0d10v5 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
+X5 s__4 din__g dout__2 b sky130_fd_pr__pfet_g5v0d10v5 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
+X6 dout__2 din__g s__5 b sky130_fd_pr__pfet_g5v0d10v5 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
+X7 s__5 din__g dout__1 b sky130_fd_pr__pfet_g5v0d10v5 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
+X8 dout__1 din__g s__1 b sky130_fd_pr__pfet_g5v0d10v5 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
+X9 s__2 din__g dout__2 b sky130_fd_pr__pfet_g5v0d10v5 ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=1
+R0 din din__1 15
+R1 din__1 din__g 200
+R2 dout dout__1 10
+R3 dout dout__2 12
+R4 s s__1 30
+R5 s s__2 25
+R6 s s__3 20
+R7 s s__4 35
+R8 s s__5 30
+.ends}
+
+test mirror-whole {the mirror check agrees on a made-up extraction} -body {
+    set report [hand_run mirror $hand::mirrorcell [format $mirror_resistor 0.001 0.001] $mirror_extracted \
+        [list mirror_ratio $hand::mirrordeck ratio_signed_pct]]
+    set saved $hand::spice
+    set hand::spice [file join $hand_scratch mirror spice]
+    try {
+        hand::mirror $report
+    } finally {
+        set hand::spice $saved
+    }
+} -result 1
+
+file delete -force $hand_scratch
 
 # Alone, exit non-zero on a failure because cleanupTests does not. Under all.tcl, leave the totals to it.
 if {[info script] eq $::argv0} {
