@@ -78,8 +78,7 @@ Pair and mirror
 -ring n``, both extracted with wire resistance. The pair runs at a 1.5 V
 common mode on a 15 uA tail with both drains held at 2.0 V, and the mirror
 at 10 uA in with the output drain held at the input's voltage. The figures
-are from ``signoff run signoff/prims.toml`` on this tree before its commit
-of the pair and mirror benches.
+are from ``signoff run signoff/prims.toml`` at commit 4fe2f44.
 
 .. list-table::
    :header-rows: 1
