@@ -20,3 +20,7 @@ hav::pair -dev nfet_g5v0d10v5 -w 1 -m 2 -dummies 0 -ring p
 hav::mirror -dev pfet_g5v0d10v5 -ratio 1:1 -ring n
 hav::mirror -dev pfet_g5v0d10v5 -ratio 2:3 -ring n
 hav::mirror -dev nfet_g5v0d10v5 -ratio 1:2 -ring p
+hav::r2r -unit res_xhigh_po -bits 5 -dummies 2
+hav::r2r -unit res_xhigh_po -bits 1
+hav::r2r -unit res_xhigh_po -bits 3 -dummies 0
+hav::r2r -unit res_xhigh_po -bits 8 -dummies 2

@@ -1,0 +1,229 @@
+# hav::r2r: an R-2R ladder of identical poly resistor units inside a p-tap ring
+
+namespace eval hav {
+    variable resunits {
+        res_xhigh_po {leaf hav_xres_unit model sky130_fd_pr__res_xhigh_po_1p41 body xpolyres
+                      contact xpolycontact spacing 100 lextra 0.16}
+    }
+}
+
+# Units of a ladder, each a list of columns {top bottom}. A 2R is two
+# columns joined at the bottom on a middle net. Returns the bit legs from the
+# most significant down, then the series units and the termination.
+proc hav::ladderunits {bits} {
+    set legs {}
+    set others {}
+    for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
+        lappend legs [list [list n$k m$k] [list b$k m$k]]
+        if {$k > 0} {
+            lappend others [list [list n$k n[expr {$k - 1}]]]
+        }
+    }
+    lappend others [list {n0 mt} {term mt}]
+    return [list $legs $others]
+}
+
+# Column order: the MSB leg in the middle, the other legs alternately right
+# and left of it in falling significance, then the series units and the
+# termination at the two ends.
+proc hav::ladderorder {legs others} {
+    set row [lindex $legs 0]
+    set side 1
+    foreach unit [concat [lrange $legs 1 end] $others] {
+        if {$side} {
+            set row [concat $row $unit]
+        } else {
+            set row [concat $unit $row]
+        }
+        set side [expr {!$side}]
+    }
+    return $row
+}
+
+proc hav::r2r {args} {
+    set command hav::r2r
+    set usage "-unit res_xhigh_po -bits B \[-dummies N (default 0)\]"
+    set options [options $command $usage {-unit required -bits required -dummies 0} $args]
+    if {$options eq ""} {
+        return
+    }
+
+    variable resunits
+    set unit [dict get $options -unit]
+    if {![dict exists $resunits $unit]} {
+        fail $command "unknown unit $unit (known: [join [dict keys $resunits] {, }])"
+    }
+    set info [dict get $resunits $unit]
+    set bits [count $command "bit count" [dict get $options -bits] 1]
+    set dummies [count $command "dummy count" [dict get $options -dummies] 0]
+    if {![file readable [file join $hav::root leaf [dict get $info leaf].mag]]} {
+        fail $command "leaf [dict get $info leaf].mag is missing"
+    }
+
+    setup
+    set name r2r_b${bits}_d$dummies
+    if {[done $name]} {
+        return $name
+    }
+    set segment [segment $command p]
+
+    # pitch from the leaf: the resistor's width and its spacing
+    load [dict get $info leaf] -silent
+    lassign [extent [dict get $info body]] rx0 ry0 rx1 ry1
+    lassign [extent [dict get $info contact]] cx0 cy0 cx1 cy1
+    set pitch [expr {$rx1 - $rx0 + [dict get $info spacing]}]
+    set centre [expr {($rx0 + $rx1) / 2}]
+
+    # columns: dummies, the ladder in centroid order, dummies
+    set columns {}
+    for {set k 0} {$k < $dummies} {incr k} {
+        lappend columns {dum dum}
+    }
+    lappend columns {*}[ladderorder {*}[ladderunits $bits]]
+    for {set k 0} {$k < $dummies} {incr k} {
+        lappend columns {dum dum}
+    }
+
+    fresh $name
+    set index 0
+    foreach column $columns {
+        lassign $column top bottom
+        place [dict get $info leaf] [expr {$index * $pitch}] 0 0 R${index}_${top}_$bottom
+        incr index
+    }
+
+    # Nets on tracks above and below the row, the middle nets of the 2R
+    # legs excepted, which join the two bottoms directly.
+    set above {}
+    set below {}
+    foreach column $columns {
+        lassign $column top bottom
+        if {$top ni $above} {
+            lappend above $top
+        }
+        if {![string match m* $bottom] && $bottom ni $below} {
+            lappend below $bottom
+        }
+    }
+    set track 120
+    set last [expr {([llength $columns] - 1) * $pitch}]
+    set both [lmap net $above {expr {$net in $below ? $net : [continue]}}]
+
+    # joins of a net's two tracks run on met3 right of the row
+    set joins {}
+    set k 0
+    foreach net $both {
+        dict set joins $net [expr {$last + $rx1 + 200 + $k * 150}]
+        incr k
+    }
+
+    set tracky {}
+    foreach {side nets} [list above $above below $below] {
+        set t 0
+        foreach net $nets {
+            if {$side eq "above"} {
+                set ty [expr {$cy1 + 100 + $t * $track}]
+            } else {
+                set ty [expr {$cy0 - 100 - $t * $track - 74}]
+            }
+            dict set tracky $side,$net $ty
+            set x1 [expr {$last + $rx1 + 20}]
+            if {[dict exists $joins $net]} {
+                set x1 [expr {[dict get $joins $net] + 104}]
+            }
+            rect metal2 [expr {$rx0 - 20}] $ty $x1 [expr {$ty + 74}]
+            incr t
+        }
+    }
+
+    # each end to its track: a met1 column and a via1
+    set index 0
+    foreach column $columns {
+        lassign $column top bottom
+        set x [expr {$index * $pitch + $centre}]
+        set ty [dict get $tracky above,$top]
+        rect metal1 [expr {$x - 30}] [expr {$cy1 - 40}] [expr {$x + 30}] $ty
+        rect metal1 [expr {$x - 37}] [expr {$ty - 6}] [expr {$x + 37}] [expr {$ty + 80}]
+        rect via1 [expr {$x - 37}] $ty [expr {$x + 37}] [expr {$ty + 74}]
+        if {[dict exists $tracky below,$bottom]} {
+            set ty [dict get $tracky below,$bottom]
+            rect metal1 [expr {$x - 30}] [expr {$ty + 74}] [expr {$x + 30}] [expr {$cy0 + 40}]
+            rect metal1 [expr {$x - 37}] [expr {$ty - 6}] [expr {$x + 37}] [expr {$ty + 80}]
+            rect via1 [expr {$x - 37}] $ty [expr {$x + 37}] [expr {$ty + 74}]
+        } elseif {[lindex $columns [expr {$index + 1}] 1] eq $bottom} {
+            # the two bottoms of a 2R joined on met1 under the contacts
+            set next [expr {($index + 1) * $pitch}]
+            rect metal1 [expr {$index * $pitch + $rx0}] [expr {$cy0 + 40}] [expr {$next + $rx1}] [expr {$cy0 + 200}]
+        }
+        incr index
+    }
+    foreach net $both {
+        set x [dict get $joins $net]
+        set low [dict get $tracky below,$net]
+        set high [dict get $tracky above,$net]
+        rect metal3 $x [expr {$low - 20}] [expr {$x + 84}] [expr {$high + 94}]
+        rect via2 [expr {$x + 5}] $low [expr {$x + 79}] [expr {$low + 74}]
+        rect via2 [expr {$x + 5}] $high [expr {$x + 79}] [expr {$high + 74}]
+    }
+
+    # guard ring on the substrate pin
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    select clear
+    set clearance 100
+    set outer [drawring p $segment [list [expr {$bx0 - $clearance}] [expr {$by0 - $clearance}] \
+        [expr {$bx1 + $clearance}] [expr {$by1 + $clearance}]]]
+    lassign $outer ox0 oy0
+    set tie [list $ox0 [expr {$oy0 + 12}] [expr {$ox0 + 82}] [expr {$oy0 + 70}]]
+    rect metal1 {*}$tie
+
+    # pins: out, the bits, term, dum, then sub, each on its upper track
+    set ports [list out]
+    for {set k 0} {$k < $bits} {incr k} {
+        lappend ports b$k
+    }
+    lappend ports term
+    if {$dummies} {
+        lappend ports dum
+    }
+    foreach port $ports {
+        set net [expr {$port eq "out" ? "n[expr {$bits - 1}]" : $port}]
+        set ty [dict get $tracky above,$net]
+        pin $port metal2 [expr {$rx0 - 20}] $ty [expr {$rx0 + 54}] [expr {$ty + 74}]
+    }
+    pin sub metal1 {*}$tie
+    lappend ports sub
+    store $name
+
+    writeladderspice $name $ports $info [expr {$bits - 1}]
+    return $name
+}
+
+# one line per unit, its nets read from the instance names of the saved cell
+proc hav::writeladderspice {name ports info outnode} {
+    set path [file join $hav::build mag $name.mag]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    load [dict get $info leaf] -silent
+    lassign [extent [dict get $info body]] x0 y0 x1 y1
+    # the kit's length runs between the contacts' front ends, 0.08 um into each
+    set l [um [expr {$y1 - $y0 + round([dict get $info lextra] / $hav::grid)}]]
+
+    set lines [list "* $name, written by hav from its layout" ".subckt $name [join $ports]"]
+    set index 0
+    foreach {- top bottom} [regexp -all -inline -line "^use [dict get $info leaf] +R\\d+_(\\w+?)_(\\w+)(?: \\S+)?$" $text] {
+        set nets [lmap net [list $top $bottom] {expr {$net eq "n$outnode" ? "out" : $net}}]
+        lappend lines "X$index [join $nets] sub [dict get $info model] l=$l"
+        incr index
+    }
+    if {$index == 0} {
+        fail hav::writeladderspice "$name holds no resistor unit"
+    }
+    lappend lines ".ends"
+    set path [file join $hav::build spice $name.spice]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
