@@ -188,7 +188,8 @@ proc hav::r2r {args} {
     }
     foreach port $ports {
         set net [expr {$port eq "out" ? "n[expr {$bits - 1}]" : $port}]
-        set ty [dict get $tracky above,$net]
+        set side [expr {[dict exists $tracky above,$net] ? "above" : "below"}]
+        set ty [dict get $tracky $side,$net]
         pin $port metal2 [expr {$rx0 - 20}] $ty [expr {$rx0 + 54}] [expr {$ty + 74}]
     }
     pin sub metal1 {*}$tie
