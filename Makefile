@@ -37,6 +37,7 @@ hand:
 	tclsh tests/hand.tcl cap
 	tclsh tests/hand.tcl pair
 	tclsh tests/hand.tcl mirror
+	tclsh tests/hand.tcl r2r
 
 signoff: prims
 	@status=0; for config in $(CONFIGS); do \

@@ -103,3 +103,31 @@ devices' own gm gives the same 0.031 mV, and the schematic gives zero
 6.55 fF is the devices' and 2.7 to 2.8 fF the wiring's. The mirror's output
 over input current is 4.0006 at tt, again from the wiring
 (``tests/hand.tcl mirror``).
+
+R-2R ladder
+-----------
+
+``hav::r2r -unit res_xhigh_po -bits 5 -dummies 2``, extracted with wire
+resistance, driven as a voltage-mode DAC at 1.0 V full scale, all 32 codes by
+operating point (``signoff run signoff/prims.toml`` with the 50 um unit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - systematic DNL, worst corner
+     - 0.0059 LSB (ff)
+     - 0.1 LSB
+   * - DNL over 40 mismatch samples at tt, largest
+     - 0.180 LSB
+     - 0.5 LSB
+
+The systematic DNL is the wiring's. A nodal solve of the extracted network,
+with every unit's resistance from the kit's equations, gives 0.00498 LSB at
+tt against 0.00503 LSB simulated, and no code differs by more than 0.0003 LSB
+(``tests/hand.tcl r2r``). The unit is 73.5 kohm at tt. ngspice runs the
+xhigh_po body as a behavioural resistor without its temperature coefficient,
+so the figures at -40 C and 125 C equal those at 27 C. The model card's
+coefficients would change every unit alike and leave the DNL as it is.

@@ -38,6 +38,10 @@ file. No kit cell or device-generator output is used.
    * - ``hav_mim2_unit``
      - one cap_mim_m3_2 unit of the same size for the second layer, on metal4,
        with a via4 array and metal5
+   * - ``hav_xres_unit``
+     - one res_xhigh_po resistor 1.41 um wide, with a 49.84 um body between
+       two slot contacts, which is l = 50 um between the contacts' front ends
+       as the kit counts it, and li1, mcon and met1 on each contact
 
 A finger leaf is drawn at the device minimum and carries two labels that mark
 its stretch lines: ``stretch_w`` runs across the diffusion halfway up, and
@@ -307,6 +311,58 @@ GDS that Magic writes.
    * - ``-dev nokit``, ``-w 0.415``, ``-ring q``, an unknown option
      - as for ``hav::switch``
 
+hav::r2r
+--------
+
+::
+
+    hav::r2r -unit res_xhigh_po -bits B [-dummies N]
+
+The ladder has B nodes n0 to n(B-1), with n(B-1) on the pin ``out``. Each
+bit has a 2R leg from its node to the pin ``b<k>``, a series R joins
+neighbouring nodes, and a 2R terminates n0 on the pin ``term``. Every R is
+one unit of the leaf and every 2R two units in series, so the ladder is
+3B + 1 units. The units stand side by side on a pitch of the resistor's
+width plus 0.5 um. The MSB leg takes the two middle columns, the other legs
+follow alternately right and left of it in falling significance, and the
+series units and the termination take the ends. Each 2R sits on two
+neighbouring columns, joined at the bottom by met1.
+
+Each end of a unit rises or falls on a met1 column to a met2 track above or
+below the row, one track per net, and a net that has ends on both sides is
+joined by a met3 column right of the row. N dummy units at each end have
+both ends on the pin ``dum``. A p-tap ring around the whole ladder is the
+resistors' substrate terminal, on the pin ``sub``. The ports are ``out``,
+``b0`` to ``b<B-1>``, ``term``, ``dum`` when there are dummies, and ``sub``.
+
+The unit's width is 1.41 um, one of the kit's fixed widths, and its length
+sets the matching. The kit's model gives the body a relative mismatch of
+4.64 % over the square root of W·L in um², 0.71 % for a 30 um unit and
+0.55 % for a 50 um one. At 30 um the MSB DNL of the 5-bit ladder had a sigma
+of 0.102 LSB over 300 mismatch samples of the schematic (``signoff sim
+... r2r --corner tt --samples 300``), which is 0.31 LSB at 3 sigma, over the
+0.25 LSB we aim for. The sigma goes as one over the square root of L, so the
+unit is 50 um long, for about 0.079 LSB, or 0.24 LSB at 3 sigma. The unit is
+then 73.5 kohm at tt. In the 40 mismatch samples of the extracted 5-bit
+ladder the largest DNL was 0.180 LSB (``signoff run signoff/prims.toml``).
+
+The subcircuit has one line per unit, with its nets read from the instance
+names of the saved cell and its length measured on the leaf::
+
+    X10 out m4 sub sky130_fd_pr__res_xhigh_po_1p41 l=50
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Message
+   * - ``-unit nokit``
+     - unknown unit nokit (known: res_xhigh_po)
+   * - ``-bits 0``
+     - bit count 0 must be a whole number of at least 1
+   * - ``-dummies -1``
+     - dummy count -1 must be a whole number of at least 0
+
 Guard-ring check
 ----------------
 
@@ -379,3 +435,11 @@ differ.
      - ``mr_p_2to3_w2_l1_d1_rn``
    * - ``hav::mirror -dev nfet_g5v0d10v5 -ratio 1:2 -ring p``
      - ``mr_n_1to2_w2_l1_d1_rp``, an NMOS mirror
+   * - ``hav::r2r -unit res_xhigh_po -bits 5 -dummies 2``
+     - ``r2r_b5_d2``, the README example
+   * - ``hav::r2r -unit res_xhigh_po -bits 1``
+     - ``r2r_b1_d0``, one bit
+   * - ``hav::r2r -unit res_xhigh_po -bits 3 -dummies 0``
+     - ``r2r_b3_d0``
+   * - ``hav::r2r -unit res_xhigh_po -bits 8 -dummies 2``
+     - ``r2r_b8_d2``

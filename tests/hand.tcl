@@ -916,11 +916,485 @@ proc hand::mirror {report} {
     return $agrees
 }
 
+# R-2R ladder
+namespace eval hand {
+    variable r2rcell r2r_b5_d2
+    variable r2rports {out b0 b1 b2 b3 b4 term dum sub}
+    variable r2rdeck [file join $root benches r2r.sp]
+    variable r2rbits 5
+    variable r2rtemperature 27
+    variable r2rtolerance 0.02
+    variable kitresistors {continuous/models_resistors.spice rescap/sky130_fd_pr__model__res.model.spice}
+    variable kitscope {}
+}
+
+source [file join $hand::root benches r2r_post.tcl]
+
+# The kit's gauss and agauss at their mean, as at tt with the Monte Carlo switches off
+namespace eval hand::tcl::mathfunc {
+    proc kit_mean {args} {
+        return [lindex $args 0]
+    }
+}
+
+# Value of a SPICE expression. Names are looked up in scope, a dict of name to expression that is
+# evaluated on demand. Every node voltage v(...) reads as 0, which drops the kit's voltage coefficients.
+proc hand::spice_value {text scope {seen {}}} {
+    set rest [string tolower $text]
+    set tcl {}
+    set quote 0
+    while {[set rest [string trimleft $rest]] ne ""} {
+        if {[regexp {^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?[a-z]*)(.*)$} $rest -> number rest]} {
+            append tcl [spice_number $number]
+        } elseif {[regexp {^([a-z_][a-z0-9_]*)\s*\((.*)$} $rest -> function rest]} {
+            if {$function eq "v"} {
+                if {![regexp {^[^()]*\)(.*)$} $rest -> rest]} {
+                    error "'$text' has an unclosed v("
+                }
+                append tcl 0.0
+            } elseif {$function in {gauss agauss}} {
+                append tcl "kit_mean("
+            } elseif {$function in {max min abs sqrt log exp tanh pow}} {
+                append tcl "$function\("
+            } else {
+                error "'$text' calls $function, which the hand calculation does not know"
+            }
+        } elseif {[regexp {^([a-z_][a-z0-9_]*)(.*)$} $rest -> name rest]} {
+            if {$name in $seen} {
+                error "$name is defined by itself"
+            }
+            if {![dict exists $scope $name]} {
+                error "'$text' uses $name, which is not defined"
+            }
+            append tcl "([spice_value [dict get $scope $name] $scope [linsert $seen end $name]])"
+        } elseif {[regexp {^(\*\*|[-+*/(),])(.*)$} $rest -> symbol rest]} {
+            append tcl $symbol
+        } elseif {[regexp {^([{}'])(.*)$} $rest -> symbol rest]} {
+            if {$symbol eq "'"} {
+                set symbol [expr {$quote ? ")" : "("}]
+                set quote [expr {!$quote}]
+            }
+            append tcl [string map {\{ ( \} )} $symbol]
+        } else {
+            error "'$text' cannot be read at '$rest'"
+        }
+    }
+    if {[catch {namespace eval ::hand [list expr $tcl]} value]} {
+        error "'$text' cannot be evaluated: $value"
+    }
+    return [expr {double($value)}]
+}
+
+# Statements of a SPICE text, lower case, continuations joined and comments dropped
+proc hand::statements {text} {
+    set statements {}
+    foreach line [split $text \n] {
+        set line [string trim [regsub {;.*$} [string tolower $line] {}]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $statements]} {
+            lset statements end "[lindex $statements end] [string range $line 1 end]"
+        } else {
+            lappend statements $line
+        }
+    }
+    return $statements
+}
+
+# name = value pairs of a statement's text, each value running up to the next name
+proc hand::assignments {text} {
+    set matches [regexp -all -indices -inline {([a-z_][a-z0-9_]*)\s*=(?!=)} $text]
+    set count [expr {[llength $matches] / 2}]
+    set pairs {}
+    for {set index 0} {$index < $count} {incr index} {
+        set equals [lindex $matches [expr {2 * $index}] 1]
+        set name [string range $text {*}[lindex $matches [expr {2 * $index + 1}]]]
+        set stop end
+        if {$index + 1 < $count} {
+            set stop [expr {[lindex $matches [expr {2 * $index + 2}] 0] - 1}]
+        }
+        set value [string trim [string range $text [expr {$equals + 1}] $stop]]
+        if {$value eq ""} {
+            error "'$text' gives no value to $name"
+        }
+        lappend pairs $name $value
+    }
+    return $pairs
+}
+
+# The kit's parameters at tt: the .param lines of the tt section and of the parameter and global files it includes
+proc hand::kit_scope {} {
+    variable kitscope
+    if {[dict size $kitscope]} {
+        return $kitscope
+    }
+    set scope {}
+    foreach line [split [kit_models] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".param"} {
+            set scope [dict merge $scope [assignments [string range [string tolower [string trim $line]] 6 end]]]
+        } elseif {$first eq ".include" && [regexp {^(parameters_.*|models_global)\.spice$} [file tail [lindex $words 1]]]} {
+            foreach statement [statements [read_text [lindex $words 1] "kit parameters"]] {
+                if {[string match ".param*" $statement]} {
+                    set scope [dict merge $scope [assignments [string range $statement 6 end]]]
+                }
+            }
+        }
+    }
+    foreach name {sw_sky130_fd_pr__res_xhigh_po_rs sw_poly_head_res sw_polycd mc_mm_switch} {
+        if {![dict exists $scope $name]} {
+            error "the kit's tt section defines no $name"
+        }
+    }
+    set kitscope $scope
+    return $scope
+}
+
+# Header parameters and statements of one subcircuit of the kit's resistor files
+proc hand::kit_subckt {name} {
+    variable kitresistors
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    foreach file $kitresistors {
+        set path [file join $::env(PDK_ROOT) sky130A libs.tech combined $file]
+        set inside 0
+        set body {}
+        foreach statement [statements [read_text $path "kit resistor models"]] {
+            set words [regexp -all -inline {\S+} $statement]
+            if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
+                set inside 1
+                set header [assignments $statement]
+            } elseif {$inside && [lindex $words 0] eq ".ends"} {
+                return [dict create header $header body $body]
+            } elseif {$inside} {
+                lappend body $statement
+            }
+        }
+    }
+    error "no kit subcircuit $name in $kitresistors"
+}
+
+# Resistance of one kit resistor from its model's equations at tt, between its first two terminals.
+# The kit's voltage coefficients (body field and substrate bias) are left out, since v() reads as 0.
+proc hand::kit_resistance {model parameters temperature} {
+    set subckt [kit_subckt $model]
+    set scope [dict merge [kit_scope] [dict get $subckt header] $parameters]
+    set resistors {}
+    set models {}
+    set inner {}
+    foreach statement [dict get $subckt body] {
+        set words [regexp -all -inline {\S+} $statement]
+        set first [lindex $words 0]
+        if {$first eq ".param"} {
+            set scope [dict merge $scope [assignments [string range $statement 6 end]]]
+        } elseif {$first eq ".model" && [lindex $words 2] eq "r"} {
+            dict set models [lindex $words 1] [assignments [join [lrange $words 3 end]]]
+        } elseif {[string index $first 0] eq "r"} {
+            lappend resistors [lrange $words 0 3] [assignments [join [lrange $words 4 end]]]
+        } elseif {[string index $first 0] eq "x" && [string match sky130_fd_pr__res_* [lindex $words 4]]} {
+            lappend inner $words
+        }
+    }
+
+    # a wrapper of one inner resistor, such as a fixed width
+    if {[llength $resistors] == 0 && [llength $inner] == 1} {
+        set words [lindex $inner 0]
+        set values {}
+        foreach {name value} [assignments [join [lrange $words 5 end]]] {
+            dict set values $name [spice_value $value $scope]
+        }
+        return [kit_resistance [lindex $words 4] $values $temperature]
+    }
+
+    # the series path from r0 to r1
+    set total 0.0
+    set node r0
+    set used {}
+    while {$node ne "r1"} {
+        set found 0
+        foreach {element values} $resistors {
+            lassign $element name one two kind
+            if {$one ne $node && $two ne $node || $name in $used} {
+                continue
+            }
+            set found 1
+            lappend used $name
+            set node [expr {$one eq $node ? $two : $one}]
+            if {![dict exists $values r] || ![dict exists $models $kind]} {
+                error "$model: $name has no r or no model $kind"
+            }
+            set ohms [spice_value [dict get $values r] $scope]
+            set card [dict get $models $kind]
+            set coefficients {}
+            foreach key {tc1 tc2 tnom} {
+                if {![dict exists $card $key]} {
+                    error "$model: model $kind gives no $key"
+                }
+                dict set coefficients $key [spice_value [dict get $card $key] $scope]
+            }
+            # ngspice 45 runs the xhigh_po body as a behavioral resistor and applies no temperature
+            # coefficient to it. At 27 C that moves every unit alike by 0.5 %, which the DNL does not see.
+            dict with coefficients {}
+            set rise [expr {$temperature - $tnom}]
+            set total [expr {$total + $ohms * (1 + $tc1 * $rise + $tc2 * $rise * $rise)}]
+            break
+        }
+        if {!$found} {
+            error "$model: no series path of resistors from r0 to r1"
+        }
+    }
+    if {[llength $used] != [llength $resistors] / 2} {
+        error "$model: [expr {[llength $resistors] / 2 - [llength $used]}] resistors lie off the path from r0 to r1"
+    }
+    return $total
+}
+
+# The ladder's resistors as {name node node ohms}: kit units by their model and wiring resistors as written
+proc hand::ladder_resistors {circuit temperature} {
+    set resistors {}
+    set units {}
+    foreach words [dict get $circuit elements] {
+        set name [lindex $words 0]
+        switch -glob -- $name {
+            c* {
+                continue
+            }
+            r* {
+                if {[llength $words] != 4 || [catch {spice_number [lindex $words 3]} ohms] || $ohms <= 0} {
+                    error "cannot read the wiring resistor '[join $words]'"
+                }
+                lappend resistors [list $name [lindex $words 1] [lindex $words 2] $ohms]
+            }
+            x* {
+                set at [lsearch -regexp $words =]
+                set at [expr {$at < 0 ? [llength $words] : $at}]
+                set model [lindex $words $at-1]
+                if {![string match sky130_fd_pr__res_xhigh_po* $model] || $at != 5} {
+                    error "'[join $words]' is not a res_xhigh_po unit with three terminals"
+                }
+                set parameters {}
+                set count 1.0
+                foreach word [lrange $words $at end] {
+                    if {![regexp {^(l|w|m|mult)=(.+)$} $word -> key value] || [catch {spice_number $value} value]} {
+                        error "cannot read '$word' of $name"
+                    }
+                    if {$key eq "m"} {
+                        set count $value
+                    } else {
+                        dict set parameters $key $value
+                    }
+                }
+                if {![dict exists $parameters l]} {
+                    error "$name gives no l"
+                }
+                set key [list $model $parameters]
+                if {![dict exists $units $key]} {
+                    dict set units $key [kit_resistance $model $parameters $temperature]
+                }
+                lappend resistors [list $name [lindex $words 1] [lindex $words 2] \
+                    [expr {[dict get $units $key] / $count}]]
+            }
+            default {
+                error "'[join $words]' is neither a unit, a wiring resistor nor a capacitor"
+            }
+        }
+    }
+    return [dict create resistors $resistors units $units]
+}
+
+# Voltage of one node of a resistor network for each case, a case being a dict of held node voltages.
+# Only the probe's part of the network, cut at the held nodes, is solved.
+proc hand::network {resistors cases probe} {
+    set held [dict keys [lindex $cases 0]]
+    if {$probe in $held} {
+        return [lmap case $cases {dict get $case $probe}]
+    }
+
+    # nodes that the probe reaches without crossing a held node
+    set reach [dict create $probe 0]
+    set queue [list $probe]
+    set touches {}
+    while {[llength $queue]} {
+        set node [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        foreach resistor $resistors {
+            lassign $resistor name one two
+            if {$one ne $node && $two ne $node} {
+                continue
+            }
+            set other [expr {$one eq $node ? $two : $one}]
+            if {$other in $held} {
+                dict set touches $other 1
+            } elseif {![dict exists $reach $other]} {
+                dict set reach $other [dict size $reach]
+                lappend queue $other
+            }
+        }
+    }
+    if {[dict size $touches] == 0} {
+        error "node $probe reaches no held node"
+    }
+
+    # nodal equations, one right-hand column per case
+    set size [dict size $reach]
+    set width [expr {$size + [llength $cases]}]
+    set matrix [lrepeat $size [lrepeat $width 0.0]]
+    foreach resistor $resistors {
+        lassign $resistor name one two ohms
+        set conductance [expr {1.0 / $ohms}]
+        foreach {here there} [list $one $two $two $one] {
+            if {![dict exists $reach $here]} {
+                continue
+            }
+            set row [dict get $reach $here]
+            lset matrix $row $row [expr {[lindex $matrix $row $row] + $conductance}]
+            if {[dict exists $reach $there]} {
+                set column [dict get $reach $there]
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $conductance}]
+            } elseif {$there in $held} {
+                set column $size
+                foreach case $cases {
+                    lset matrix $row $column [expr {[lindex $matrix $row $column] + $conductance * [dict get $case $there]}]
+                    incr column
+                }
+            }
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-18} {
+            error "the network around $probe is singular"
+        }
+        if {$best != $pivot} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $best]
+            lset matrix $best $swap
+        }
+        set top [lindex $matrix $pivot]
+        set lead [lindex $top $pivot]
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set line [lindex $matrix $row]
+            set factor [expr {[lindex $line $pivot] / $lead}]
+            if {$factor == 0} {
+                continue
+            }
+            for {set column $pivot} {$column < $width} {incr column} {
+                lset line $column [expr {[lindex $line $column] - $factor * [lindex $top $column]}]
+            }
+            lset matrix $row $line
+        }
+    }
+    set target [dict get $reach $probe]
+    set volts {}
+    for {set case 0} {$case < [llength $cases]} {incr case} {
+        set solution [lrepeat $size 0.0]
+        for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+            set line [lindex $matrix $row]
+            set sum [lindex $line [expr {$size + $case}]]
+            for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+                set sum [expr {$sum - [lindex $line $column] * [lindex $solution $column]}]
+            }
+            lset solution $row [expr {$sum / [lindex $line $row]}]
+        }
+        lappend volts [lindex $solution $target]
+    }
+    return $volts
+}
+
+# Held port voltages of the bench for every code: bits high at vh, the rest at 0
+proc hand::ladder_cases {ports bits high} {
+    set cases {}
+    for {set code 0} {$code < 2 ** $bits} {incr code} {
+        set case {}
+        foreach port $ports {
+            if {[regexp {^b([0-9]+)$} $port -> bit]} {
+                dict set case $port [expr {($code >> $bit) & 1 ? $high : 0.0}]
+            } elseif {$port ne "out"} {
+                dict set case $port 0.0
+            }
+        }
+        dict set case 0 0.0
+        lappend cases $case
+    }
+    return $cases
+}
+
+# The ladder's DNL from the extracted resistors against the bench's tt run, code by code
+proc hand::r2r {report} {
+    variable r2rcell
+    variable r2rports
+    variable r2rdeck
+    variable r2rbits
+    variable r2rtemperature
+    variable r2rtolerance
+    variable corner
+    set folder [file dirname $report]
+    set row r2r_dnl
+
+    # Simulated, and the same run as the report's figure
+    report_figure $report spec.$row
+    set simulated [dnl::compute [r2r::codes [file join $folder spec r2r $corner run.log]]]
+    set reported [corner_value [file join $folder spec values.csv] $row $corner]
+    if {abs([dict get $simulated worst] - $reported) > 1e-5 * $reported + 1e-9} {
+        error "$row at $corner: the run log gives [format %.6g [dict get $simulated worst]], the report $reported; the log is from another run"
+    }
+
+    # Hand: the extracted resistors solved at every code
+    set circuit [subckt [file join $folder netlists $r2rcell.spice] $r2rcell]
+    if {[dict get $circuit ports] ne $r2rports} {
+        error "$r2rcell has ports [dict get $circuit ports], expected $r2rports"
+    }
+    set ladder [ladder_resistors $circuit $r2rtemperature]
+    set high [deck_parameter [deck_parameters $r2rdeck] vh $r2rdeck]
+    set volts [network [dict get $ladder resistors] [ladder_cases $r2rports $r2rbits $high] out]
+    set pairs {}
+    foreach value $volts {
+        lappend pairs [expr {[llength $pairs] / 2}] $value
+    }
+    set hand [dnl::compute $pairs]
+
+    # Code by code
+    set agrees 1
+    set largest 0.0
+    set at 0
+    set code 0
+    foreach ours [dict get $hand steps] theirs [dict get $simulated steps] {
+        set difference [expr {$theirs - $ours}]
+        if {abs($difference) >= $largest} {
+            set largest [expr {abs($difference)}]
+            set at $code
+        }
+        if {abs($difference) > $r2rtolerance} {
+            set agrees 0
+            puts [format "r2r_dnl %s code %d to %d: extracted %+.5f LSB, hand %+.5f LSB, difference %+.5f LSB: MISMATCH" \
+                $corner $code [expr {$code + 1}] $theirs $ours $difference]
+        }
+        incr code
+    }
+    set units [dict values [dict get $ladder units]]
+    set wiring [llength [lsearch -all -index 0 -glob [dict get $ladder resistors] r*]]
+    puts [format "r2r_dnl %s: extracted %.5f LSB at code %d, hand %.5f LSB at code %d (units of %s ohm, %d wiring resistors), largest difference %.5f LSB at code %d, limit %.2f LSB: %s" \
+        $corner [dict get $simulated worst] [dict get $simulated worstcode] [dict get $hand worst] \
+        [dict get $hand worstcode] [join [lmap unit $units {format %.1f $unit}] {, }] $wiring $largest $at \
+        $r2rtolerance [verdict $agrees]]
+    return $agrees
+}
+
 proc hand::main {arguments} {
     variable root
-    set checks {ron cap pair mirror}
+    set checks {ron cap pair mirror r2r}
     if {[llength $arguments] < 1 || [lindex $arguments 0] ni $checks || [llength $arguments] > 2} {
-        error "usage: hand.tcl ron|cap|pair|mirror ?report.json?"
+        error "usage: hand.tcl ron|cap|pair|mirror|r2r ?report.json?"
     }
     set report [file join $root build signoff prims report.json]
     if {[llength $arguments] == 2} {

@@ -101,7 +101,7 @@ test cap-area-missing {a report without the cell's area fails} -body {
 
 test usage {an unknown check is refused} -body {
     hand::main {nothing}
-} -returnCodes error -result {usage: hand.tcl ron|cap|pair|mirror ?report.json?}
+} -returnCodes error -result {usage: hand.tcl ron|cap|pair|mirror|r2r ?report.json?}
 
 # Pair and mirror, on made-up netlists in a scratch folder
 set hand_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] hand_test_[pid]]
@@ -451,6 +451,233 @@ test mirror-whole {the mirror check agrees on a made-up extraction} -body {
         set hand::spice $saved
     }
 } -result 1
+
+# R-2R ladder: kit equations, nodal solution, bench log and the whole check
+set r2r_cases [file join $hand::root tests cases]
+
+test kit-value {names, functions, node voltages read as 0 and division in floating point} -body {
+    set scope {l 30 w 1.41 half {'1/2'}}
+    lmap text {{l-0.0592} {2*v(a,b)+max(1,half)} {sqrt(w*l)**2} {agauss(3,1,1)*gauss(1,0.1,1)}} {
+        format %.6g [hand::spice_value $text $scope]
+    }
+} -result {29.9408 1 42.3 3}
+
+test kit-value-unknown {a name that is not defined fails} -body {
+    hand::spice_value {l*rs} {l 30}
+} -returnCodes error -result {'l*rs' uses rs, which is not defined}
+
+test kit-value-function {a function outside the known set fails} -body {
+    hand::spice_value {limit(l,1,2)} {l 30}
+} -returnCodes error -result {'limit(l,1,2)' calls limit, which the hand calculation does not know}
+
+test kit-value-loop {a name defined by itself fails} -body {
+    hand::spice_value {a+1} {a {b*2} b {a}}
+} -returnCodes error -result {a is defined by itself}
+
+test kit-value-garbled {text that is no expression fails} -body {
+    hand::spice_value {l $ 2} {l 30}
+} -returnCodes error -result {'l $ 2' cannot be read at '$ 2'}
+
+test kit-assignments {values run up to the next name, braces and sums kept} -body {
+    hand::assignments {leff = {l-0.0592} bp2 = -0.1228 rs = {2000.0+corner_factor*0.0} + mc*gauss(0,0.04,1)}
+} -result {leff {{l-0.0592}} bp2 -0.1228 rs {{2000.0+corner_factor*0.0} + mc*gauss(0,0.04,1)}}
+
+# One unit at tnom: body 2000 ohm/sq over 29.9408 by 1.354 um, two heads of 188.2/2.764 ohm
+test kit-unit {a 1.41 x 30 um unit by the model's equations at 25 C} -body {
+    format %.3f [hand::kit_resistance sky130_fd_pr__res_xhigh_po_1p41 {l 30} 25]
+} -result [format %.3f [expr {2000 * 29.9408 / 1.354 + 2 * 188.2 / 2.764}]]
+
+test kit-unit-warm {the model cards' temperature coefficients at 27 C} -body {
+    format %.3f [hand::kit_resistance sky130_fd_pr__res_xhigh_po_1p41 {l 30} 27]
+} -result [format %.3f [expr {2000 * 29.9408 / 1.354 * (1 + (-1.47e-3 - 5e-7 * 2000) * 2 + 2.7e-6 * 4)
+    + 2 * 188.2 / 2.764 * (1 - 4.3e-4 * 2 - 1.3e-5 * 4)}]]
+
+test kit-unit-ngspice {ngspice gives the same unit at 25 C and 1 mV} -body {
+    set deck [join [list "* one unit" [hand::kit_models] ".temp 25" "v1 a 0 1m" \
+        "x1 a 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=30" \
+        .control "set num_threads=1" "set numdgt=10" op "let unit_ohm = 1m / abs(i(v1))" "print unit_ohm" .endc .end] \n]
+    set simulated [hand::printed [hand::simulate $deck "one unit"] unit_ohm "one unit"]
+    set hand [hand::kit_resistance sky130_fd_pr__res_xhigh_po_1p41 {l 30} 25]
+    expr {abs($simulated / $hand - 1) < 1e-5}
+} -result 1
+
+test kit-unknown-model {a resistor that the kit does not have fails} -body {
+    hand::kit_resistance sky130_fd_pr__res_nokit {l 30} 27
+} -returnCodes error -match glob -result {no kit subcircuit sky130_fd_pr__res_nokit in *}
+
+# Nodal solution. At out: (1 - v)/1k - v/2k + (0.5 - v)/2k = 0 gives 0.625 V, and with a at 0 and b at 1 V, 0.25 V.
+set r2r_held {{a 1.0 b 0.5 0 0.0} {a 0.0 b 1.0 0 0.0}}
+
+test network-three {three resistors about one node, two cases at once} -body {
+    set circuit [hand::subckt [file join $r2r_cases r2r_three.spice] three]
+    set volts [hand::network [dict get [hand::ladder_resistors $circuit 27] resistors] $r2r_held out]
+    lmap value $volts {format %.6f $value}
+} -result {0.625000 0.250000}
+
+test network-pieces {a resistor in two pieces and a capacitor change nothing} -body {
+    set circuit [hand::subckt [file join $r2r_cases r2r_three.spice] pieces]
+    set volts [hand::network [dict get [hand::ladder_resistors $circuit 27] resistors] $r2r_held out]
+    lmap value $volts {format %.6f $value}
+} -result {0.625000 0.250000}
+
+test network-floating {a probe that reaches no held node fails} -body {
+    set circuit [hand::subckt [file join $r2r_cases r2r_three.spice] floating]
+    hand::network [dict get [hand::ladder_resistors $circuit 27] resistors] $r2r_held out
+} -returnCodes error -result {node out reaches no held node}
+
+test network-garbled {a wiring resistor without a number fails} -body {
+    hand::ladder_resistors [hand::subckt [file join $r2r_cases r2r_three.spice] garbled] 27
+} -returnCodes error -result {cannot read the wiring resistor 'rw2 out 0 two'}
+
+test network-stranger {a device that is no unit fails} -body {
+    hand::ladder_resistors [hand::subckt [file join $r2r_cases r2r_three.spice] stranger] 27
+} -returnCodes error -match glob -result {'m1 out a 0 0 *' is neither a unit, a wiring resistor nor a capacitor}
+
+test network-missing {a missing netlist fails} -body {
+    hand::subckt [file join $r2r_cases no_such.spice] r2r_b5_d2
+} -returnCodes error -match glob -result {no netlist at *}
+
+test network-garbled-unit {a unit with a garbled length fails} -body {
+    hand::ladder_resistors [hand::subckt [file join $r2r_cases r2r_ladder_garbled.spice] r2r_b5_d2] 27
+} -returnCodes error -result {cannot read 'l=x30' of x9}
+
+# MSB 2R drawn as R: out = (lower code / 16 + 2 b4) / 3, so the LSB is 47/1488, the MSB step
+# is 527/1488 (DNL 480/47) and every other step 31/1488 (DNL -16/47).
+test ladder-msb-fault {the planted MSB fault gives its hand-derived DNL} -body {
+    set circuit [hand::subckt [file join $r2r_cases r2r_ladder_msb.spice] r2r_b5_d2]
+    set volts [hand::network [dict get [hand::ladder_resistors $circuit 27] resistors] \
+        [hand::ladder_cases $hand::r2rports 5 1.0] out]
+    set pairs {}
+    foreach value $volts {
+        lappend pairs [expr {[llength $pairs] / 2}] $value
+    }
+    set result [dnl::compute $pairs]
+    set others [lsort -unique [lmap step [lreplace [dict get $result steps] 15 15] {format %.6f $step}]]
+    list [format %.6f [dict get $result worst]] [dict get $result worstcode] $others
+} -result [list [format %.6f [expr {480.0 / 47}]] 15 [format %.6f [expr {-16.0 / 47}]]]
+
+test ladder-cases {bits held at the high level, the other ports at 0, out left free} -body {
+    set case [lindex [hand::ladder_cases $hand::r2rports 5 1.0] 19]
+    lmap port {b0 b1 b2 b3 b4 term dum sub 0} {dict get $case $port}
+} -result {1.0 1.0 0.0 0.0 1.0 0.0 0.0 0.0 0.0}
+
+# Bench log and post script
+test r2r-log {the log's 32 codes, ngspice's other lines skipped} -body {
+    set pairs [r2r::codes [file join $r2r_cases r2r_run.txt]]
+    list [expr {[llength $pairs] / 2}] [lrange $pairs 0 3] [lrange $pairs end-1 end]
+} -result {32 {0 0 1 0.03125} {31 0.96875}}
+
+test r2r-log-short {31 codes fail} -body {
+    r2r::codes [file join $r2r_cases r2r_run_short.txt]
+} -returnCodes error -match glob -result {*gives 31 code lines, expected each of 0 to 31 once}
+
+test r2r-log-garbled {a value with its unit fails} -body {
+    r2r::codes [file join $r2r_cases r2r_run_garbled.txt]
+} -returnCodes error -match glob -result {*line * is not a code and an output: r2r_code 7 0.21875V}
+
+test r2r-log-cut {a code line without its value fails} -body {
+    r2r::codes [file join $r2r_cases r2r_run_cut.txt]
+} -returnCodes error -match glob -result {*is not a code and an output: r2r_code 20}
+
+test r2r-log-missing {a missing log fails} -body {
+    r2r::codes [file join $r2r_cases no_such.log]
+} -returnCodes error -match glob -result {no run log at *}
+
+proc r2r_post {log} {
+    set folder [file join $::hand_scratch post_[file rootname [file tail $log]]]
+    file mkdir $folder
+    file copy -force $log [file join $folder run.log]
+    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $hand::root benches r2r_post.tcl] 2>@1} output]
+    if {$saved eq ""} {
+        unset ::env(SIGNOFF_DIR)
+    } else {
+        set ::env(SIGNOFF_DIR) $saved
+    }
+    return [list $status $output]
+}
+
+test r2r-post {equal steps print zero DNL} -body {
+    r2r_post [file join $r2r_cases r2r_run.txt]
+} -result {0 {dnl_lsb = 0
+monotonic = 1
+worst_code = 0}}
+
+test r2r-post-short {the post script exits non-zero on 31 codes} -body {
+    lindex [r2r_post [file join $r2r_cases r2r_run_short.txt]] 0
+} -result 1
+
+test r2r-post-garbled {and on an unparsed value} -body {
+    r2r_post [file join $r2r_cases r2r_run_garbled.txt]
+} -match glob -result {1 {r2r_post: *not a code and an output: r2r_code 7 0.21875V*}}
+
+# Whole check on made-up extractions, the log made by the bench deck itself
+proc r2r_log {netlist} {
+    set body {}
+    foreach line [lrange [split [hand::read_text $hand::r2rdeck "bench deck"] \n] 1 end] {
+        if {[string tolower [string trim $line]] eq ".end"} {
+            break
+        }
+        lappend body $line
+    }
+    set channel [file tempfile deckfile r2r_test.sp]
+    puts $channel [join [list "* r2r bench on $netlist" [hand::kit_models] ".temp 27" ".include $netlist" {*}$body .end] \n]
+    close $channel
+    set output [exec ngspice -n -b -D ngbehavior=hsa $deckfile 2>@1]
+    file delete $deckfile
+    return $output
+}
+
+proc r2r_run {name netlist simulated} {
+    hand_file $name/netlists/r2r_b5_d2.spice [hand::read_text $netlist netlist]
+    set log [hand_file $name/spec/r2r/tt/run.log [r2r_log $simulated]]
+    set worst [format %.6g [dict get [dnl::compute [r2r::codes $log]] worst]]
+    hand_file $name/spec/values.csv "row,where,value,unit,netlist\nr2r_dnl,tt,$worst,LSB,layout"
+    return [hand_file $name/report.json "{\"figures\": {\"spec.r2r_dnl\": $worst}}"]
+}
+
+set r2r_good [file join $r2r_cases r2r_ladder.spice]
+set r2r_fault [file join $r2r_cases r2r_ladder_msb.spice]
+
+test r2r-whole {the hand DNL of a made-up extraction agrees with the bench's} -body {
+    hand::r2r [r2r_run r2r_good $r2r_good $r2r_good]
+} -result 1
+
+test r2r-whole-mismatch {a log from the MSB fault against the good netlist fails} -body {
+    hand::r2r [r2r_run r2r_fault $r2r_good $r2r_fault]
+} -result 0
+
+test r2r-whole-stale {a log that is not the report's run fails} -body {
+    hand_file r2r_good/spec/values.csv "row,where,value,unit,netlist\nr2r_dnl,tt,0.0123,LSB,layout"
+    hand::r2r [file join $hand_scratch r2r_good report.json]
+} -returnCodes error -match glob -result {r2r_dnl at tt: the run log gives *, the report 0.0123; the log is from another run}
+
+test r2r-whole-missing-log {a missing run log fails} -body {
+    file delete [file join $hand_scratch r2r_fault spec r2r tt run.log]
+    hand::r2r [file join $hand_scratch r2r_fault report.json]
+} -returnCodes error -match glob -result {no run log at *}
+
+test r2r-whole-missing-netlist {a missing netlist fails} -body {
+    set report [r2r_run r2r_nonetlist $r2r_good $r2r_good]
+    file delete [file join $hand_scratch r2r_nonetlist netlists r2r_b5_d2.spice]
+    hand::r2r $report
+} -returnCodes error -match glob -result {no netlist at *}
+
+test r2r-whole-missing-report {a missing report fails} -body {
+    hand::r2r [file join $hand_scratch r2r_none report.json]
+} -returnCodes error -match glob -result {no report at *}
+
+test r2r-whole-garbled-log {a garbled line in the run log fails} -body {
+    file copy -force [file join $r2r_cases r2r_run_garbled.txt] [file join $hand_scratch r2r_nonetlist spec r2r tt run.log]
+    hand::r2r [file join $hand_scratch r2r_nonetlist report.json]
+} -returnCodes error -match glob -result {*is not a code and an output: r2r_code 7 0.21875V}
+
+test r2r-whole-garbled-netlist {a garbled line in the netlist fails} -body {
+    set report [r2r_run r2r_garbled $r2r_good $r2r_good]
+    file copy -force [file join $r2r_cases r2r_ladder_garbled.spice] [file join $hand_scratch r2r_garbled netlists r2r_b5_d2.spice]
+    hand::r2r $report
+} -returnCodes error -result {cannot read 'l=x30' of x9}
 
 file delete -force $hand_scratch
 

@@ -91,7 +91,7 @@ foreach {case bits dummies} {1 5 2 2 1 0 3 8 2} {
         close $handle
         set written [lsort -unique [lmap line $lines {regexp -inline {l=\S+} $line}]]
         list [llength $bodies] [llength $lines] $lengths $written
-    } -result [list [expr {3 * $bits + 1 + 2 * $dummies}] [expr {3 * $bits + 1 + 2 * $dummies}] 30 l=30]
+    } -result [list [expr {3 * $bits + 1 + 2 * $dummies}] [expr {3 * $bits + 1 + 2 * $dummies}] 50 l=50]
 }
 
 test r2r-spice-nets {every ladder node and pin in the 5-bit netlist} -body {
