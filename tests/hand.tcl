@@ -104,24 +104,9 @@ proc hand::finger_current {w l} {
         "print finger_a" \
         ".endc" \
         ".end"] \n]
-    set channel [file tempfile deckfile ron_hand.sp]
-    puts $channel $deck
-    close $channel
-
-    # Skip any .spiceinit so a local one cannot change the models' behaviour.
-    set failed [catch {exec ngspice -n -b -D ngbehavior=hsa $deckfile 2>@1} output]
-    file delete $deckfile
-    if {$failed} {
-        error "ngspice failed on one finger: [string trim $output]"
-    }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            error "ngspice reported: [string trim $line]"
-        }
-    }
-    if {![regexp -line {^finger_a = (\S+)$} $output -> current]
-            || ![string is double -strict $current] || $current <= 0} {
-        error "ngspice printed no finger current:\n$output"
+    set current [printed [simulate $deck "one finger"] finger_a]
+    if {$current <= 0} {
+        error "ngspice gave a finger current of $current"
     }
     return $current
 }

@@ -157,12 +157,8 @@ proc hav::caparray {args} {
 
 # side and count of the MiM units of a saved array, from its instances
 proc hav::capuse {name} {
-    set path [file join $hav::build mag $name.mag]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set counts {}
-    foreach {- cell kind} [regexp -all -inline -line {^use (\S+) +(unit|dummy)_r\d+_c\d+(?:_k)?(?: \S+)?$} $text] {
+    foreach {- cell kind} [regexp -all -inline -line {^use (\S+) +(unit|dummy)_r\d+_c\d+(?:_k)?(?: \S+)?$} [magtext $name]] {
         dict incr counts [list $cell $kind]
     }
     return $counts
@@ -182,34 +178,22 @@ proc hav::platesize {cell layer} {
 # The top plate of each device comes first. A second-layer unit has its top
 # plate on the bottom-plate net and its bottom on the top-plate net.
 proc hav::writecapspice {name ports info stackinfo} {
-    set lines [list "* $name, written by hav from its layout" ".subckt $name [join $ports]"]
-    set index 0
+    set devices {}
     dict for {key count} [capuse $name] {
         lassign $key cell kind
         if {$cell eq [dict get $info leaf]} {
-            set model [dict get $info model]
-            set plate [dict get $info plate]
+            set layer $info
             set nodes [expr {$kind eq "unit" ? "top bot" : "bot bot"}]
         } elseif {$cell eq [dict get $stackinfo leaf]} {
-            set model [dict get $stackinfo model]
-            set plate [dict get $stackinfo plate]
+            set layer $stackinfo
             set nodes "bot [expr {$kind eq "unit" ? "top" : "bot"}]"
         } else {
             continue
         }
-        lassign [platesize $cell $plate] w l
-        lappend lines "X$index $nodes $model w=$w l=$l m=$count"
-        incr index
+        lassign [platesize $cell [dict get $layer plate]] w l
+        lappend devices "$nodes [dict get $layer model] w=$w l=$l m=$count"
     }
-    if {$index == 0} {
-        fail hav::writecapspice "$name holds no MiM unit"
-    }
-    lappend lines ".ends"
-    set path [file join $hav::build spice $name.spice]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [subckt $name $ports $devices]
 }
 
 # The cell's area as a SPICE parameter, for benches that divide by it.

@@ -324,12 +324,8 @@ proc hav::gatepad {x0 x1 near cy side {via 1}} {
 
 # devices of a matched cell by instance letter, from the saved layout
 proc hav::matcheduse {name} {
-    set path [file join $hav::build mag $name.mag]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set counts {}
-    foreach {- cell letter} [regexp -all -inline -line {^use (hav_[np]fin_\S+) +([ABD])_r\d+_-?\d+(?: \S+)?$} $text] {
+    foreach {- cell letter} [regexp -all -inline -line {^use (hav_[np]fin_\S+) +([ABD])_r\d+_-?\d+(?: \S+)?$} [magtext $name]] {
         dict incr counts [list $cell $letter]
     }
     return $counts
@@ -337,23 +333,13 @@ proc hav::matcheduse {name} {
 
 # one device line per finger cell and letter, terminals from a map of letters
 proc hav::writematchedspice {name ports model terminals} {
-    set lines [list "* $name, written by hav from its layout" ".subckt $name [join $ports]"]
-    set index 0
+    set devices {}
     dict for {key count} [matcheduse $name] {
         lassign $key cell letter
         lassign [gatesize $cell] w l
-        lappend lines "X$index [dict get $terminals $letter] $model w=$w l=$l nf=1 m=$count"
-        incr index
+        lappend devices "[dict get $terminals $letter] $model w=$w l=$l nf=1 m=$count"
     }
-    if {$index == 0} {
-        fail hav::writematchedspice "$name holds no finger"
-    }
-    lappend lines ".ends"
-    set path [file join $hav::build spice $name.spice]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [subckt $name $ports $devices]
 }
 
 # W and L of a matched command in internal units, checked

@@ -202,29 +202,17 @@ proc hav::r2r {args} {
 
 # one line per unit, its nets read from the instance names of the saved cell
 proc hav::writeladderspice {name ports info outnode} {
-    set path [file join $hav::build mag $name.mag]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [magtext $name]
     load [dict get $info leaf] -silent
     lassign [extent [dict get $info body]] x0 y0 x1 y1
+
     # the kit's length runs between the contacts' front ends, 0.08 um into each
     set l [um [expr {$y1 - $y0 + round([dict get $info lextra] / $hav::grid)}]]
 
-    set lines [list "* $name, written by hav from its layout" ".subckt $name [join $ports]"]
-    set index 0
+    set devices {}
     foreach {- top bottom} [regexp -all -inline -line "^use [dict get $info leaf] +R\\d+_(\\w+?)_(\\w+)(?: \\S+)?$" $text] {
         set nets [lmap net [list $top $bottom] {expr {$net eq "n$outnode" ? "out" : $net}}]
-        lappend lines "X$index [join $nets] sub [dict get $info model] l=$l"
-        incr index
+        lappend devices "[join $nets] sub [dict get $info model] l=$l"
     }
-    if {$index == 0} {
-        fail hav::writeladderspice "$name holds no resistor unit"
-    }
-    lappend lines ".ends"
-    set path [file join $hav::build spice $name.spice]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [subckt $name $ports $devices]
 }

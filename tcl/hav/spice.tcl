@@ -1,16 +1,37 @@
 # SPICE views written from what a layout holds
 
-# finger cells used by a saved cell, with their instance counts
-proc hav::fingeruse {name} {
-    set path [file join $hav::build mag $name.mag]
-    set handle [open $path]
+# text of a saved cell
+proc hav::magtext {name} {
+    set handle [open [file join $hav::build mag $name.mag]]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Write a subcircuit from its device lines, which must not be empty.
+proc hav::subckt {name ports devices} {
+    if {![llength $devices]} {
+        fail hav::subckt "$name holds no device"
+    }
+    set lines [list "* $name, written by hav from its layout" ".subckt $name [join $ports]"]
+    set index 0
+    foreach device $devices {
+        lappend lines "X$index $device"
+        incr index
+    }
+    lappend lines ".ends"
+    set path [file join $hav::build spice $name.spice]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+# finger cells used by a saved cell, with their instance counts
+proc hav::fingeruse {name} {
     set counts {}
-    foreach line [split $text \n] {
-        if {[regexp {^use (hav_[np]fin_\S+) } $line -> cell]} {
-            dict incr counts $cell
-        }
+    foreach {- cell} [regexp -all -inline -line {^use (hav_[np]fin_\S+) } [magtext $name]] {
+        dict incr counts $cell
     }
     return $counts
 }
@@ -29,21 +50,12 @@ proc hav::gatesize {cell} {
 
 # One subcircuit for a cell whose fingers all join the same terminals.
 proc hav::writespice {name ports model terminals} {
-    set lines [list "* $name, written by hav from its layout" ".subckt $name [join $ports]"]
-    set index 0
+    set devices {}
     dict for {cell count} [fingeruse $name] {
         lassign [gatesize $cell] w l
-        lappend lines "X$index [join $terminals] $model w=$w l=$l nf=1 m=$count"
-        incr index
+        lappend devices "[join $terminals] $model w=$w l=$l nf=1 m=$count"
     }
-    if {$index == 0} {
-        fail hav::writespice "$name holds no finger"
-    }
-    lappend lines ".ends"
-    set path [file join $hav::build spice $name.spice]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
+    set path [subckt $name $ports $devices]
     load $name -silent
     return $path
 }
