@@ -19,11 +19,7 @@ proc hav::caparray {args} {
     # every argument is checked before anything is drawn
     variable capunits
     variable capstack
-    set unit [dict get $options -unit]
-    if {![dict exists $capunits $unit]} {
-        fail $command "unknown unit $unit (known: [join [dict keys $capunits] {, }])"
-    }
-    set info [dict get $capunits $unit]
+    set info [choose $command unit $capunits [dict get $options -unit]]
     set rows [count $command "row count" [dict get $options -rows] 1]
     set cols [count $command "column count" [dict get $options -cols] 1]
     set shield [dict get $options -shield]
@@ -166,13 +162,7 @@ proc hav::capuse {name} {
 
 # W and L in um of a unit leaf, measured on its plate
 proc hav::platesize {cell layer} {
-    load $cell -silent
-    set plate [extent $layer]
-    if {$plate eq {}} {
-        fail hav::platesize "unit $cell has no $layer plate"
-    }
-    lassign $plate x0 y0 x1 y1
-    return [list [um [expr {$x1 - $x0}]] [um [expr {$y1 - $y0}]]]
+    return [measured $cell $layer "$layer plate"]
 }
 
 # The top plate of each device comes first. A second-layer unit has its top

@@ -52,12 +52,28 @@ proc hav::options {command usage defaults arguments} {
     return $values
 }
 
+# the entry of a table of devices or units, or a one-line error
+proc hav::choose {command what table name} {
+    if {![dict exists $table $name]} {
+        fail $command "unknown $what $name (known: [join [dict keys $table] {, }])"
+    }
+    return [dict get $table $name]
+}
+
 proc hav::devinfo {command name} {
     variable devices
-    if {![dict exists $devices $name]} {
-        fail $command "unknown device $name (known: [join [dict keys $devices] {, }])"
+    return [choose $command device $devices $name]
+}
+
+# width and height in um of a layer's extent in a cell
+proc hav::measured {cell layer what} {
+    load $cell -silent
+    set bounds [extent $layer]
+    if {$bounds eq {}} {
+        fail hav::measured "$cell has no $what"
     }
-    return [dict get $devices $name]
+    lassign $bounds x0 y0 x1 y1
+    return [list [um [expr {$x1 - $x0}]] [um [expr {$y1 - $y0}]]]
 }
 
 # a length in um on the 5 nm grid, returned in internal units

@@ -49,11 +49,7 @@ proc hav::r2r {args} {
     }
 
     variable resunits
-    set unit [dict get $options -unit]
-    if {![dict exists $resunits $unit]} {
-        fail $command "unknown unit $unit (known: [join [dict keys $resunits] {, }])"
-    }
-    set info [dict get $resunits $unit]
+    set info [choose $command unit $resunits [dict get $options -unit]]
     set bits [count $command "bit count" [dict get $options -bits] 1]
     set dummies [count $command "dummy count" [dict get $options -dummies] 0]
     if {![file readable [file join $hav::root leaf [dict get $info leaf].mag]]} {

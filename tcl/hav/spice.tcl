@@ -39,13 +39,7 @@ proc hav::fingeruse {name} {
 # W and L in um of a finger cell, measured on its gate
 proc hav::gatesize {cell} {
     set fet [expr {[string match hav_nfin_* $cell] ? "mvnfet" : "mvpfet"}]
-    load $cell -silent
-    set gate [extent $fet]
-    if {$gate eq {}} {
-        fail hav::gatesize "finger $cell has no gate"
-    }
-    lassign $gate x0 y0 x1 y1
-    return [list [um [expr {$y1 - $y0}]] [um [expr {$x1 - $x0}]]]
+    return [lreverse [measured $cell $fet gate]]
 }
 
 # One subcircuit for a cell whose fingers all join the same terminals.
