@@ -6,8 +6,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIGS := prims pulser
 CELL ?= sw_p_w40_f8_l0p5_rn
 CORNER ?= tt
-BENCH ?= switch
+BENCH ?=
 CONFIG := $(if $(filter pulser,$(CELL)),pulser,prims)
+
+# names listed under a TOML table header in a file
+tables = $(shell awk '/^\[\[/{inside = ($$0 == "[[$(1)]]")} inside && /^name = /{gsub(/"/, "", $$3); print $$3}' $(2))
 
 .PHONY: all prims ringcheck test hand check signoff pending pictures drc lvs pex sim clean
 
@@ -67,8 +70,15 @@ drc lvs:
 pex:
 	signoff extract signoff/$(CONFIG).toml $(CELL)
 
+# CORNER is a corner's name, or a process that stands for each of its corners
 sim:
-	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
+	@corners="$(filter $(CORNER) $(CORNER)_%,$(call tables,corner,signoff/$(CONFIG).limits.toml))"; \
+	benches="$(or $(BENCH),$(call tables,bench,signoff/$(CONFIG).toml))"; \
+	[ -n "$$corners" ] || { echo "no corner $(CORNER) in signoff/$(CONFIG).limits.toml"; exit 1; }; \
+	[ -n "$$benches" ] || { echo "no bench in signoff/$(CONFIG).toml"; exit 1; }; \
+	for bench in $$benches; do for corner in $$corners; do \
+		signoff sim signoff/$(CONFIG).toml $$bench --corner $$corner || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

@@ -40,8 +40,8 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 | `make test` | the tcltest suite in tests/, inside Magic |
 | `make ringcheck` | the guard-ring check on every example instance |
 | `make pictures` | redraws the PNGs of the examples in doc/pictures from Magic's GDS |
-| `make check` | all of the above, then `signoff run` on every configuration and the hand calculations of the switch's on-resistance and the array's density |
-| `make drc lvs pex sim CELL=... CORNER=...` | thin calls of `signoff` for one check, extraction or bench |
+| `make check` | `make prims`, `make test` and `make ringcheck`, then `signoff run` on every configuration and the hand calculations of every primitive row (`make hand`) |
+| `make drc lvs pex sim CELL=... CORNER=...` | thin calls of `signoff` for one check, extraction or bench; `sim` runs every bench of the cell's configuration, or `BENCH=...`, at the corner or at every corner of a process (`CORNER=ss`) |
 
 ## Tools
 
@@ -50,7 +50,7 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 | `signoff` | the project's sign-off: DRC, LVS, extraction and every figure of the specification. Only a last line of SIGNOFF PASS is signed off. |
 | Magic 8.3 | the generators, the ring check and the tests |
 | ngspice | the benches and the hand calculations |
-| netgen, KLayout | used by signoff |
+| netgen, KLayout | used by signoff; KLayout also draws the pictures |
 | tclsh with tcllib | the own scripts |
 | the SKY130 PDK (sky130A) in $PDK_ROOT | devices, models and rules |
 
