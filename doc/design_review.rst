@@ -66,11 +66,9 @@ test or run that will cover the finding, and the step of the order of work
      - Finger leaves are stretched along marked lines to each (W, L) in
        build/. The SPICE is written from what was placed, and sizes below the
        minimum or off the grid are refused (section "Layout generators").
-     - The prims LVS on the fixed list of switch instances, and the
-       generator's argument and finger-derivation tests in tests/. Step 1
-       (this release's foundation) adds them. The list grows with each
-       command to at least 20 parameter sets, and the hav::pair example joins
-       it in step 2.
+     - The prims LVS on the fixed list of 25 instances of the five primitive
+       commands, both README examples of this finding among them, and the
+       generators' argument, finger-derivation and SPICE tests in tests/.
    * - 5
      - Device limits were measured only in steady state. With an LDO that
        only just met its rows, power-up with EN pulsing took V_DDR to 1.79 to
