@@ -214,3 +214,11 @@ test matched-ring {pairs and mirrors pass the ring check} -body {
     list [hav::ringcheck [hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p]] \
         [hav::ringcheck [hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -ring n]]
 } -result {10 12}
+
+test strip-roles-1 {single fingers A B B A: sources between the devices} -body {
+    hav::striproles {A B B A}
+} -result {A S B S A}
+
+test strip-roles-2 {a row whose devices change on strips of both parities has no roles} -body {
+    hav::striproles {B B A B B}
+} -result {}

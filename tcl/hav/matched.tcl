@@ -176,8 +176,12 @@ proc hav::matchedcell {command name finger rows dummies ring tied} {
         set first [expr {3 * $index}]
         set lowest [expr {$busbottom + $first * $track}]
         set highest [expr {$lowest + 2 * $track + 74}]
+        set roles [striproles $row]
+        if {$roles eq {}} {
+            fail $command "row [join $row {}] changes device on a drain strip"
+        }
         set j 0
-        foreach role [striproles $row] {
+        foreach role $roles {
             set cx0 [expr {$mx0 + $j * $pitch}]
             set cx1 [expr {$mx1 + $j * $pitch}]
             if {$down} {
