@@ -104,7 +104,7 @@ proc hand::finger_current {w l} {
         "print finger_a" \
         ".endc" \
         ".end"] \n]
-    set current [printed [simulate $deck "one finger"] finger_a]
+    set current [printed [simulate $deck "one finger"] finger_a "one finger"]
     if {$current <= 0} {
         error "ngspice gave a finger current of $current"
     }

@@ -681,6 +681,11 @@ test r2r-whole-garbled-netlist {a garbled line in the netlist fails} -body {
 
 file delete -force $hand_scratch
 
+test finger-current {one 5 x 0.5 um finger of the switch at the bench's bias} -body {
+    set current [hand::finger_current 5 0.5]
+    expr {$current > 60e-6 && $current < 80e-6 ? "in range" : $current}
+} -result {in range}
+
 # Alone, exit non-zero on a failure because cleanupTests does not. Under all.tcl, leave the totals to it.
 if {[info script] eq $::argv0} {
     set failed [expr {$::tcltest::numTests(Failed) > 0}]
