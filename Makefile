@@ -60,9 +60,13 @@ pictures: build/prims.cells
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: prims test ringcheck
-	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
-		$(MAKE) --no-print-directory pending; exit $$status
+# every step runs, so a failing test still leaves the sign-off and the pending list
+check: prims
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory ringcheck || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 drc lvs:
 	signoff run signoff/$(CONFIG).toml --only $@ -v
