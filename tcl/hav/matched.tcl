@@ -274,12 +274,7 @@ proc hav::matchedcell {command name finger rows dummies ring tied} {
     }
 
     # ring, then the dummy plates run out to it
-    select top cell
-    lassign [box values] bx0 by0 bx1 by1
-    select clear
-    set clearance 80
-    set outer [drawring $ring $segment [list [expr {$bx0 - $clearance}] [expr {$by0 - $clearance}] \
-        [expr {$bx1 + $clearance}] [expr {$by1 + $clearance}]]]
+    set outer [drawring $ring $segment [around 80]]
     lassign $outer ox0 oy0 ox1 oy1
     set width [lindex $segment 1]
     foreach plate $plates {
@@ -291,11 +286,7 @@ proc hav::matchedcell {command name finger rows dummies ring tied} {
         }
         rect metal1 $x0 $y0 $x1 $y1
     }
-    if {$ring eq "n"} {
-        rect nwell [expr {$ox0 - 66}] [expr {$oy0 - 66}] [expr {$ox1 + 66}] [expr {$oy1 + 66}]
-    }
-    set tie [list $ox0 [expr {$oy0 + 12}] [expr {$ox0 + 82}] [expr {$oy0 + 70}]]
-    rect metal1 {*}$tie
+    set tie [ringtie $outer]
 
     # pin places on row 0: drain A, source and drain B tracks, then straps
     set places [dict create]

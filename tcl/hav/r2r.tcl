@@ -163,15 +163,7 @@ proc hav::r2r {args} {
     }
 
     # guard ring on the substrate pin
-    select top cell
-    lassign [box values] bx0 by0 bx1 by1
-    select clear
-    set clearance 100
-    set outer [drawring p $segment [list [expr {$bx0 - $clearance}] [expr {$by0 - $clearance}] \
-        [expr {$bx1 + $clearance}] [expr {$by1 + $clearance}]]]
-    lassign $outer ox0 oy0
-    set tie [list $ox0 [expr {$oy0 + 12}] [expr {$ox0 + 82}] [expr {$oy0 + 70}]]
-    rect metal1 {*}$tie
+    set tie [ringtie [drawring p $segment [around 100]]]
 
     # pins: out, the bits, term, dum, then sub, each on its upper track
     set ports [list out]

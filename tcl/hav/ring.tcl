@@ -15,7 +15,8 @@ proc hav::segment {command type} {
 # Place a ring of tap type p or n around the inner rectangle, grown to whole
 # segments. The ring keeps the inner rectangle's right and bottom edges and
 # takes up the rounding on the left and top, where the gate pad and drain
-# bus are. Returns the ring's outer rectangle.
+# bus are. An n ring gets an n-well over all of it. Returns the ring's outer
+# rectangle.
 proc hav::drawring {type segment inner} {
     lassign $segment length width
     lassign $inner x0 y0 x1 y1
@@ -40,5 +41,26 @@ proc hav::drawring {type segment inner} {
     place $corner $x1 [expr {$y0 - $width}] 0 ring_c1
     place $corner $x1 $y1 0 ring_c2
     place $corner [expr {$x0 - $width}] $y1 0 ring_c3
-    return [list [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}]]
+    set outer [list [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] [expr {$y1 + $width}]]
+    if {$type eq "n"} {
+        lassign $outer ox0 oy0 ox1 oy1
+        rect nwell [expr {$ox0 - 66}] [expr {$oy0 - 66}] [expr {$ox1 + 66}] [expr {$oy1 + 66}]
+    }
+    return $outer
+}
+
+# met1 in the parent over the ring's lower left corner, where the ring's pin goes
+proc hav::ringtie {outer} {
+    lassign $outer ox0 oy0
+    set tie [list $ox0 [expr {$oy0 + 12}] [expr {$ox0 + 82}] [expr {$oy0 + 70}]]
+    rect metal1 {*}$tie
+    return $tie
+}
+
+# the edit cell's bounding box grown by a clearance
+proc hav::around {clearance} {
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    return [list [expr {$x0 - $clearance}] [expr {$y0 - $clearance}] [expr {$x1 + $clearance}] [expr {$y1 + $clearance}]]
 }

@@ -82,19 +82,12 @@ proc hav::switch {args} {
     set inner [list [expr {$sx0 - $clearance}] [expr {[lindex $sbus 1] - $clearance}] \
         [expr {$mx1 + $last + 10 + $clearance}] [expr {[lindex $dbus 3] + $clearance}]]
     set outer [drawring $ring $segment $inner]
-    if {$ring eq "n"} {
-        lassign $outer ox0 oy0 ox1 oy1
-        rect nwell [expr {$ox0 - 66}] [expr {$oy0 - 66}] [expr {$ox1 + 66}] [expr {$oy1 + 66}]
-    }
 
     # pins in the order of the subcircuit
     pin d metal1 {*}$dbus
     pin g metal1 {*}$pad
     pin s metal1 {*}$sbus
-    lassign $outer ox0 oy0
-    set tie [list $ox0 [expr {$oy0 + 12}] [expr {$ox0 + 82}] [expr {$oy0 + 70}]]
-    rect metal1 {*}$tie
-    pin b metal1 {*}$tie
+    pin b metal1 {*}[ringtie $outer]
     store $name
 
     writespice $name {d g s b} [dict get $info model] {d g s b}
