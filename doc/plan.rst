@@ -137,6 +137,7 @@ The architecture puts the MSB DNL of a 5-bit ladder of 30 um units at about
 0.25 LSB at 3 sigma. Over 300 mismatch samples of the ladder's schematic
 (``signoff sim ... r2r --corner tt --samples 300``) the sigma was 0.102 LSB,
 so 3 sigma is 0.31 LSB. The unit is therefore 50 um long, inside the plan's
-"30 um or more", for 0.24 LSB at 3 sigma. It is 73.5 kohm at tt instead of
+"30 um or more", for 0.24 LSB at 3 sigma by that scaling, which was not
+simulated at 50 um beyond 40 samples. It is 73.5 kohm at tt instead of
 44.4 kohm, so the feedback divider draws less: with R1 one unit and R2 eleven,
 (1.734 - 0.842) V / 73.5 kohm = 12.1 uA at code 31.
