@@ -30,7 +30,7 @@ test or run that will cover the finding, and the step of the order of work
        an LDO loop time constant of about 150 ns or less. The model gains the
        finite reservoir and the prototype is rerun on the real rail ("havstep
        architecture", section "LDO and ladder").
-     - codes.amp_top_v at every corner and drive.train_drift_lsb, added in
+     - top.amp_v at every corner and drive.train_drift_lsb, added in
        step 7 (post-extraction closure). The finite reservoir enters the model
        in step 5.
    * - 2
