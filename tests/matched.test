@@ -210,6 +210,69 @@ foreach {case command arguments} {
     } -result agree
 }
 
+# Gaps between neighbouring devices of each row, in internal units, as a
+# list of {left right gap}, both ends of the row included.
+proc neighbours {cell} {
+    set rows {}
+    foreach device [extracted $cell] {
+        dict lappend rows [dict get $device y] [list [dict get $device x] [letter $device]]
+    }
+    set gaps {}
+    foreach y [lsort -integer [dict keys $rows]] {
+        set row [lsort -integer -index 0 [dict get $rows $y]]
+        foreach this [lrange $row 0 end-1] next [lrange $row 1 end] {
+            lappend gaps [list [lindex $this 1] [lindex $next 1] [expr {[lindex $next 0] - [lindex $this 0]}]]
+        }
+    }
+    return $gaps
+}
+
+# Each end active finger must have a dummy as its outer neighbour, at the
+# same distance as the active fingers have from each other.
+proc endpitch {cell} {
+    set gaps [neighbours $cell]
+    set inner [lsort -unique [lmap gap $gaps {expr {"D" ni [lrange $gap 0 1] ? [lindex $gap 2] : [continue]}}]]
+    if {[llength $inner] != 1} {
+        return "active fingers at pitches $inner"
+    }
+    set ends [lmap gap $gaps {expr {[llength [lsearch -all [lrange $gap 0 1] D]] == 1 ? [lindex $gap 2] : [continue]}}]
+    if {![llength $ends]} {
+        return "no active finger has a dummy beside it"
+    }
+    foreach gap $ends {
+        if {$gap != $inner} {
+            return "an end finger is [hav::um $gap] um from its dummy, the pitch is [hav::um $inner] um"
+        }
+    }
+    return "[llength $ends] ends at [hav::um $inner] um"
+}
+
+foreach {case command arguments ends pitch} {
+    1 hav::pair {-dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p} 2 0.88
+    2 hav::pair {-dev pfet_g5v0d10v5 -w 2 -m 4 -pattern centroid -dummies 1 -ring n} 4 0.78
+    3 hav::pair {-dev nfet_g5v0d10v5 -w 1 -m 2 -pattern ABBA -dummies 2 -ring p} 2 0.78
+    4 hav::pair {-dev nfet_g5v0d10v5 -w 1 -m 2 -pattern centroid -dummies 1 -ring p} 4 0.78
+    5 hav::mirror {-dev pfet_g5v0d10v5 -ratio 1:4 -ring n} 2 1.28
+    6 hav::mirror {-dev pfet_g5v0d10v5 -ratio 2:3 -ring n} 2 1.28
+    7 hav::mirror {-dev nfet_g5v0d10v5 -ratio 1:2 -ring p} 2 1.28
+} {
+    test end-pitch-$case "end fingers of $command $arguments sit at the pitch from their dummies" -body {
+        endpitch [$command {*}$arguments]
+    } -result "$ends ends at $pitch um"
+}
+
+test end-pitch-none {without dummies no end finger has a neighbour} -body {
+    endpitch [hav::pair -dev nfet_g5v0d10v5 -w 1 -m 2 -pattern ABBA -dummies 0 -ring p]
+} -result {no active finger has a dummy beside it}
+
+test dummy-spice {dummies are shorted to the end strip beside them} -body {
+    set cell [hav::pair -dev nfet_g5v0d10v5 -w 1 -m 2 -pattern centroid -dummies 1 -ring p]
+    set handle [open [file join $hav::build spice $cell.spice]]
+    set lines [regexp -all -inline -line {^X\d+ (\S+) b (\S+) b .*$} [read $handle]]
+    close $handle
+    lmap {line drain source} $lines {list $drain $source}
+} -result {{da da} {db db}}
+
 test matched-ring {pairs and mirrors pass the ring check} -body {
     list [hav::ringcheck [hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p]] \
         [hav::ringcheck [hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -ring n]]

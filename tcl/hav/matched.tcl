@@ -129,16 +129,17 @@ proc hav::matchedcell {command name finger rows dummies ring tied} {
     set busbottom [expr {$w + 60}]
     set bases [list 0 [expr {$busbottom + 5 * $track + 74 + 60}]]
 
-    # dummies stand on their own diffusion, 0.3 um from the active fingers
+    # Dummies continue the row's diffusion at the finger pitch, so the end
+    # fingers see the same neighbour as the inner ones.
     set left {}
     set right {}
     for {set k 0} {$k < $dummies} {incr k} {
-        lappend left [expr {-110 - ($dummies - $k) * $pitch}]
-        lappend right [expr {$count * $pitch + 110 + $k * $pitch}]
+        lappend left [expr {($k - $dummies) * $pitch}]
+        lappend right [expr {($count + $k) * $pitch}]
     }
-    set xl [expr {$dummies ? [lindex $left 0] : 0}]
-    set xr [expr {$dummies ? [lindex $right end] + $pitch + $mx1 : $count * $pitch + $mx1}]
-    set span [list [expr {$mx0 - 34}] [expr {$count * $pitch + $mx1 + 34}]]
+    set xl [expr {-$dummies * $pitch}]
+    set xr [expr {($count + $dummies) * $pitch + $mx1}]
+    set span [list [expr {$xl + $mx0 - 34}] [expr {$xr + 34}]]
 
     # x of the k-th vertical join on each side, counted outward; a join is
     # 0.42 um wide and 0.33 um from the next, for met3 around a via2
@@ -149,7 +150,7 @@ proc hav::matchedcell {command name finger rows dummies ring tied} {
     }
 
     set straps {}
-    set plates {}
+    set bars {}
     foreach row $rows index {0 1} {
         if {$row eq ""} {
             continue
@@ -180,7 +181,11 @@ proc hav::matchedcell {command name finger rows dummies ring tied} {
         if {$roles eq {}} {
             fail $command "row [join $row {}] changes device on a drain strip"
         }
-        set j 0
+
+        # a dummy's strips join the net of the end strip beside them, so
+        # each dummy is shorted and carries no current
+        set roles [concat [lrepeat $dummies [lindex $roles 0]] $roles [lrepeat $dummies [lindex $roles end]]]
+        set j -$dummies
         foreach role $roles {
             set cx0 [expr {$mx0 + $j * $pitch}]
             set cx1 [expr {$mx1 + $j * $pitch}]
@@ -196,18 +201,20 @@ proc hav::matchedcell {command name finger rows dummies ring tied} {
             incr j
         }
 
-        # dummies: gate pads without via, then one met1 plate over the island
-        foreach island [list $left $right] {
-            if {![llength $island]} {
+        # dummy gates: pads without via, joined by a met1 bar that runs out
+        # to the ring once it is drawn
+        set cy [expr {$padedge + $padside * [dict get $depth A]}]
+        foreach side [list $left $right] {
+            if {![llength $side]} {
                 continue
             }
-            foreach x $island {
-                place [dict get $finger name] $x $base 0 D_r${index}_$x
-                gatepad [expr {$x + $gx0}] [expr {$x + $gx1}] $near [expr {$padedge + $padside * 143}] $padside 0
+            foreach x $side {
+                set role [lindex $roles [expr {$x < 0 ? 0 : "end"}]]
+                place [dict get $finger name] $x $base 0 D${role}_r${index}_$x
+                gatepad [expr {$x + $gx0}] [expr {$x + $gx1}] $near $cy $padside 0
             }
-            set edge [expr {$padedge + $padside * 180}]
-            lappend plates [list [expr {[lindex $island 0] + $mx0}] [expr {min($edge, $busedge)}] \
-                [expr {[lindex $island end] + $mx1 + $pitch}] [expr {max($edge, $busedge)}]]
+            set inner [expr {[lindex $side 0] < 0 ? [lindex $side end] : [lindex $side 0]}]
+            lappend bars [list [expr {$inner + $centre}] $cy]
         }
     }
 
@@ -273,18 +280,17 @@ proc hav::matchedcell {command name finger rows dummies ring tied} {
         rect metal2 $x [expr {$cy - 37}] [expr {$x + 84}] [expr {$busbottom + 74}]
     }
 
-    # ring, then the dummy plates run out to it
+    # ring, then the dummy gate bars run out to it
     set outer [drawring $ring $segment [around 80]]
     lassign $outer ox0 oy0 ox1 oy1
     set width [lindex $segment 1]
-    foreach plate $plates {
-        lassign $plate x0 y0 x1 y1
-        if {$x0 < 0} {
-            set x0 [expr {$ox0 + $width / 2}]
+    foreach bar $bars {
+        lassign $bar cx cy
+        if {$cx < 0} {
+            rect metal1 [expr {$ox0 + $width / 2}] [expr {$cy - 43}] [expr {$cx + 37}] [expr {$cy + 43}]
         } else {
-            set x1 [expr {$ox1 - $width / 2}]
+            rect metal1 [expr {$cx - 37}] [expr {$cy - 43}] [expr {$ox1 - $width / 2}] [expr {$cy + 43}]
         }
-        rect metal1 $x0 $y0 $x1 $y1
     }
     set tie [ringtie $outer]
 
@@ -320,7 +326,7 @@ proc hav::gatepad {x0 x1 near cy side {via 1}} {
 # devices of a matched cell by instance letter, from the saved layout
 proc hav::matcheduse {name} {
     set counts {}
-    foreach {- cell letter} [regexp -all -inline -line {^use (hav_[np]fin_\S+) +([ABD])_r\d+_-?\d+(?: \S+)?$} [magtext $name]] {
+    foreach {- cell letter} [regexp -all -inline -line {^use (hav_[np]fin_\S+) +(A|B|D[ABS])_r\d+_-?\d+(?: \S+)?$} [magtext $name]] {
         dict incr counts [list $cell $letter]
     }
     return $counts
@@ -388,7 +394,7 @@ proc hav::pair {args} {
         pin $port $layer {*}[dict get $places $place]
     }
     store $name
-    writematchedspice $name {da db ga gb s b} [dict get $info model] {A {da ga s b} B {db gb s b} D {b b b b}}
+    writematchedspice $name {da db ga gb s b} [dict get $info model] {A {da ga s b} B {db gb s b} DA {da b da b} DB {db b db b} DS {s b s b}}
     return $name
 }
 
@@ -425,6 +431,6 @@ proc hav::mirror {args} {
         pin $port $layer {*}[dict get $places $place]
     }
     store $name
-    writematchedspice $name {din dout s b} [dict get $info model] {A {din din s b} B {dout din s b} D {b b b b}}
+    writematchedspice $name {din dout s b} [dict get $info model] {A {din din s b} B {dout din s b} DA {din b din b} DB {dout b dout b} DS {s b s b}}
     return $name
 }
