@@ -265,10 +265,17 @@ and the units form one row that reads the same both ways (B B A B B for 1:4).
 When both sides of the ratio are odd no such row exists, so every unit is
 doubled, and the ratio stays.
 
-Dummies sit on their own diffusion, 0.3 um beyond the last active finger, and
-all of their strips, gates and contacts lie under one met1 plate that runs
-out to the ring, so every terminal of a dummy is on ``b``. The subcircuit
-lists them as a device with all four terminals on ``b``, which LVS drops.
+Dummies continue the row's diffusion at the finger pitch, so the end fingers
+have a neighbour at the same distance as every inner finger. For the README
+pair that is 0.88 um on both sides of AABBBBAA. A dummy's strips join the net
+of the end strip beside it, which is the source in every row of two-finger
+units and a drain in a single-finger row (drain A at both ends of A B B A, A
+on the left and B on the right of each centroid row). Each dummy is therefore
+shorted and carries no current. Its gate pad has no via, and a met1 bar joins
+the pads of each end and runs out to the ring, so the gates sit on ``b``,
+which keeps an NMOS dummy off against a p ring and a PMOS dummy against an n
+ring. The subcircuit lists the dummies with these terminals (``s b s b`` in
+the README pair), and LVS drops them as shorted devices.
 
 Each gate has a contacted poly head below its row, A's 0.72 um and B's 1.42 um
 below the diffusion, and a met2 strap joins each device's heads. The straps
