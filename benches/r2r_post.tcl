@@ -47,7 +47,7 @@ proc r2r::main {} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
-    set result [dnl::compute [codes [file join $::env(SIGNOFF_DIR) run.log]]]
+    set result [dnl::compute [codes [file join $::env(SIGNOFF_DIR) run.log]] rising]
     puts [format "dnl_lsb = %.6g" [dict get $result worst]]
     puts "monotonic = [dict get $result monotonic]"
     puts "worst_code = [dict get $result worstcode]"

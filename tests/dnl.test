@@ -1,4 +1,4 @@
-# dnl.tcl: endpoint LSB, worst step, monotonicity and refused input
+# dnl.tcl: endpoint LSB, worst step, monotonicity by sense and refused input
 package require tcltest
 namespace import -force ::tcltest::*
 
@@ -13,8 +13,8 @@ proc dnl_table {name} {
     return [dict get [join $lines \n] $name]
 }
 
-proc dnl_of {name} {
-    return [dnl::compute [dnl_table $name]]
+proc dnl_of {name args} {
+    return [dnl::compute [dnl_table $name] {*}$args]
 }
 
 proc dnl_rounded {values} {
@@ -61,36 +61,71 @@ test dnl-offset-codes {codes need not start at 0, and the worst code is the lowe
     list [format %.4f [dict get $result lsb]] [dnl_rounded [dict get $result steps]] [dict get $result worstcode]
 } -result {0.1000 {0.0000 0.6000 -0.3000 -0.3000} 13}
 
-# Monotonicity
+# Monotonicity under the rising rule, which is the default
 test dnl-backward {a step back is not monotonic} -body {
-    set result [dnl_of backward]
+    set result [dnl_of backward rising]
     list [dict get $result monotonic] [format %.4f [dict get $result worst]] [dict get $result worstcode]
 } -result {0 1.1000 1}
 
 test dnl-flat {a flat step is not monotonic either} -body {
-    set result [dnl_of flat]
+    set result [dnl_of flat rising]
     list [dict get $result monotonic] [dnl_rounded [dict get $result steps]]
 } -result {0 {0.0000 -1.0000 1.0000}}
 
 test dnl-rising-monotonic {a rising table with unequal steps is monotonic} -body {
-    dict get [dnl_of worst_last] monotonic
+    dict get [dnl_of worst_last rising] monotonic
 } -result 1
 
-# Falling ladders keep a negative LSB and read as their mirror image
+test dnl-tiny-rise {a step that rises by 1 uV is monotonic} -body {
+    dict get [dnl_of tiny_rise rising] monotonic
+} -result 1
+
+test dnl-tiny-fall {a step that falls by 1 uV is not} -body {
+    dict get [dnl_of tiny_fall rising] monotonic
+} -result 0
+
+test dnl-default-rising {without a sense the rule is rising} -body {
+    list [dict get [dnl_of falling] monotonic] [expr {[dnl_of flat] eq [dnl_of flat rising]}]
+} -result {0 1}
+
+# A falling table fails the rising rule with its DNL still given
+test dnl-falling-rising {a falling table is not monotonic under rising} -body {
+    set result [dnl_of falling rising]
+    list [format %.4f [dict get $result lsb]] [dnl_rounded [dict get $result steps]] \
+        [format %.4f [dict get $result worst]] [dict get $result worstcode] [dict get $result monotonic]
+} -result {-1.0000 {0.0000 0.1000 -0.1000} 0.1000 1 0}
+
+test dnl-ladder-inverted {the V_DDR ladder with its bit sense inverted is not monotonic} -body {
+    set pairs {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend pairs $code [expr {1.734 - 0.0263 * $code}]
+    }
+    set rising [dnl::compute $pairs rising]
+    set either [dnl::compute $pairs either]
+    list [dict get $rising monotonic] [dict get $either monotonic] \
+        [expr {[dict get $rising steps] eq [dict get $either steps]}] [expr {[dict get $rising worst] < 1e-9}]
+} -result {0 1 1 1}
+
+# Under either, a falling table reads as its mirror image
 test dnl-falling {a falling table has a negative LSB and is monotonic} -body {
-    set result [dnl_of falling]
+    set result [dnl_of falling either]
     list [format %.4f [dict get $result lsb]] [dnl_rounded [dict get $result steps]] \
         [dict get $result worstcode] [dict get $result monotonic]
 } -result {-1.0000 {0.0000 0.1000 -0.1000} 1 1}
 
 test dnl-falling-mirror {a falling table gives the steps of its mirror image} -body {
-    expr {[dnl_rounded [dict get [dnl_of falling] steps]] eq [dnl_rounded [dict get [dnl_of rising_mirror] steps]]}
+    expr {[dnl_rounded [dict get [dnl_of falling either] steps]] eq [dnl_rounded [dict get [dnl_of rising_mirror either] steps]]}
 } -result 1
 
 test dnl-falling-back {a step up in a falling table is not monotonic} -body {
-    set result [dnl_of falling_back]
+    set result [dnl_of falling_back either]
     list [dict get $result monotonic] [format %.4f [dict get $result worst]] [dict get $result worstcode]
 } -result {0 1.1000 1}
+
+test dnl-either-backward {a step back in a rising table fails under either too} -body {
+    list [dict get [dnl_of backward either] monotonic] [dict get [dnl_of flat either] monotonic] \
+        [dict get [dnl_of worst_last either] monotonic]
+} -result {0 0 1}
 
 # Refused input
 test dnl-odd {a code without its value} -body {
@@ -133,12 +168,30 @@ test dnl-zero-lsb {equal end values} -body {
     dnl_of zero_lsb
 } -returnCodes error -result {dnl: codes 0 and 2 have the same value, so the LSB is zero}
 
+test dnl-sense-garbled {a sense that is neither rising nor either} -body {
+    dnl_of equal falling
+} -returnCodes error -result {dnl: sense 'falling' is neither rising nor either}
+
+test dnl-sense-case {the sense is matched exactly} -body {
+    dnl_of equal Rising
+} -returnCodes error -result {dnl: sense 'Rising' is neither rising nor either}
+
+test dnl-sense-empty {an empty sense} -body {
+    dnl_of equal {}
+} -returnCodes error -result {dnl: sense '' is neither rising nor either}
+
+test dnl-sense-extra {a third argument} -body {
+    dnl_of equal rising either
+} -returnCodes error -match glob -result {wrong # args*}
+
 test dnl-one-line {every refusal is one line} -body {
     set lines {}
     foreach name {odd word nan unit fraction single empty repeated gap zero_lsb} {
         catch {dnl_of $name} message
         lappend lines [llength [split $message \n]]
     }
+    catch {dnl_of equal falling} message
+    lappend lines [llength [split $message \n]]
     lsort -unique $lines
 } -result 1
 

@@ -13,8 +13,12 @@ proc dnl::number {text what} {
     return $value
 }
 
-# pairs is a flat list: code value code value ...
-proc dnl::compute {pairs} {
+# pairs is a flat list (code value code value ...). With sense rising every step must rise in volts,
+# and with either a falling table reads as its mirror image.
+proc dnl::compute {pairs {sense rising}} {
+    if {$sense ni {rising either}} {
+        error "dnl: sense '$sense' is neither rising nor either"
+    }
     if {[llength $pairs] % 2} {
         error "dnl: [llength $pairs] items do not make code and value pairs"
     }
@@ -43,7 +47,7 @@ proc dnl::compute {pairs} {
         error "dnl: code $code is missing between $first and $last"
     }
 
-    # The LSB keeps its sign, so a falling table gives the DNL of its mirror image.
+    # The LSB keeps its sign, so a falling table has the steps of its mirror image under either sense.
     set span [expr {[dict get $table $last] - [dict get $table $first]}]
     if {$span == 0} {
         error "dnl: codes $first and $last have the same value, so the LSB is zero"
@@ -56,14 +60,15 @@ proc dnl::compute {pairs} {
     set worstcode $first
     set monotonic 1
     for {set code $first} {$code < $last} {incr code} {
-        set ratio [expr {([dict get $table [expr {$code + 1}]] - [dict get $table $code]) / $lsb}]
+        set rise [expr {[dict get $table [expr {$code + 1}]] - [dict get $table $code]}]
+        set ratio [expr {$rise / $lsb}]
         set step [expr {$ratio - 1.0}]
         lappend steps $step
         if {abs($step) > $worst} {
             set worst [expr {abs($step)}]
             set worstcode $code
         }
-        if {$ratio <= 0} {
+        if {$sense eq "rising" ? $rise <= 0 : $ratio <= 0} {
             set monotonic 0
         }
     }
