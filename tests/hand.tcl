@@ -908,7 +908,19 @@ namespace eval hand {
     variable r2rdeck [file join $root benches r2r.sp]
     variable r2rbits 5
     variable r2rtemperature 27
-    variable r2rtolerance 0.02
+
+    # Steps in LSB. The floor is 0.001 LSB because the kit's voltage coefficients, which the hand
+    # solve leaves out, move a step by up to 0.0003 LSB. A run without wiring misses the extracted
+    # ladder's 0.005 LSB step by 0.0049 LSB, three times the band there.
+    variable r2rsteptolerance 0.1
+    variable r2rstepfloor 0.001
+
+    # Output in volts. The same coefficients bow the output by up to 0.03 % of its value, so 0.1 %
+    # leaves room for them and still catches a gain error, which the steps cannot see. The floor
+    # keeps a band at code 0, where both read 0 V.
+    variable r2rvolttolerance 0.001
+    variable r2rvoltfloor 1e-5
+
     variable kitresistors {continuous/models_resistors.spice rescap/sky130_fd_pr__model__res.model.spice}
     variable kitscope {}
 }
@@ -1314,25 +1326,61 @@ proc hand::ladder_cases {ports bits high} {
     return $cases
 }
 
-# The ladder's DNL from the extracted resistors against the bench's tt run, code by code
+# Measured against hand values item by item, each within near's band. The worst is the item with
+# the largest share of its band, the first of equal ones, and misses lists every item outside.
+proc hand::worst_near {hands measured tolerance floor} {
+    if {$floor <= 0} {
+        error "the floor $floor leaves no band at a hand value of 0"
+    }
+    if {[llength $hands] == 0 || [llength $hands] != [llength $measured]} {
+        error "[llength $measured] measured values against [llength $hands] hand values"
+    }
+    set worst {}
+    set misses {}
+    set index 0
+    foreach hand $hands value $measured {
+        foreach {what number} [list "hand value" $hand "measured value" $value] {
+            if {![string is double -strict $number]} {
+                error "$what '$number' of item $index is not a number"
+            }
+        }
+        set result [near $hand $value $tolerance $floor]
+        set share [expr {abs([dict get $result difference]) / [dict get $result band]}]
+        if {![dict get $result agrees]} {
+            lappend misses $index
+        }
+        if {$worst eq "" || $share > [dict get $worst share]} {
+            set worst [dict merge $result [dict create index $index share $share hand $hand measured $value]]
+        }
+        incr index
+    }
+    return [dict create agrees [expr {[llength $misses] == 0}] misses $misses worst $worst]
+}
+
+# The ladder's DNL steps and output from the extracted resistors against the bench's tt run, code by code
 proc hand::r2r {report} {
     variable r2rcell
     variable r2rports
     variable r2rdeck
     variable r2rbits
     variable r2rtemperature
-    variable r2rtolerance
+    variable r2rsteptolerance
+    variable r2rstepfloor
+    variable r2rvolttolerance
+    variable r2rvoltfloor
     variable corner
     set folder [file dirname $report]
     set row r2r_dnl
 
     # Simulated, and the same run as the report's figure
     report_figure $report spec.$row
-    set simulated [dnl::compute [r2r::codes [file join $folder spec r2r $corner run.log]]]
+    set pairs [r2r::codes [file join $folder spec r2r $corner run.log]]
+    set simulated [dnl::compute $pairs rising]
     set reported [corner_value [file join $folder spec values.csv] $row $corner]
     if {abs([dict get $simulated worst] - $reported) > 1e-5 * $reported + 1e-9} {
         error "$row at $corner: the run log gives [format %.6g [dict get $simulated worst]], the report $reported; the log is from another run"
     }
+    set output [lmap {code value} [lsort -stride 2 -integer -index 0 $pairs] {expr {double($value)}}]
 
     # Hand: the extracted resistors solved at every code
     set circuit [subckt [file join $folder netlists $r2rcell.spice] $r2rcell]
@@ -1342,37 +1390,47 @@ proc hand::r2r {report} {
     set ladder [ladder_resistors $circuit $r2rtemperature]
     set high [deck_parameter [deck_parameters $r2rdeck] vh $r2rdeck]
     set volts [network [dict get $ladder resistors] [ladder_cases $r2rports $r2rbits $high] out]
-    set pairs {}
+    set handpairs {}
     foreach value $volts {
-        lappend pairs [expr {[llength $pairs] / 2}] $value
+        lappend handpairs [expr {[llength $handpairs] / 2}] $value
     }
-    set hand [dnl::compute $pairs]
-
-    # Code by code
-    set agrees 1
-    set largest 0.0
-    set at 0
-    set code 0
-    foreach ours [dict get $hand steps] theirs [dict get $simulated steps] {
-        set difference [expr {$theirs - $ours}]
-        if {abs($difference) >= $largest} {
-            set largest [expr {abs($difference)}]
-            set at $code
-        }
-        if {abs($difference) > $r2rtolerance} {
-            set agrees 0
-            puts [format "r2r_dnl %s code %d to %d: extracted %+.5f LSB, hand %+.5f LSB, difference %+.5f LSB: MISMATCH" \
-                $corner $code [expr {$code + 1}] $theirs $ours $difference]
-        }
-        incr code
-    }
+    set hand [dnl::compute $handpairs rising]
     set units [dict values [dict get $ladder units]]
     set wiring [llength [lsearch -all -index 0 -glob [dict get $ladder resistors] r*]]
-    puts [format "r2r_dnl %s: extracted %.5f LSB at code %d, hand %.5f LSB at code %d (units of %s ohm, %d wiring resistors), largest difference %.5f LSB at code %d, limit %.2f LSB: %s" \
+    puts [format "r2r_dnl %s: extracted %.5f LSB at code %d, hand %.5f LSB at code %d (units of %s ohm, %d wiring resistors)" \
         $corner [dict get $simulated worst] [dict get $simulated worstcode] [dict get $hand worst] \
-        [dict get $hand worstcode] [join [lmap unit $units {format %.1f $unit}] {, }] $wiring $largest $at \
-        $r2rtolerance [verdict $agrees]]
-    return $agrees
+        [dict get $hand worstcode] [join [lmap unit $units {format %.1f $unit}] {, }] $wiring]
+
+    # Steps
+    set steps [worst_near [dict get $hand steps] [dict get $simulated steps] $r2rsteptolerance $r2rstepfloor]
+    foreach code [dict get $steps misses] {
+        set ours [lindex [dict get $hand steps] $code]
+        set theirs [lindex [dict get $simulated steps] $code]
+        puts [format "r2r_dnl %s step %d to %d: extracted %+.5f LSB, hand %+.5f LSB, difference %+.5f LSB: MISMATCH" \
+            $corner $code [expr {$code + 1}] $theirs $ours [expr {$theirs - $ours}]]
+    }
+    set worst [dict get $steps worst]
+    set code [dict get $worst index]
+    puts [format "r2r_dnl %s steps: worst at code %d to %d, extracted %+.5f LSB, hand %+.5f LSB, difference %+.5f LSB, band %.5f LSB (%.0f %% + %.3f LSB), %d of %d outside: %s" \
+        $corner $code [expr {$code + 1}] [dict get $worst measured] [dict get $worst hand] \
+        [dict get $worst difference] [dict get $worst band] [expr {100 * $r2rsteptolerance}] $r2rstepfloor \
+        [llength [dict get $steps misses]] [llength [dict get $hand steps]] [verdict [dict get $steps agrees]]]
+
+    # Output voltage
+    set outputs [worst_near $volts $output $r2rvolttolerance $r2rvoltfloor]
+    foreach code [dict get $outputs misses] {
+        puts [format "r2r_out %s code %d: extracted %.4f mV, hand %.4f mV, difference %+.4f mV: MISMATCH" \
+            $corner $code [expr {1e3 * [lindex $output $code]}] [expr {1e3 * [lindex $volts $code]}] \
+            [expr {1e3 * ([lindex $output $code] - [lindex $volts $code])}]]
+    }
+    set worst [dict get $outputs worst]
+    puts [format "r2r_out %s: worst at code %d, extracted %.4f mV, hand %.4f mV, difference %+.4f mV, band %.4f mV (%.2f %% + %.3f mV), %d of %d outside: %s" \
+        $corner [dict get $worst index] [expr {1e3 * [dict get $worst measured]}] [expr {1e3 * [dict get $worst hand]}] \
+        [expr {1e3 * [dict get $worst difference]}] [expr {1e3 * [dict get $worst band]}] \
+        [expr {100 * $r2rvolttolerance}] [expr {1e3 * $r2rvoltfloor}] \
+        [llength [dict get $outputs misses]] [llength $volts] [verdict [dict get $outputs agrees]]]
+
+    return [expr {[dict get $steps agrees] && [dict get $outputs agrees]}]
 }
 
 proc hand::main {arguments} {

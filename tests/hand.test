@@ -608,18 +608,114 @@ test r2r-post-short {the post script exits non-zero on 31 codes} -body {
     lindex [r2r_post [file join $r2r_cases r2r_run_short.txt]] 0
 } -result 1
 
+test r2r-post-falling {a falling log prints its mirror image's DNL and is not monotonic} -body {
+    set lines {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend lines "r2r_code $code [expr {(31 - $code) / 32.0}]"
+    }
+    r2r_post [hand_file falling.log [join $lines \n]]
+} -result {0 {dnl_lsb = 0
+monotonic = 0
+worst_code = 0}}
+
 test r2r-post-garbled {and on an unparsed value} -body {
     r2r_post [file join $r2r_cases r2r_run_garbled.txt]
 } -match glob -result {1 {r2r_post: *not a code and an output: r2r_code 7 0.21875V*}}
 
+# Bands of the ladder check: steps 10 % + 0.001 LSB, output 0.1 % + 10 uV
+test r2r-bands {the bands' values} -body {
+    list $hand::r2rsteptolerance $hand::r2rstepfloor $hand::r2rvolttolerance $hand::r2rvoltfloor
+} -result {0.1 0.001 0.001 1e-5}
+
+proc r2r_step {hand measured} {
+    dict get [hand::worst_near [list $hand] [list $measured] $hand::r2rsteptolerance $hand::r2rstepfloor] agrees
+}
+
+proc r2r_volt {hand measured} {
+    dict get [hand::worst_near [list $hand] [list $measured] $hand::r2rvolttolerance $hand::r2rvoltfloor] agrees
+}
+
+test r2r-step-above {0.00149 LSB above a hand step of 0.005 LSB agrees, 0.00151 fails} -body {
+    list [r2r_step 0.005 0.00649] [r2r_step 0.005 0.00651]
+} -result {1 0}
+
+test r2r-step-below {0.00149 LSB below agrees, 0.00151 fails} -body {
+    list [r2r_step 0.005 0.00351] [r2r_step 0.005 0.00349]
+} -result {1 0}
+
+test r2r-step-negative {the band follows the size of a negative step} -body {
+    list [r2r_step -0.005 -0.00649] [r2r_step -0.005 -0.00651] [r2r_step -0.005 0.005]
+} -result {1 0 0}
+
+test r2r-step-floor {at a hand step of 0 the floor alone, either way} -body {
+    list [r2r_step 0.0 0.00099] [r2r_step 0.0 0.00101] [r2r_step 0.0 -0.00099] [r2r_step 0.0 -0.00101]
+} -result {1 0 1 0}
+
+test r2r-volt-above {0.50 mV above a hand output of 0.5 V agrees, 0.52 mV fails} -body {
+    list [r2r_volt 0.5 0.5005] [r2r_volt 0.5 0.50052]
+} -result {1 0}
+
+test r2r-volt-below {0.50 mV below agrees, 0.52 mV fails} -body {
+    list [r2r_volt 0.5 0.4995] [r2r_volt 0.5 0.49948]
+} -result {1 0}
+
+test r2r-volt-zero {at code 0 the floor alone} -body {
+    list [r2r_volt 0.0 9e-6] [r2r_volt 0.0 1.1e-5] [r2r_volt 0.0 -1.1e-5]
+} -result {1 0 0}
+
+test r2r-worst-later {the worst is the item with the largest difference, later in the list} -body {
+    set result [hand::worst_near {0 0 0} {0.0002 0.0007 0.0004} 0.1 0.001]
+    list [dict get $result agrees] [dict get $result worst index] [dict get $result worst difference]
+} -result {1 1 0.0007}
+
+test r2r-worst-earlier {and earlier} -body {
+    set result [hand::worst_near {0 0 0} {0.0007 0.0002 0.0004} 0.1 0.001]
+    list [dict get $result agrees] [dict get $result worst index] [dict get $result worst difference]
+} -result {1 0 0.0007}
+
+test r2r-worst-share {the worst is by share of its band, not by the bare difference, in both orders} -body {
+    set first [hand::worst_near {0.01 0.0} {0.0115 0.0009} 0.1 0.001]
+    set second [hand::worst_near {0.0 0.01} {0.0009 0.0115} 0.1 0.001]
+    list [dict get $first worst index] [format %.2f [dict get $first worst share]] \
+        [dict get $second worst index] [format %.2f [dict get $second worst share]]
+} -result {1 0.90 0 0.90}
+
+test r2r-worst-tie {of two equal shares the first is kept} -body {
+    dict get [hand::worst_near {0 0} {0.0005 -0.0005} 0.1 0.001] worst index
+} -result 0
+
+test r2r-worst-misses {every item outside is listed, the worst is the furthest out} -body {
+    set result [hand::worst_near {0 0 0 0} {0.002 0.0 -0.003 0.0015} 0.1 0.001]
+    list [dict get $result agrees] [dict get $result misses] [dict get $result worst index]
+} -result {0 {0 2 3} 2}
+
+test r2r-worst-lengths {lists of unequal length fail} -body {
+    hand::worst_near {0 0 0} {0 0} 0.1 0.001
+} -returnCodes error -result {2 measured values against 3 hand values}
+
+test r2r-worst-empty {empty lists fail} -body {
+    hand::worst_near {} {} 0.1 0.001
+} -returnCodes error -result {0 measured values against 0 hand values}
+
+test r2r-worst-floor {a floor of 0 fails} -body {
+    hand::worst_near {0 0} {0 0} 0.1 0.0
+} -returnCodes error -result {the floor 0.0 leaves no band at a hand value of 0}
+
+test r2r-worst-garbled {a value that is not a number fails} -body {
+    hand::worst_near {0 0} {0 abc} 0.1 0.001
+} -returnCodes error -result {measured value 'abc' of item 1 is not a number}
+
 # Whole check on made-up extractions, the log made by the bench deck itself
-proc r2r_log {netlist} {
+proc r2r_log {netlist {high {}}} {
     set body {}
     foreach line [lrange [split [hand::read_text $hand::r2rdeck "bench deck"] \n] 1 end] {
         if {[string tolower [string trim $line]] eq ".end"} {
             break
         }
         lappend body $line
+    }
+    if {$high ne ""} {
+        lappend body ".param vh=$high"
     }
     set channel [file tempfile deckfile r2r_test.sp]
     puts $channel [join [list "* r2r bench on $netlist" [hand::kit_models] ".temp 27" ".include $netlist" {*}$body .end] \n]
@@ -629,16 +725,44 @@ proc r2r_log {netlist} {
     return $output
 }
 
-proc r2r_run {name netlist simulated} {
+proc r2r_run {name netlist simulated {high {}}} {
     hand_file $name/netlists/r2r_b5_d2.spice [hand::read_text $netlist netlist]
-    set log [hand_file $name/spec/r2r/tt/run.log [r2r_log $simulated]]
+    set log [hand_file $name/spec/r2r/tt/run.log [r2r_log $simulated $high]]
     set worst [format %.6g [dict get [dnl::compute [r2r::codes $log]] worst]]
     hand_file $name/spec/values.csv "row,where,value,unit,netlist\nr2r_dnl,tt,$worst,LSB,layout"
     return [hand_file $name/report.json "{\"figures\": {\"spec.r2r_dnl\": $worst}}"]
 }
 
 set r2r_good [file join $r2r_cases r2r_ladder.spice]
+set r2r_drawn [file join $r2r_cases r2r_ladder_drawn.spice]
 set r2r_fault [file join $r2r_cases r2r_ladder_msb.spice]
+set r2r_schematic [file join $hand::root build spice r2r_b5_d2.spice]
+
+# hand::r2r with its printed lines kept
+proc r2r_printed {report} {
+    rename ::puts ::r2r_puts
+    proc ::puts {args} {
+        uplevel #0 [list lappend ::r2r_lines [lindex $args end]]
+    }
+    set ::r2r_lines {}
+    try {
+        set agrees [hand::r2r $report]
+    } finally {
+        rename ::puts {}
+        rename ::r2r_puts ::puts
+    }
+    return [list $agrees $::r2r_lines]
+}
+
+proc r2r_verdicts {printed} {
+    lassign $printed agrees lines
+    set verdicts [list $agrees]
+    foreach prefix {"r2r_dnl tt steps:" "r2r_out tt:"} {
+        set line [lsearch -inline -glob $lines "$prefix*"]
+        lappend verdicts [lindex [split $line] end]
+    }
+    return $verdicts
+}
 
 test r2r-whole {the hand DNL of a made-up extraction agrees with the bench's} -body {
     hand::r2r [r2r_run r2r_good $r2r_good $r2r_good]
@@ -647,6 +771,56 @@ test r2r-whole {the hand DNL of a made-up extraction agrees with the bench's} -b
 test r2r-whole-mismatch {a log from the MSB fault against the good netlist fails} -body {
     hand::r2r [r2r_run r2r_fault $r2r_good $r2r_fault]
 } -result 0
+
+test r2r-whole-drawn {the same on a made-up extraction at the drawn unit with about the real DNL} -body {
+    r2r_verdicts [r2r_printed [r2r_run r2r_drawn $r2r_drawn $r2r_drawn]]
+} -result {1 ok ok}
+
+# The run of the schematic, which has no wiring, against a netlist with wiring
+test r2r-whole-schematic {the schematic run against the drawn-unit extraction fails on its steps} -body {
+    r2r_verdicts [r2r_printed [r2r_run r2r_schematic $r2r_drawn $r2r_schematic]]
+} -result {0 MISMATCH ok}
+
+test r2r-whole-schematic-old {the same steps lie inside the old fixed band of 0.02 LSB} -body {
+    set folder [file join $hand_scratch r2r_schematic]
+    set run [dnl::compute [r2r::codes [file join $folder spec r2r tt run.log]] rising]
+    set circuit [hand::subckt [file join $folder netlists r2r_b5_d2.spice] r2r_b5_d2]
+    set volts [hand::network [dict get [hand::ladder_resistors $circuit 27] resistors] \
+        [hand::ladder_cases $hand::r2rports 5 1.0] out]
+    set pairs {}
+    foreach value $volts {
+        lappend pairs [expr {[llength $pairs] / 2}] $value
+    }
+    set old [hand::worst_near [dict get [dnl::compute $pairs rising] steps] [dict get $run steps] 0.0 0.02]
+    set largest [expr {abs([dict get $old worst difference])}]
+    list [dict get $old agrees] [expr {$largest > 0.004 && $largest < 0.006}]
+} -result {1 1}
+
+test r2r-whole-schematic-wider {the schematic run against the 30 um extraction fails too} -body {
+    r2r_verdicts [r2r_printed [r2r_run r2r_schematic_30 $r2r_good $r2r_schematic]]
+} -match glob -result {0 MISMATCH *}
+
+# A run at another high level has the same steps, so only the output band sees it
+test r2r-whole-gain {a run at 1.002 V against a deck at 1.0 V fails on its output} -body {
+    r2r_verdicts [r2r_printed [r2r_run r2r_gain $r2r_drawn $r2r_drawn 1.002]]
+} -result {0 ok MISMATCH}
+
+test r2r-whole-gain-small {a run at 1.0005 V stays inside} -body {
+    r2r_verdicts [r2r_printed [r2r_run r2r_gain_small $r2r_drawn $r2r_drawn 1.0005]]
+} -result {1 ok ok}
+
+# The same run written with its bit sense inverted, code k holding the output of code 31 - k
+test r2r-whole-inverted {an inverted run is not monotonic and fails on its output} -body {
+    set report [r2r_run r2r_inverted $r2r_drawn $r2r_drawn]
+    set log [file join $hand_scratch r2r_inverted spec r2r tt run.log]
+    set lines [lmap {code value} [r2r::codes $log] {format "r2r_code %d %s" [expr {31 - $code}] $value}]
+    hand_file r2r_inverted/spec/r2r/tt/run.log [join $lines \n]
+    set result [dnl::compute [r2r::codes $log] rising]
+    set worst [format %.6g [dict get $result worst]]
+    hand_file r2r_inverted/spec/values.csv "row,where,value,unit,netlist\nr2r_dnl,tt,$worst,LSB,layout"
+    hand_file r2r_inverted/report.json "{\"figures\": {\"spec.r2r_dnl\": $worst}}"
+    list [dict get $result monotonic] {*}[r2r_verdicts [r2r_printed $report]]
+} -result {0 0 ok MISMATCH}
 
 test r2r-whole-stale {a log that is not the report's run fails} -body {
     hand_file r2r_good/spec/values.csv "row,where,value,unit,netlist\nr2r_dnl,tt,0.0123,LSB,layout"
