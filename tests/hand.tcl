@@ -499,7 +499,8 @@ proc hand::devices {circuit model} {
 }
 
 # Devices by the drain port that their channel reaches, gates on the port given for it.
-# A device that touches no drain or gate port is a dummy and is left out.
+# A device that touches no drain or gate port, or one whose channel is shorted and whose
+# gate is on no gate port, is a dummy and is left out.
 proc hand::sides {devices gates source} {
     set sides {}
     dict for {drain gate} $gates {
@@ -517,6 +518,9 @@ proc hand::sides {devices gates source} {
         }
         if {$side ne "" && $g eq [dict get $gates $side]} {
             dict lappend sides $side [dict merge $device [dict create drain $dnode gate $gnode source $snode]]
+            continue
+        }
+        if {$d eq $s && $g ni [dict values $gates]} {
             continue
         }
         set touches 0

@@ -117,12 +117,14 @@ proc hand_file {name text} {
     return $path
 }
 
-set pair_pieces [hand_file pieces.spice {* made-up extraction with pieces, a swapped finger and a dummy
+set pair_pieces [hand_file pieces.spice {* made-up extraction with pieces, a swapped finger and three dummies
 .subckt pieces da db ga gb s b
 X0 da__1 ga__1 s__1 b sky130_fd_pr__nfet_g5v0d10v5 ad=0.56 pd=4.28 as=0.56 ps=4.28 w=4 l=0.6
 X1 s__2 gb db__1 b sky130_fd_pr__nfet_g5v0d10v5 w=4
 + l=0.6
 X2 b__2 b__2 b__2 b__2 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
+X3 s__1 b s__2 b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
+X4 da__1 b da b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
 R0 da da__1 10
 R1 s s__1 100
 R2 s s__2 1
@@ -139,6 +141,11 @@ X1 db gb s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
 .ends
 .subckt one_side da db ga gb s b
 X0 da ga s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
+.ends
+.subckt shorted_gate da db ga gb s b
+X0 da ga s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
+X1 db ga db b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
+X2 db gb s b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
 .ends
 .subckt stray da db ga gb s b
 X0 da ga n1 b sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6
@@ -200,7 +207,7 @@ test subckt-ports {ports and elements, the continuation joined} -body {
     set circuit [hand::subckt $pair_pieces pieces]
     list [dict get $circuit ports] [llength [dict get $circuit elements]] \
         [lindex [dict get $circuit elements] 1 end]
-} -result {{da db ga gb s b} 12 l=0.6}
+} -result {{da db ga gb s b} 14 l=0.6}
 
 test subckt-missing {a netlist without the cell fails} -body {
     hand::subckt $pair_pieces nothing
@@ -219,7 +226,7 @@ test devices-stray {a terminal on no port fails} -body {
     hand::devices [hand::subckt $pair_pieces stray] sky130_fd_pr__nfet_g5v0d10v5
 } -returnCodes error -result {node n1 of x0 lies on none of the ports da db ga gb s b}
 
-test sides-pair {each side by its drain, a swapped finger turned round, the dummy left out} -body {
+test sides-pair {each side by its drain, a swapped finger turned round, the dummies left out} -body {
     set circuit [hand::subckt $pair_pieces pieces]
     set sides [hand::sides [hand::devices $circuit sky130_fd_pr__nfet_g5v0d10v5] {da ga db gb} s]
     lmap side {da db} {
@@ -227,6 +234,11 @@ test sides-pair {each side by its drain, a swapped finger turned round, the dumm
         list [dict get $device name] [dict get $device drain] [dict get $device gate] [dict get $device source]
     }
 } -result {{x0 da__1 ga__1 s__1} {x1 db__1 gb s__2}}
+
+test sides-dummy-gate {a shorted device with its gate on a gate port is no dummy} -body {
+    set circuit [hand::subckt $pair_pieces shorted_gate]
+    hand::sides [hand::devices $circuit sky130_fd_pr__nfet_g5v0d10v5] {da ga db gb} s
+} -returnCodes error -result {x1 joins db, ga, db, b, neither a side nor a dummy}
 
 test sides-gate {a finger on the other side's gate fails} -body {
     set circuit [hand::subckt $pair_pieces wrong_gate]
