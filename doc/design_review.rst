@@ -236,3 +236,129 @@ planted MSB fault still gives 10.2 LSB), the LDO's range and divider
 current, the lowest latch rail, the bottom code at the fast corner, the
 settling of the 31 to 0 step (3.99 µs at 90 µA, from 3.79 µs) or the
 coverage of power-up and the device limits.
+
+Review of steps 3 to 6
+----------------------
+
+Before the module, LDO, model and tile work started, the changed plan went to
+one more reviewer, and the signed-off primitives to a circuit designer who had
+not worked on them. Both worked concrete cases, by reading and with short
+ngspice runs, and reported only what they could show.
+
+.. list-table:: Review of steps 3 to 6
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - With ideal switches, C_S 120 pF, C_P 2 pF, C_L 10 pF, C_DEC 200 pF and
+       the LDO as a source behind 750 Ω, the 4th pulse at coarse 2 read 2.609
+       times the pre-pulse V_DDR. A model with the LDO idle during the steps
+       gave 2.516 (3.6 % low) and an ideal rail 2.694 (3.3 % high), both past
+       the 3 % row, and a free fit only passed with C_S of 484 pF and C_P of
+       9.5 pF. The plateau still moved 15 mV over its last 100 ns.
+     - high
+     - The block model keeps the droops of steps 1 and 2 in C_S1 and C_S2 and
+       restores the rail before the reading window, less e^(-t/τ) of the last
+       droop (0.1 % in the same case). A fitted C_S or C_P outside the drawn
+       arrays' corner spread fails, and the benches print the plateau's
+       movement.
+     - codes.model_err_pct and the fit's range test (step 5), the plateau
+       movement of ``top`` and ``codes`` (step 3)
+   * - 10
+     - A fault with ``fails = "spec:ROW"`` runs that row's whole bench at
+       every corner. With amp_top judged by ``codes``, the latch and ladder
+       faults would each cost a whole ``codes`` run at seven corners, which
+       leaves the pulser 3.5 to 5.7 s per simulated µs against 32 to 36 s
+       measured on a chain of 280 devices.
+     - high
+     - amp_top moves to a ``top`` bench of one train, every train of a corner
+       runs in one ngspice session and stops once converged, and the budget
+       counts each simulated fault at seven corners beside the break-even
+       rate.
+     - The measured seconds per simulated µs of ``pulser_core`` and the
+       redone budget in "Changes to the plan" (step 3), and the CI time on 2
+       cores
+   * - 11
+     - The soft start sat in the ladder's V_REF buffer alone. With that buffer
+       at 0 V every leg returns to ground and the target is 1.7605 V at every
+       code, above the top code's 1.734 V, so power-up still overshoots.
+     - medium
+     - The error amplifier takes its reference from the same soft-started
+       buffer, and ``drive`` prints the power-up overshoot in LSB.
+     - The power-up piece of ``drive`` and the device-limit rows (step 4)
+   * - 12
+     - A latch fault planted in the tile layouts changes no netlist that a
+       bench simulates while the rows run on the schematic, and a patch of the
+       schematic alone stops being caught once the rows run on the extracted
+       block.
+     - medium
+     - The latch fault stays in cells/ until amp_top first passes after
+       extraction. Then one patch opens the pull-down in the generator and in
+       cells/ alike, and the tiles carry only the ring fault.
+     - The faults check of the pulser configuration at each step, from step 3
+   * - 13
+     - Sizing each latch to flip within the dead time at V_DDR(0) and the
+       slowest corner would take a 1,440 µm pull-up (1.08 nA/µm at
+       |V_GS| = 0.918 V, ss, -40 °C), and it still misses the middle codes. At
+       1.2 V a PMOS whose gate is still low carries 128 µA, and a pull-up sized
+       at V_DDR(31) has 26 times less current there.
+     - medium
+     - Each latch is sized by the charge its PMOS passes after the module's
+       ph2 device turns on, bounded over the whole V_DDR range at every corner
+       and at its worst rail.
+     - shoot_pc of ``top`` and of ``codes`` at fine 0, 15, 16 and 31 (step 3),
+       and of ``drive`` (step 4)
+   * - 14
+     - The ladder's hand check used a fixed band of 0.02 LSB, four times the
+       0.005 LSB it checks. The schematic run, which has no wiring, passed
+       against the hand solve of the extracted network with a difference of
+       0.0049 LSB.
+     - medium
+     - The band is relative, 10 % of the hand step plus 0.001 LSB, and the
+       output is compared at every code within 0.1 % plus 10 µV. The floor
+       covers the kit's voltage coefficients, which the hand solve leaves out
+       (up to 0.00032 LSB on the extracted run at tt).
+     - ``tests/hand.test`` r2r-whole-schematic (the schematic run against a
+       made-up extraction at the drawn unit fails), r2r-whole-schematic-old
+       (the same steps lie inside the old band) and r2r-whole-inverted (a run
+       with its bits inverted fails on its output)
+   * - 15
+     - The DNL code kept the LSB's sign, so a falling table read as
+       monotonic: 1.734 - 0.0263·k over 32 codes gave monotonic 1, and a
+       ladder with its bits inverted would pass both monotonic and DNL.
+     - medium
+     - ``dnl::compute`` takes a sense. Rising, the default, needs every step
+       to rise in volts, and the pulser and the primitive ladder use it. The
+       mirror-image reading is kept as ``either``.
+     - ``tests/dnl.test`` dnl-ladder-inverted and dnl-falling-rising, and the
+       pulser's codes.monotonic (step 3)
+   * - 16
+     - Dummies of the pair and the mirror sat on their own diffusion 1.43 µm
+       from the end fingers instead of at the 0.88 µm pitch
+       (``pr_n_w4_l0p6_m4_abba_d1_rp``), so in AABBBBAA device A held both
+       ends of the active diffusion. The kit's 5 V models carry no
+       diffusion-length stress, so no bench can show the offset this gives.
+     - medium
+     - Dummies continue the row's diffusion at the finger pitch, their strips
+       shorted to the end strip beside them and their gates on the ring.
+     - ``tests/matched.test`` end-pitch-1 to end-pitch-7 (each end finger's
+       distance to its dummy, read from Magic's extraction, equals the
+       pitch), the prims DRC, LVS and rows, and the pictures in
+       doc/pictures
+
+The reviewer also checked, and found sound: every primitive bench connects in
+its subcircuit's port order, the ABBA pair and the ratioed mirrors are
+common-centroid, the dummies are tied, and the PMOS switch has its own well
+and body pin for a floating transmission gate. The switches at pulser bias
+read 31 to 102 Ω for a 200 µm PMOS from 4.8 to 1.6 V and 27 to 61 Ω for a
+100 µm NMOS up to 1.5 V, extracted at tt. The flying array's bottom plate
+carries 0.855 pF, a tiles configuration without locked limits passes the lock
+check, and the ladder's node analysis gives 0.9185 to 1.7342 V. The reviewer
+also cautioned that with the ladder MSB fault V_DDR reaches 2.155 V at fine
+31, where trains at ss -40 °C may not converge, so a code that does not
+converge must print a failing figure and never crash the run.
