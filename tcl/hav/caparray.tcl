@@ -20,8 +20,9 @@ proc hav::caparray {args} {
     variable capunits
     variable capstack
     set info [choose $command unit $capunits [dict get $options -unit]]
-    set rows [count $command "row count" [dict get $options -rows] 1]
-    set cols [count $command "column count" [dict get $options -cols] 1]
+    set units [limit $command units]
+    set rows [count $command "row count" [dict get $options -rows] 1 $units]
+    set cols [count $command "column count" [dict get $options -cols] 1 $units]
     set shield [dict get $options -shield]
     if {$shield ni {none m2}} {
         fail $command "unknown shield layer $shield (known: none, m2)"
@@ -30,7 +31,12 @@ proc hav::caparray {args} {
     if {$stack ni {1 2}} {
         fail $command "stack $stack must be 1 or 2"
     }
-    set dummies [count $command "dummy ring count" [dict get $options -dummies] 0]
+    set dummies [count $command "dummy ring count" [dict get $options -dummies] 0 $units]
+    foreach {what size side} [list "row count" $rows tall "column count" $cols wide] {
+        if {$size + 2 * $dummies > $units} {
+            fail $command "$what $size with dummy ring count $dummies makes the array [expr {$size + 2 * $dummies}] units $side, above the maximum of $units"
+        }
+    }
 
     # A second-layer dummy needs metal4 under it within 0.7 um of the
     # neighbouring active unit, which cap2m.11 wants 1.34 um from.

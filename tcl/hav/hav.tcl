@@ -21,6 +21,19 @@ namespace eval hav {
                         fet mvpfet diff mvpdiff contact mvpdc tap n wmin 0.42 lmin 0.5 tag p}
     }
 
+    # Upper bounds of the size options, in um for lengths, kept in one dict
+    # as the kit's device generator keeps its own. At each bound a cell is
+    # about as large as a SKY130 user project area (2.92 x 3.52 mm), and
+    # doc/generators.rst gives the reasons. fingers counts a whole cell,
+    # units one row, and gates is the gate length along a row.
+    variable limits {
+        hav::switch   {w 9000000 fingerw 3500 fingers 3000 gates 3500}
+        hav::caparray {units 168}
+        hav::pair     {w 1750 fingers 4400 gates 3500}
+        hav::mirror   {w 3500 fingers 4400 gates 3500}
+        hav::r2r      {units 1600}
+    }
+
     namespace export switch ringcheck
 }
 
@@ -41,6 +54,9 @@ proc hav::options {command usage defaults arguments} {
     foreach {key value} $arguments {
         if {![dict exists $defaults $key]} {
             fail $command "unknown option $key; usage: $command $usage"
+        }
+        if {[regexp {[[:cntrl:]]} $value]} {
+            fail $command "option $key [shown $value] holds a control character"
         }
         dict set values $key $value
     }
@@ -76,27 +92,77 @@ proc hav::measured {cell layer what} {
     return [list [um [expr {$x1 - $x0}]] [um [expr {$y1 - $y0}]]]
 }
 
-# a length in um on the 5 nm grid, returned in internal units
-proc hav::length {command what value minimum} {
-    variable grid
-    if {![string is double -strict $value]} {
-        fail $command "$what $value is not a number"
-    }
-    if {$value < $minimum - 1e-9} {
-        fail $command "$what $value is below the minimum of $minimum um"
-    }
-    set count [expr {round($value / $grid)}]
-    if {abs($count * $grid - $value) > 1e-9} {
-        fail $command "$what $value is off the 5 nm grid"
-    }
-    return $count
+proc hav::limit {command key} {
+    variable limits
+    return [dict get $limits $command $key]
 }
 
-proc hav::count {command what value minimum} {
-    if {![string is integer -strict $value] || $value < $minimum} {
+# a value as a message shows it, quoted when it is empty or has blanks
+proc hav::shown {value} {
+    if {[regexp {^[[:graph:]]{1,40}$} $value]} {
+        return $value
+    }
+    set text [regsub -all {[^[:print:]]} [string range $value 0 39] ?]
+    if {[string length $value] > 40} {
+        append text ...
+    }
+    return "\"$text\""
+}
+
+# Sizes are read only as plain decimal digits with an optional point and
+# sign. Tcl would also take 0x10, 1e9 or nan as numbers and read a leading 0
+# as octal, and neither the grid nor a bound makes sense of those.
+proc hav::decimal {command what value example} {
+    if {[regexp {^-?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)$} $value]} {
+        return
+    }
+    if {[string is double -strict $value]} {
+        fail $command "$what [shown $value] must be written in plain decimal digits, such as $example"
+    }
+    fail $command "$what [shown $value] is not a number"
+}
+
+proc hav::most {command what value maximum {unit ""}} {
+    if {$value > $maximum} {
+        fail $command "$what [shown $value] is above the maximum of $maximum$unit"
+    }
+}
+
+# a length in um on the 5 nm grid, returned in internal units
+proc hav::length {command what value minimum maximum} {
+    variable grid
+    decimal $command $what $value 0.5
+    if {[string index $value 0] eq "-" || $value < $minimum - 1e-9} {
+        fail $command "$what $value is below the minimum of $minimum um"
+    }
+    most $command $what $value $maximum " um"
+
+    # the grid is checked on the digits in whole nanometres, exactly
+    regexp {^([0-9]*)\.?([0-9]*)$} $value -> whole fraction
+    set nanometres [expr {[scan 0$whole %d] * 1000 + [scan [string range ${fraction}000 0 2] %d]}]
+    set step [expr {round($grid * 1000)}]
+    if {$nanometres % $step || [string trimright [string range $fraction 3 end] 0] ne ""} {
+        fail $command "$what $value is off the 5 nm grid"
+    }
+    return [expr {$nanometres / $step}]
+}
+
+proc hav::count {command what value minimum maximum} {
+    decimal $command $what $value 4
+    if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value < $minimum} {
         fail $command "$what $value must be a whole number of at least $minimum"
     }
+    most $command $what $value $maximum
     return $value
+}
+
+# fingers in a row times their length, which with the strips sets the row
+proc hav::gates {command fingers l} {
+    variable grid
+    set maximum [limit $command gates]
+    if {$fingers * $l > round($maximum / $grid)} {
+        fail $command "$fingers fingers of L [um $l] um make [um [expr {$fingers * $l}]] um of gate in a row, above the maximum of $maximum um"
+    }
 }
 
 # internal units to a um string for names and netlists

@@ -337,10 +337,22 @@ proc hav::writematchedspice {name ports model terminals} {
     return [subckt $name $ports $devices]
 }
 
-# W and L of a matched command in internal units, checked
-proc hav::matchedsize {command options info} {
-    set w [length $command W [dict get $options -w] [dict get $info wmin]]
-    set l [length $command L [dict get $options -l] [dict get $info lmin]]
+# W and L of a matched command in internal units, checked with the rows
+# that they make; what names the options that set the rows
+proc hav::matchedsize {command options info rows dummies what} {
+    set w [length $command W [dict get $options -w] [dict get $info wmin] [limit $command w]]
+    set total 0
+    set longest 0
+    foreach row $rows {
+        set fingers [expr {[llength $row] + 2 * $dummies}]
+        incr total $fingers
+        set longest [expr {max($longest, $fingers)}]
+    }
+    if {$total > [limit $command fingers]} {
+        fail $command "$what makes $total fingers, above the maximum of [limit $command fingers]"
+    }
+    set l [length $command L [dict get $options -l] [dict get $info lmin] [limit $command gates]]
+    gates $command $longest $l
     return [list $w $l]
 }
 
@@ -369,12 +381,15 @@ proc hav::pair {args} {
         fail $command "unknown pattern $pattern (known: ABBA, centroid)"
     }
     set m [dict get $options -m]
-    if {![string is integer -strict $m] || $m < 2 || $m % 2} {
+    decimal $command M $m 4
+    if {![regexp {^[1-9][0-9]*$} $m] || $m % 2} {
         fail $command "M $m must be an even number of fingers per side, at least 2"
     }
-    set dummies [count $command "dummy count" [dict get $options -dummies] 0]
+    most $command M $m [limit $command fingers]
+    set dummies [count $command "dummy count" [dict get $options -dummies] 0 [limit $command fingers]]
     set ring [ringtype $command $options $info]
-    lassign [matchedsize $command $options $info] w l
+    set what "M $m with dummy count $dummies"
+    lassign [matchedsize $command $options $info [pairrows $pattern $m] $dummies $what] w l
 
     setup
     set name pr_[dict get $info tag]_w[tag $w]_l[tag $l]_m${m}_[expr {$pattern eq "ABBA" ? "abba" : "cc"}]_d${dummies}_r$ring
@@ -401,17 +416,18 @@ proc hav::mirror {args} {
     }
 
     set info [devinfo $command [dict get $options -dev]]
-    if {![regexp {^([0-9]+):([0-9]+)$} [dict get $options -ratio] -> a b] || $a < 1 || $b < 1} {
-        fail $command "ratio [dict get $options -ratio] must be two positive whole numbers, as 1:4"
+    set ratio [dict get $options -ratio]
+    if {![regexp {^([1-9][0-9]*):([1-9][0-9]*)$} $ratio -> a b]} {
+        fail $command "ratio [shown $ratio] must be two positive whole numbers, as 1:4"
     }
-    set a [scan $a %d]
-    set b [scan $b %d]
+    most $command "ratio number" [expr {max($a, $b)}] [limit $command fingers]
     if {[dict get $options -pattern] ne "centroid"} {
         fail $command "unknown pattern [dict get $options -pattern] (known: centroid)"
     }
-    set dummies [count $command "dummy count" [dict get $options -dummies] 0]
+    set dummies [count $command "dummy count" [dict get $options -dummies] 0 [limit $command fingers]]
     set ring [ringtype $command $options $info]
-    lassign [matchedsize $command $options $info] w l
+    set what "ratio $ratio with dummy count $dummies"
+    lassign [matchedsize $command $options $info [mirrorrows $a $b] $dummies $what] w l
 
     setup
     set name mr_[dict get $info tag]_${a}to${b}_w[tag $w]_l[tag $l]_d${dummies}_r$ring

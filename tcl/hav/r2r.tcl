@@ -50,8 +50,13 @@ proc hav::r2r {args} {
 
     variable resunits
     set info [choose $command unit $resunits [dict get $options -unit]]
-    set bits [count $command "bit count" [dict get $options -bits] 1]
-    set dummies [count $command "dummy count" [dict get $options -dummies] 0]
+    set units [limit $command units]
+    set bits [count $command "bit count" [dict get $options -bits] 1 $units]
+    set dummies [count $command "dummy count" [dict get $options -dummies] 0 $units]
+    set row [expr {[llength [ladderorder {*}[ladderunits $bits]]] + 2 * $dummies}]
+    if {$row > $units} {
+        fail $command "bit count $bits with dummy count $dummies makes a row of $row units, above the maximum of $units"
+    }
     if {![file readable [file join $hav::root leaf [dict get $info leaf].mag]]} {
         fail $command "leaf [dict get $info leaf].mag is missing"
     }

@@ -10,7 +10,7 @@ proc hav::switch {args} {
 
     # every argument is checked before anything is drawn
     set info [devinfo $command [dict get $options -dev]]
-    set fingers [count $command "finger count" [dict get $options -fingers] 1]
+    set fingers [count $command "finger count" [dict get $options -fingers] 1 [limit $command fingers]]
     set ring [dict get $options -ring]
     if {$ring ni {p n}} {
         fail $command "ring type $ring must be p or n"
@@ -18,7 +18,7 @@ proc hav::switch {args} {
     if {$ring ne [dict get $info tap]} {
         fail $command "a [dict get $options -dev] needs a [dict get $info tap] ring, not $ring"
     }
-    set total [length $command W [dict get $options -w] [dict get $info wmin]]
+    set total [length $command W [dict get $options -w] [dict get $info wmin] [limit $command w]]
     if {$total % $fingers} {
         fail $command "W [dict get $options -w] does not split into $fingers fingers on the 5 nm grid"
     }
@@ -26,7 +26,9 @@ proc hav::switch {args} {
     if {$w < round([dict get $info wmin] / $hav::grid)} {
         fail $command "finger width [um $w] is below the minimum of [dict get $info wmin] um"
     }
-    set l [length $command L [dict get $options -l] [dict get $info lmin]]
+    most $command "finger width" [um $w] [limit $command fingerw] " um"
+    set l [length $command L [dict get $options -l] [dict get $info lmin] [limit $command gates]]
+    gates $command $fingers $l
 
     setup
     set name sw_[dict get $info tag]_w[tag $total]_f${fingers}_l[tag $l]_r$ring
