@@ -363,6 +363,182 @@ names of the saved cell and its length measured on the leaf::
    * - ``-dummies -1``
      - dummy count -1 must be a whole number of at least 0
 
+Size bounds
+-----------
+
+Every size option has an upper bound, and a call past it is refused with the
+usual one-line error before anything is drawn. At each bound a cell is about
+as large as a SKY130 user project area, 2.92 mm by 3.52 mm, so no design on
+this process needs more. Where two options set one dimension together, the
+bound is on what they make, such as the fingers of a cell or the gate length
+along a row. The bounds are kept in the dict ``hav::limits`` in
+``tcl/hav/hav.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Option
+     - Bound
+     - Reason
+   * - ``hav::switch``
+     - ``-w``
+     - 9000000 um in total
+     - At L = 0.5 um the cell covers 10.1 mm², nearly the 10.3 mm² of the user
+       project area.
+   * - ``hav::switch``
+     - ``-w`` over ``-fingers``
+     - 3500 um for one finger
+     - The cell is 3.50 mm tall.
+   * - ``hav::switch``
+     - ``-fingers``
+     - 3000
+     - The row is 3.36 mm long at L = 0.5 um.
+   * - ``hav::switch``, ``hav::pair``, ``hav::mirror``
+     - ``-l``
+     - 3500 um of gate along a row (fingers in the row times L)
+     - The gates alone are as long as the user project area.
+   * - ``hav::caparray``
+     - ``-rows``, ``-cols``, ``-dummies``
+     - 168 units on each side, rows or columns plus two per dummy ring
+     - 168 units of 20.84 um make 3.50 mm.
+   * - ``hav::pair``
+     - ``-w``
+     - 1750 um
+     - The two rows of a centroid pair make a cell 3.51 mm tall. ABBA has the
+       same bound, so the pattern never decides whether a W is accepted.
+   * - ``hav::pair``, ``hav::mirror``
+     - ``-m``, ``-ratio``, ``-dummies``
+     - 4400 fingers in the cell, dummies included
+     - One row of 4400 fingers is 3.44 mm long at L = 0.5 um. Two such rows
+       took 197 s to build, so a centroid pair has the same bound in total.
+   * - ``hav::mirror``
+     - ``-w``
+     - 3500 um
+     - The cell is 3.51 mm tall.
+   * - ``hav::r2r``
+     - ``-bits``, ``-dummies``
+     - 1600 units in a row, 3B + 1 plus two per dummy
+     - 533 bits make a ladder 3.46 mm long.
+
+A mirror unit is two fingers, or four when both ratio numbers are odd. Each
+number of a ratio, M and every dummy count is also refused on its own when it
+is past the bound of the cell that it sets.
+
+The table below gives the time that Magic 8.3.629 takes to build a cell at
+the bounds, on one core of this machine. Build time grows faster than the
+instance count, so the largest cells take minutes. The test suite builds
+only the cells that take a few seconds and checks the others up to the first
+drawing step. The slowest mixes draw past the die in one direction, because
+the gate bound leaves out the diffusion strips between the gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Cell
+     - Time
+   * - ``hav::switch -w 7000 -fingers 2``
+     - 0.006 x 3.50 mm
+     - 4 s
+   * - ``hav::switch -w 3000 -fingers 3000``
+     - 3.36 x 0.006 mm
+     - 11 s
+   * - ``hav::switch -w 9000000 -fingers 3000``
+     - 3.36 x 3.00 mm
+     - 28 s
+   * - ``hav::switch -w 3500 -fingers 1 -l 3500``
+     - 3.50 x 3.51 mm
+     - 32 s
+   * - ``hav::switch -w 9000000 -fingers 3000 -l 1.165``
+     - 5.36 x 3.00 mm
+     - 43 s
+   * - ``hav::caparray -rows 168 -cols 1``
+     - 0.02 x 3.50 mm
+     - 0.03 s
+   * - ``hav::caparray -rows 168 -cols 168``
+     - 3.50 x 3.50 mm
+     - 107 s
+   * - ``hav::caparray -rows 1 -cols 1 -dummies 83``
+     - 3.48 x 3.48 mm
+     - 121 s
+   * - ``hav::pair -w 1750 -m 2 -pattern centroid``
+     - 0.012 x 3.51 mm
+     - 5 s
+   * - ``hav::pair -w 1 -m 2 -dummies 0 -l 875``
+     - 3.50 x 0.007 mm
+     - 6 s
+   * - ``hav::pair -w 1 -m 2 -dummies 2198``
+     - 3.44 x 0.007 mm
+     - 25 s
+   * - ``hav::pair -w 1 -m 2200 -dummies 0``
+     - 3.43 x 0.007 mm
+     - 38 s
+   * - ``hav::pair -w 1750 -m 2200 -dummies 0 -l 0.795``
+     - 4.73 x 1.76 mm
+     - 71 s
+   * - ``hav::mirror -w 3500 -ratio 1:4``
+     - 0.020 x 3.51 mm
+     - 5 s
+   * - ``hav::mirror -ratio 1:1 -dummies 0 -l 437.5``
+     - 3.51 x 0.007 mm
+     - 5 s
+   * - ``hav::mirror -ratio 1:2 -dummies 2197 -l 0.5``
+     - 3.44 x 0.007 mm
+     - 26 s
+   * - ``hav::mirror -ratio 2198:2 -dummies 0 -l 0.5``
+     - 3.44 x 0.007 mm
+     - 60 s
+   * - ``hav::mirror -w 3500 -ratio 2:2198 -dummies 0 -l 0.795``
+     - 4.73 x 3.51 mm
+     - 88 s
+   * - ``hav::r2r -bits 1 -dummies 798``
+     - 3.06 x 0.06 mm
+     - 9 s
+   * - ``hav::r2r -bits 533``
+     - 3.46 x 1.02 mm
+     - 20 s
+
+Magic keeps every coordinate below 2^30 - 4 internal units, about 5.4 m at
+5 nm. In Magic 8.3.629 a shape painted up to that edge leaves a wrong
+bounding box, and a shape painted or stretched past it ends Magic with a
+segmentation fault. The ``hav::switch -w 1e9 -fingers 2`` that crashed a
+session stretched its finger by 1e11 internal units. Well short of that
+edge, ``hav::finger`` stretches and measures a finger within 5 mm of its
+origin, so a finger longer than 5 mm came out short and was refused only
+after its file had been written. With the bounds no finger is longer than
+3.5 mm, and the longest cell, 5.36 mm, uses about a thousandth of Magic's
+range.
+
+Sizes are read as plain decimal digits with an optional point, such as
+``4``, ``0.5`` or ``.5``. Tcl itself would read ``0x10`` as 16, ``010`` as
+octal 8 and ``1e9`` as a number, so these are refused, as are ``nan``,
+``inf``, blanks, a plus sign and units (``4u``). A minus sign is read, and
+the minimum then refuses the value. Exponents are refused even where they
+would be harmless (``4e0``), because no size here needs one and a single
+rule gives clearer errors. Any option whose value holds a control character,
+such as a line break, is refused, so every error stays on one line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Message
+   * - ``hav::switch -w 0x10``
+     - W 0x10 must be written in plain decimal digits, such as 0.5
+   * - ``hav::switch -w 4u``
+     - W 4u is not a number
+   * - ``hav::caparray -rows 169``
+     - row count 169 is above the maximum of 168
+   * - ``hav::caparray -rows 167 -cols 1 -dummies 1``
+     - row count 167 with dummy ring count 1 makes the array 169 units tall,
+       above the maximum of 168
+   * - ``hav::pair -m 2202 -dummies 0``
+     - M 2202 with dummy count 0 makes 4404 fingers, above the maximum of 4400
+   * - ``hav::switch -w 2 -fingers 2 -l 1750.005``
+     - 2 fingers of L 1750.005 um make 3500.01 um of gate in a row, above the
+       maximum of 3500 um
+
 Guard-ring check
 ----------------
 
