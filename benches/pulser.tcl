@@ -1,0 +1,415 @@
+# Shared parts of the pulser benches: timing, the V_DDR stand-in, the logic run and its replay, trains
+
+namespace eval pulser {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # timing in ns: first EN edge, period, pulse width, module delay, dead time
+    variable t0 100
+    variable period 1000
+    variable width 400
+    variable delay 20
+    variable dead 10
+    variable edge 0.2
+
+    # load, and the reading and movement windows at the end of a plateau
+    variable load 10p
+    variable window 50
+    variable movement 100
+
+    # Ladder relation of the LDO: R1 of one unit, R2 of eleven, V_REF 0.842 V.
+    variable vref 0.842
+    variable r1 1.0
+    variable r2 11.0
+    variable bits 5
+
+    # The stand-in for the LDO is a source at the ladder value behind 750 ohm.
+    # On the 200 pF of C_DEC that is a 150 ns time constant, the loop speed
+    # that the LDO is designed for; the resistor's DC drop is 12 mV at the
+    # top code's average load.
+    variable rldo 750
+
+    # trains: most pulses, agreement in fine LSB, time step
+    variable pulses 4
+    variable agree 0.1
+    variable step 0.5n
+
+    # modules from the output end, with their gate drive nets inside pulser_core
+    variable modules {om s1 s2}
+}
+
+# V_DDR of a fine code by the ladder relation
+proc pulser::vddr {fine} {
+    variable vref
+    variable r1
+    variable r2
+    variable bits
+    set codes [expr {2 ** $bits}]
+    if {![string is integer -strict $fine] || $fine < 0 || $fine >= $codes} {
+        error "fine code '$fine' is not a whole number from 0 to [expr {$codes - 1}]"
+    }
+    return [expr {$vref * (1.0 + $r1 / $r2 + $r1 * double($fine) / $codes)}]
+}
+
+# A fine LSB as a share of the amplitude at a fine code. Every charge in the
+# stack scales with V_DDR, so the amplitude is proportional to it and one
+# fine step moves the amplitude by the same share as it moves V_DDR.
+proc pulser::lsbshare {fine} {
+    return [expr {([vddr 31] - [vddr 0]) / 31.0 / [vddr $fine]}]
+}
+
+# Request edges of one module at a coarse setting, in ns, for pulse p:
+# rising k delays after EN, falling in the reverse order.
+proc pulser::request {module coarse pulse} {
+    variable t0
+    variable period
+    variable width
+    variable delay
+    variable modules
+    set k [lsearch $modules $module]
+    set base [expr {$t0 + $pulse * $period}]
+    set rise [expr {$base + $k * $delay}]
+    set fall [expr {$base + $width + max($coarse - $k, 0) * $delay}]
+    return [list $rise $fall]
+}
+
+# reading window of pulse p at a coarse setting: the last ns of the plateau
+proc pulser::reading {coarse pulse} {
+    variable window
+    set fall [lindex [request [lindex $pulser::modules $coarse] $coarse $pulse] 1]
+    return [list [expr {$fall - $window}] $fall]
+}
+
+# The logic alone at this corner: one period per coarse setting, its phase
+# outputs loaded as the level converters' inputs load them. Returns the deck.
+proc pulser::logicdeck {header} {
+    variable modules
+    variable dead
+    variable period
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set lines [list "* pulser control logic alone" ".include $header" ".include $kit" \
+        ".include [file join $pulser::root cells pl_logic.spice]" "vddl vddl 0 1.8"]
+
+    # Each coarse setting gets one period of its own: coarse c in period c.
+    foreach module $modules {
+        foreach {suffix shift} [list "" 0 _d $dead] {
+            set points [list 0 0]
+            foreach coarse {0 1 2} {
+                lassign [request $module $coarse $coarse] rise fall
+                foreach {time level} [list [expr {$rise + $shift}] 1.8 [expr {$fall + $shift}] 0] {
+                    lappend points ${time}n [expr {1.8 - $level}] [expr {$time + $pulser::edge}]n $level
+                }
+            }
+            lappend lines "ven_$module$suffix en_$module$suffix 0 pwl([join $points])"
+        }
+    }
+    foreach bit {0 1} {
+        set points [list 0 0]
+        set level 0
+        foreach coarse {1 2} {
+            set start [expr {$coarse * $period}]
+            lappend points ${start}n $level
+            set level [expr {$coarse >> $bit & 1 ? 1.8 : 0}]
+            lappend points [expr {$start + 1}]n $level
+        }
+        lappend lines "vc$bit c$bit 0 pwl([join $points])"
+    }
+    lappend lines "xlogic en_om en_om_d en_s1 en_s1_d en_s2 en_s2_d c0 c1 ph1_om ph2_om ph1_s1 ph2_s1 ph1_s2 ph2_s2 vddl 0 pl_logic"
+    foreach module $modules {
+        foreach phase {ph1 ph2} {
+            # input of one level converter: its inverter and latch NMOS, about 20 fF
+            lappend lines "cin_${phase}_$module ${phase}_$module 0 20f"
+        }
+    }
+
+    # Every edge of every phase that moves at a coarse setting, the times at
+    # which it has made 10 % and 90 % of its swing echoed for the replay, and the extremes of one that must not
+    # move. A failed measure leaves -1 behind, which the reader refuses.
+    lappend lines .control "set num_threads=1" "tran 1n [expr {3 * $period}]n"
+    foreach module $modules {
+        foreach phase {ph1 ph2} {
+            set net ${phase}_$module
+            foreach coarse {0 1 2} {
+                set from [expr {$coarse * $period}]
+                set to [expr {$from + $period}]
+                if {[moves $module $coarse]} {
+                    foreach sense {rise fall} first {0.18 1.62} last {1.62 0.18} {
+                        lappend lines "let e10 = -1" "let e90 = -1" \
+                            "meas tran e10 when v($net)=$first $sense=1 from=${from}n to=${to}n" \
+                            "meas tran e90 when v($net)=$last $sense=1 from=${from}n to=${to}n" \
+                            "echo edge $net $coarse $sense \$&e10 \$&e90"
+                    }
+                } else {
+                    lappend lines "let low = -1" "let high = -1" \
+                        "meas tran low min v($net) from=${from}n to=${to}n" \
+                        "meas tran high max v($net) from=${from}n to=${to}n" \
+                        "echo still $net $coarse \$&low \$&high"
+                }
+            }
+        }
+    }
+    lappend lines .endc .end
+    return [join $lines \n]
+}
+
+# true when a module switches at a coarse setting
+proc pulser::moves {module coarse} {
+    return [expr {[lsearch $pulser::modules $module] <= $coarse}]
+}
+
+# Edges of the logic run: dict net -> coarse -> list of {sense t10 t90} in ns,
+# t10 and t90 being the times at 10 % and 90 % of the swing,
+# from the start of the period, empty for a phase that stays at its idle level
+proc pulser::logicedges {log} {
+    variable period
+    variable modules
+    set edges {}
+    foreach module $modules {
+        foreach phase {ph1 ph2} {
+            foreach coarse {0 1 2} {
+                dict set edges ${phase}_$module $coarse {}
+            }
+        }
+    }
+    set count 0
+    foreach line [split $log \n] {
+        if {[string match "edge *" $line]} {
+            if {![regexp {^edge (ph[12]_\w+) ([012]) (rise|fall) (\S+) (\S+)$} $line -> net coarse sense t10 t90]
+                    || ![string is double -strict $t10] || ![string is double -strict $t90]
+                    || $t10 < 0 || $t90 <= $t10 || ![dict exists $edges $net]} {
+                error "logic run: cannot read '$line'"
+            }
+            set start [expr {$coarse * $period}]
+            dict with edges {
+                dict lappend $net $coarse [list $sense [expr {$t10 * 1e9 - $start}] [expr {$t90 * 1e9 - $start}]]
+            }
+            incr count
+        } elseif {[string match "still *" $line]} {
+            if {![regexp {^still (ph([12])_\w+) ([012]) (\S+) (\S+)$} $line -> net phase coarse low high]
+                    || ![string is double -strict $low] || ![string is double -strict $high]} {
+                error "logic run: cannot read '$line'"
+            }
+            set idle [expr {$phase == 2 ? 1.8 : 0.0}]
+            if {abs($low - $idle) > 0.1 || abs($high - $idle) > 0.1} {
+                error "logic run: $net moves between $low and $high V at coarse $coarse, where it must stay at $idle V"
+            }
+            incr count
+        }
+    }
+    set expected 0
+    foreach module $modules {
+        foreach coarse {0 1 2} {
+            incr expected [expr {[moves $module $coarse] ? 4 : 2}]
+        }
+    }
+    if {$count != $expected} {
+        error "logic run gave $count phase edges and still phases, expected $expected"
+    }
+    return $edges
+}
+
+# PWL text of one phase net replayed at a coarse setting for n pulses. The
+# level before the first edge is the idle one, ph2 high and ph1 low.
+proc pulser::replaypwl {edges net coarse count} {
+    variable period
+    set level [expr {[string match ph2_* $net] ? 1.8 : 0}]
+    set points [list 0 $level]
+    set list [lsort -real -index 1 [dict get $edges $net $coarse]]
+    for {set pulse 0} {$pulse < $count} {incr pulse} {
+        foreach item $list {
+            lassign $item sense t10 t90
+            # The 10 to 90 % ramp is carried out to 0 and 100 %, on a 10 ps
+            # grid: the same edge replayed for several coarse settings then
+            # gives one breakpoint, where times 0.1 ps apart stalled the step.
+            set slope [expr {max(($t90 - $t10) / 0.8, 0.02)}]
+            set start [expr {$t10 - 0.1 * $slope + $pulse * $period}]
+            set from [expr {$sense eq "rise" ? 0 : 1.8}]
+            lappend points [format %.2fn $start] $from [format %.2fn [expr {$start + $slope}]] [expr {1.8 - $from}]
+        }
+    }
+    return "pwl([join $points])"
+}
+
+# run ngspice on a deck in the run folder, returning its output; a failed run is an error
+proc pulser::ngspice {dir name deck} {
+    set path [file join $dir $name.sp]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    set status [catch {exec ngspice -b $path 2>@1} output]
+    set channel [open [file join $dir $name.out] w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        error "ngspice on $name.sp failed: [lindex [split [string trim $output] \n] end]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error|simulation interrupted due to error|timestep too small|no convergence} $line]} {
+            error "ngspice on $name.sp: $line"
+        }
+    }
+    return $output
+}
+
+# Switch devices of each module inside pulser_core, by the edge on which they
+# must already be off: the ph2 devices once ph1 rises, the transmission gate
+# once ph2 rises.
+namespace eval pulser {
+    variable devices {
+        om {rise {xom.xm7 n} fall {xom.xpp p xom.xpn n}}
+        s1 {rise {xsa.xm3 n xsa.xpd n} fall {xsa.xsp p xsa.xsn n}}
+        s2 {rise {xsb.xm3 n xsb.xpd n} fall {xsb.xsp p xsb.xsn n}}
+    }
+}
+
+proc pulser::current {path kind} {
+    return "@m.xdut.$path.msky130_fd_pr__${kind}fet_g5v0d10v5\[id\]"
+}
+
+# The train deck: the replayed phases of all three coarse settings, each on
+# nodes of its own, and a selector that passes those of the coarse setting
+# whose pick source is at 1, so every train of a corner runs in one session.
+# The selector is a sum of products, since a conditional one stalled the
+# time step at edges of the phases it did not pass.
+proc pulser::trainhead {header netlist edges vdd} {
+    variable modules
+    variable pulses
+    variable rldo
+    variable load
+    variable devices
+    set lines [list "* pulser trains" ".include $header" ".include $netlist" \
+        "vddi vddi 0 $vdd" "vddl vddl 0 1.8" "vsrc vsrc 0 [vddr 0]" "rldo vsrc vddr $rldo" \
+        "cl vpulse 0 $load" "vpick0 pick0 0 1" "vpick1 pick1 0 0" "vpick2 pick2 0 0" \
+        "* the trapezoidal rule stalls on the sub-ns edges of the replayed phases" ".option method=gear"]
+    foreach module $modules {
+        foreach phase {ph1 ph2} {
+            set net ${phase}_$module
+            foreach coarse {0 1 2} {
+                lappend lines "v${net}_$coarse ${net}_$coarse 0 [replaypwl $edges $net $coarse $pulses]"
+            }
+            lappend lines "b$net $net 0 v = v(pick0) * v(${net}_0) + v(pick1) * v(${net}_1) + v(pick2) * v(${net}_2)"
+        }
+    }
+    lappend lines "xdut vddi vddl 0 vddr vpulse ph1_om ph2_om ph1_s1 ph2_s1 ph1_s2 ph2_s2 pulser_core"
+    return $lines
+}
+
+# The device currents that the shoot-through charges integrate. The control
+# lines save them again after every "delete all", which removes saves along
+# with breakpoints; a save holds for the whole of the run it starts with.
+proc pulser::saves {} {
+    variable devices
+    set saves {}
+    dict for {module edges} $devices {
+        dict for {sense list} $edges {
+            foreach {path kind} $list {
+                lappend saves [current $path $kind]
+            }
+        }
+    }
+    return "save all [join $saves]"
+}
+
+# Control lines of one train at a coarse setting and fine code: pulses from
+# the idle operating point until two successive amplitudes agree within the
+# agreement in fine LSB, or the most pulses have run. The last pulse gives
+# the amplitude, its plateau's movement, its rise and the shoot-through
+# charge of every edge, echoed on one line. A limit below the most pulses
+# runs that many at most, for studies that need no steady state.
+proc pulser::train {coarse fine {limit 0}} {
+    variable pulses
+    if {$limit > 0} {
+        set pulses $limit
+    }
+    variable period
+    variable window
+    variable movement
+    variable agree
+    variable step
+    variable devices
+    variable delay
+    variable dead
+    variable modules
+    variable t0
+    variable width
+    lassign [reading $coarse 0] - first
+    set stop [expr {[lindex [reading $coarse [expr {$pulses - 1}]] 1] + 1}]
+    set lines [list "* train at coarse $coarse, fine $fine" \
+        "alter vpick0 dc = [expr {$coarse == 0}]" "alter vpick1 dc = [expr {$coarse == 1}]" "alter vpick2 dc = [expr {$coarse == 2}]" \
+        "alter vsrc dc = [format %.6f [vddr $fine]]" "delete all" [saves] "let wend = ${first}e-9" \
+        "stop when time > \$&wend" "tran $step ${stop}n" \
+        "let wbeg = wend - ${window}e-9" "meas tran amp avg v(vpulse) from=\$&wbeg to=\$&wend" \
+        "let n = 1" "let prev = amp" "let converged = 0" \
+        "while n < $pulses" \
+        "  let wend = wend + ${period}e-9" "  let wbeg = wend - ${window}e-9" \
+        "  delete all" "  stop when time > \$&wend" "  resume" \
+        "  meas tran amp avg v(vpulse) from=\$&wbeg to=\$&wend" "  let n = n + 1" \
+        "  if abs(amp - prev) <= [expr {$agree * [lsbshare $fine]}] * abs(amp)" \
+        "    let converged = 1" "    break" "  end" "  let prev = amp" "end"]
+
+    # plateau movement and rise of the last pulse
+    lappend lines "let mbeg = wend - ${movement}e-9" \
+        "meas tran vstart find v(vpulse) at=\$&mbeg" "meas tran vend find v(vpulse) at=\$&wend" \
+        "let move = vend - vstart" "let base = ${t0}e-9 + (n - 1) * ${period}e-9" \
+        "let lo = 0.1 * amp" "let hi = 0.9 * amp" "let t10 = -1" "let t90 = -1" \
+        "meas tran t10 when v(vpulse)=\$&lo rise=1 from=\$&base" \
+        "meas tran t90 when v(vpulse)=\$&hi rise=1 from=\$&base" "let rise = t90 - t10"
+
+    # shoot-through: charge through the devices that must be off, over 100 ns
+    set names {}
+    foreach module $modules {
+        if {![moves $module $coarse]} {
+            continue
+        }
+        set k [lsearch $modules $module]
+        set rise [expr {$k * $delay + $dead}]
+        set fall [expr {$width + max($coarse - $k, 0) * $delay + $dead}]
+        foreach sense {rise fall} offset [list $rise $fall] {
+            set sum {}
+            foreach {path kind} [dict get $devices $module $sense] {
+                lappend sum "abs([current $path $kind])"
+            }
+            set name q_${module}_$sense
+            lappend lines "let i_$name = [join $sum { + }]" \
+                "let qbeg = base + ${offset}e-9" "let qend = qbeg + 100e-9" "let $name = -1" \
+                "meas tran $name integ i_$name from=\$&qbeg to=\$&qend"
+            lappend names $name
+        }
+    }
+    set echo "echo train $coarse $fine \$&n \$&converged \$&amp \$&prev \$&move \$&rise"
+    foreach name $names {
+        append echo " $name \$&$name"
+    }
+    lappend lines $echo
+    return $lines
+}
+
+# Trains echoed by a session: list of dicts with coarse, fine, pulses,
+# converged, amp, prev, move, rise and the shoot charges in pC by edge
+proc pulser::trains {output} {
+    set trains {}
+    foreach line [split $output \n] {
+        if {![string match "train *" $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 9 || [llength $words] % 2 == 0} {
+            error "trains: cannot read '$line'"
+        }
+        lassign $words - coarse fine count converged amp prev move rise
+        foreach value [list $count $converged $amp $prev $move $rise] {
+            if {![string is double -strict $value]} {
+                error "trains: cannot read '$line'"
+            }
+        }
+        set shoot {}
+        foreach {name value} [lrange $words 9 end] {
+            if {![regexp {^q_(\w+)_(rise|fall)$} $name -> module sense] || ![string is double -strict $value] || $value < 0} {
+                error "trains: cannot read '$name $value' in '$line'"
+            }
+            dict set shoot ${module}_$sense [expr {$value * 1e12}]
+        }
+        lappend trains [dict create coarse $coarse fine $fine pulses [expr {int($count)}] \
+            converged [expr {$converged > 0.5}] amp $amp prev $prev move $move rise $rise shoot $shoot]
+    }
+    return $trains
+}
