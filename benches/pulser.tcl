@@ -332,7 +332,7 @@ proc pulser::train {coarse fine {limit 0}} {
     variable t0
     variable width
     lassign [reading $coarse 0] - first
-    set stop [expr {[lindex [reading $coarse [expr {$pulses - 1}]] 1] + 1}]
+    set stop [expr {[lindex [reading $coarse [expr {$pulses - 1}]] 1] + $coarse * $delay + $dead + 130}]
     set lines [list "* train at coarse $coarse, fine $fine" \
         "alter vpick0 dc = [expr {$coarse == 0}]" "alter vpick1 dc = [expr {$coarse == 1}]" "alter vpick2 dc = [expr {$coarse == 2}]" \
         "alter vsrc dc = [format %.6f [vddr $fine]]" "delete all" [saves] "let wend = ${first}e-9" \
@@ -345,6 +345,13 @@ proc pulser::train {coarse fine {limit 0}} {
         "  meas tran amp avg v(vpulse) from=\$&wbeg to=\$&wend" "  let n = n + 1" \
         "  if abs(amp - prev) <= [expr {$agree * [lsbshare $fine]}] * abs(amp)" \
         "    let converged = 1" "    break" "  end" "  let prev = amp" "end"]
+
+    # The last pulse runs on through its falling edges, to the end of the
+    # last shoot-through window. A measure past the end of the run gives 0
+    # without an error, so every window is checked against the time reached.
+    set tail [expr {$coarse * $delay + $dead + 120}]
+    lappend lines "let tend = wend + ${tail}e-9" "delete all" "stop when time > \$&tend" "resume" \
+        "let reached = time\[length(time) - 1\]"
 
     # plateau movement and rise of the last pulse
     lappend lines "let mbeg = wend - ${movement}e-9" \
@@ -371,7 +378,8 @@ proc pulser::train {coarse fine {limit 0}} {
             set name q_${module}_$sense
             lappend lines "let i_$name = [join $sum { + }]" \
                 "let qbeg = base + ${offset}e-9" "let qend = qbeg + 100e-9" "let $name = -1" \
-                "meas tran $name integ i_$name from=\$&qbeg to=\$&qend"
+                "meas tran $name integ i_$name from=\$&qbeg to=\$&qend" \
+                "if reached < qend" "  let $name = -1" "end"
             lappend names $name
         }
     }

@@ -1,7 +1,7 @@
 * pl_slsl: self-level-shifting latch between rail and vss, q drives a PMOS switch gate
 .subckt pl_slsl q rail set reset vss
 * cross-coupled inverters
-xp1 q qb rail rail sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 m=4
+xp1 q qb rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 m=1
 xn1 q qb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 m=1
 xp2 qb q rail rail sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 m=1
 xn2 qb q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 m=1
