@@ -44,10 +44,15 @@ proc pulser::vddr {fine} {
     variable r2
     variable bits
     set codes [expr {2 ** $bits}]
-    if {![string is integer -strict $fine] || $fine < 0 || $fine >= $codes} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $fine] || $fine >= $codes} {
         error "fine code '$fine' is not a whole number from 0 to [expr {$codes - 1}]"
     }
     return [expr {$vref * (1.0 + $r1 / $r2 + $r1 * double($fine) / $codes)}]
+}
+
+# A plain decimal number, as ngspice prints one. string is double also takes nan, inf and hex.
+proc pulser::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 # A fine LSB as a share of the amplitude at a fine code. Every charge in the
@@ -170,24 +175,42 @@ proc pulser::logicedges {log} {
             }
         }
     }
+
+    # The count at the end finds a missing line only if none is given twice
+    # and none belongs to a phase of the other kind.
     set count 0
+    set seen {}
     foreach line [split $log \n] {
         if {[string match "edge *" $line]} {
-            if {![regexp {^edge (ph[12]_\w+) ([012]) (rise|fall) (\S+) (\S+)$} $line -> net coarse sense t10 t90]
-                    || ![string is double -strict $t10] || ![string is double -strict $t90]
+            if {![regexp {^edge (ph[12]_(\w+)) ([012]) (rise|fall) (\S+) (\S+)$} $line -> net module coarse sense t10 t90]
+                    || ![number $t10] || ![number $t90]
                     || $t10 < 0 || $t90 <= $t10 || ![dict exists $edges $net]} {
                 error "logic run: cannot read '$line'"
             }
+            if {![moves $module $coarse]} {
+                error "logic run: $net has a $sense edge at coarse $coarse, where it must stay still"
+            }
+            if {[dict exists $seen $net $coarse $sense]} {
+                error "logic run: $net has two $sense edges at coarse $coarse"
+            }
+            dict set seen $net $coarse $sense 1
             set start [expr {$coarse * $period}]
             dict with edges {
                 dict lappend $net $coarse [list $sense [expr {$t10 * 1e9 - $start}] [expr {$t90 * 1e9 - $start}]]
             }
             incr count
         } elseif {[string match "still *" $line]} {
-            if {![regexp {^still (ph([12])_\w+) ([012]) (\S+) (\S+)$} $line -> net phase coarse low high]
-                    || ![string is double -strict $low] || ![string is double -strict $high]} {
+            if {![regexp {^still (ph([12])_(\w+)) ([012]) (\S+) (\S+)$} $line -> net phase module coarse low high]
+                    || ![number $low] || ![number $high] || ![dict exists $edges $net]} {
                 error "logic run: cannot read '$line'"
             }
+            if {[moves $module $coarse]} {
+                error "logic run: $net is still at coarse $coarse, where it must switch"
+            }
+            if {[dict exists $seen $net $coarse still]} {
+                error "logic run: $net is still twice at coarse $coarse"
+            }
+            dict set seen $net $coarse still 1
             set idle [expr {$phase == 2 ? 1.8 : 0.0}]
             if {abs($low - $idle) > 0.1 || abs($high - $idle) > 0.1} {
                 error "logic run: $net moves between $low and $high V at coarse $coarse, where it must stay at $idle V"
@@ -386,6 +409,8 @@ proc pulser::train {coarse fine {limit 0}} {
 # Trains echoed by a session: list of dicts with coarse, fine, pulses,
 # converged, amp, prev, move, rise and the shoot charges in pC by edge
 proc pulser::trains {output} {
+    variable bits
+    variable modules
     set trains {}
     foreach line [split $output \n] {
         if {![string match "train *" $line]} {
@@ -396,17 +421,33 @@ proc pulser::trains {output} {
             error "trains: cannot read '$line'"
         }
         lassign $words - coarse fine count converged amp prev move rise
+        if {$coarse ni {0 1 2} || ![regexp {^(0|[1-9][0-9]*)$} $fine] || $fine >= 2 ** $bits} {
+            error "trains: cannot read '$line'"
+        }
         foreach value [list $count $converged $amp $prev $move $rise] {
-            if {![string is double -strict $value]} {
+            if {![number $value]} {
                 error "trains: cannot read '$line'"
             }
         }
         set shoot {}
+        set names {}
         foreach {name value} [lrange $words 9 end] {
-            if {![regexp {^q_(\w+)_(rise|fall)$} $name -> module sense] || ![string is double -strict $value] || $value < 0} {
+            if {![regexp {^q_(\w+)_(rise|fall)$} $name -> module sense] || ![number $value] || $value < 0} {
                 error "trains: cannot read '$name $value' in '$line'"
             }
             dict set shoot ${module}_$sense [expr {$value * 1e12}]
+            lappend names $name
+        }
+
+        # every edge of every module that switches at this coarse setting, once
+        set expected {}
+        foreach module $modules {
+            if {[moves $module $coarse]} {
+                lappend expected q_${module}_rise q_${module}_fall
+            }
+        }
+        if {[lsort $names] ne [lsort $expected]} {
+            error "trains: coarse $coarse gives the charges [join $names], expected [join $expected], in '$line'"
         }
         lappend trains [dict create coarse $coarse fine $fine pulses [expr {int($count)}] \
             converged [expr {$converged > 0.5}] amp $amp prev $prev move $move rise $rise shoot $shoot]

@@ -138,17 +138,26 @@ proc codes::figures {rail amps} {
     # the linear reading against the codes simulated between the ends
     set interp 0.0
     set interpat {}
+    set checked {}
     dict for {key amp} $amps {
         lassign $key coarse fine
         if {$fine == 0 || $fine == $last} {
             continue
         }
+        dict set checked $coarse 1
         set low [dict get $amps [list $coarse 0]]
         set high [dict get $amps [list $coarse $last]]
         set error [expr {abs($amp - [linear $rail $low $high $fine]) / abs([dict get $lsbs $coarse])}]
         if {$interpat eq {} || $error > $interp} {
             set interp $error
             set interpat $key
+        }
+    }
+
+    # A coarse setting with only its ends simulated has nothing to check the reading against.
+    foreach coarse $coarses {
+        if {![dict exists $checked $coarse]} {
+            error "codes: no amplitude simulated between fine 0 and $last at coarse $coarse, so its linear reading is unchecked"
         }
     }
 
