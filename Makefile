@@ -68,14 +68,14 @@ check: prims
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-drc lvs:
+drc lvs: build/prims.cells
 	signoff run signoff/$(CONFIG).toml --only $@ -v
 
-pex:
+pex: build/prims.cells
 	signoff extract signoff/$(CONFIG).toml $(CELL)
 
 # CORNER is a corner's name, or a process that stands for each of its corners
-sim:
+sim: build/prims.cells
 	@corners="$(filter $(CORNER) $(CORNER)_%,$(call tables,corner,signoff/$(CONFIG).limits.toml))"; \
 	benches="$(or $(BENCH),$(call tables,bench,signoff/$(CONFIG).toml))"; \
 	[ -n "$$corners" ] || { echo "no corner $(CORNER) in signoff/$(CONFIG).limits.toml"; exit 1; }; \

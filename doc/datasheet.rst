@@ -2,8 +2,8 @@ Datasheet
 =========
 
 Every figure here comes from the extracted netlists that signoff writes, at
-the corners of the locked limits files. The pulser is not built yet, so this
-page covers the primitives only.
+the corners of the locked limits files. The pulser is not laid out yet, so this
+page covers the primitives only, and its schematic figures are in "Pulser".
 
 Switch
 ------
@@ -78,7 +78,8 @@ Pair and mirror
 -ring n``, both extracted with wire resistance. The pair runs at a 1.5 V
 common mode on a 15 uA tail with both drains held at 2.0 V, and the mirror
 at 10 uA in with the output drain held at the input's voltage. The figures
-are from ``signoff run signoff/prims.toml`` at commit 4fe2f44.
+are from ``signoff run signoff/prims.toml`` in the CI run of commit 70cda82,
+with the dummies at the finger pitch.
 
 .. list-table::
    :header-rows: 1
@@ -87,22 +88,30 @@ are from ``signoff run signoff/prims.toml`` at commit 4fe2f44.
      - Worst over the seven corners
      - Limit
    * - systematic input offset
-     - 0.0312 mV (ss, 125 C)
+     - 0.0372 mV (ss, 125 C)
      - 0.5 mV
    * - drain capacitance mismatch
-     - 0.673 % (ff, -40 C)
+     - 0.623 % (ff, -40 C)
      - 2 %
    * - mirror ratio error
-     - 0.0185 % (ff, -40 C)
+     - 0.140 % (ff, -40 C)
      - 1 %
 
-The offset comes from the wiring, and gate B must sit 0.031 mV above gate A
+The offset comes from the wiring, and gate B must sit 0.037 mV above gate A
 to balance the drains. A solve of the extracted resistors alone with the
-devices' own gm gives the same 0.031 mV, and the schematic gives zero
-(``tests/hand.tcl pair``). Each drain carries about 9.3 fF at tt, of which
-6.55 fF is the devices' and 2.7 to 2.8 fF the wiring's. The mirror's output
-over input current is 4.0006 at tt, again from the wiring
-(``tests/hand.tcl mirror``).
+devices' own gm gives the same figure, and the schematic gives zero
+(``tests/hand.tcl pair``). Each drain carries about 9.6 fF at tt, of which
+6.55 fF is the devices' and 2.95 to 3.0 fF the wiring's.
+
+The mirror's output over input current is 4.0047 at tt, again from the wiring
+(``tests/hand.tcl mirror`` gives +0.119 % against +0.1186 % simulated). With
+the dummies on their own diffusion the error was 0.0185 %. Magic's resistance
+extraction gives each device on a diffusion strip a contact path of its own.
+An end finger of BBBBAABBBB shares its source strip with a dummy, which
+carries no current, so the end finger's current also flows through the
+dummy's path. The two end output fingers then see a source about 0.6 mV
+higher than the inner ones at tt. The wiring solve of ``tests/hand.tcl mirror``
+reproduces the error from these resistances.
 
 R-2R ladder
 -----------
