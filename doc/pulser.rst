@@ -1,0 +1,232 @@
+Pulser
+======
+
+The pulser stacks V_DDR up to three times onto a 10 pF load. An output module
+(OM) and two supply adder modules (SAM1 and SAM2) each switch between two
+phases. In phase 2 a SAM charges its storage capacitor C_S to V_DDR, and in
+phase 1 it puts C_S in series with the module below it. The coarse setting
+(0, 1 or 2) says how many SAMs take part, and the fine code sets V_DDR from
+0.918 V to 1.734 V. The block's plan is "havstep architecture", and the
+changes we made to it are in "Changes to the plan".
+
+This page covers the switching part, ``pulser_core``, which is drawn as a
+transistor-level schematic in cells/. Its rows are judged on that schematic
+until ``hav::block`` lays it out. V_DDR comes from a stand-in in the benches
+until the LDO is built.
+
+Cells
+-----
+
+Each file in cells/ holds one subcircuit. Every MOS device is a 5 V kit
+device at a size that ``hav::switch`` or ``hav::pair`` draws, and every
+capacitor is the subcircuit that ``hav::caparray`` writes from its layout
+(build/spice, made by ``make prims``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Holds
+     - Ports
+   * - ``pl_lc``
+     - level converter: an inverter on the 1.8 V rail, a cross-coupled PMOS
+       latch and two tapered chains of three inverters
+     - ``in out outb vddl vddi vss``
+   * - ``pl_slsl``
+     - self-level-shifting latch with its set and reset pull-downs and a
+       reset follower
+     - ``q rail set reset vss``
+   * - ``pl_om``
+     - output module: pull-down M7 and the pass transmission gate
+     - ``o1 vpulse pdn passn passp vss``
+   * - ``pl_sam``
+     - supply adder module: C_S (``cap_m3_r10_c15``), charge switch M3,
+       bottom pull-down and the series transmission gate
+     - ``o x up vddr chg sern serp vss``
+   * - ``pl_logic``
+     - the 1.8 V control logic in sky130_fd_sc_hd cells
+     - ``en_om en_om_d en_s1 en_s1_d en_s2 en_s2_d c0 c1`` and the six phases
+   * - ``pulser_core``
+     - the three modules, their latches and six level converters, and C_DEC
+       (``cap_m3_r11_c11_k2``)
+     - ``vddi vddl vss vddr vpulse`` and the six phase requests
+
+The control logic is not part of ``pulser_core``. It lives with the benches
+in this release, as the architecture says, and is simulated from the kit's
+cell netlists.
+
+Switches
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Device
+     - Gate
+   * - OM pull-down M7, vpulse to vss
+     - NMOS 100 um (10 fingers of 10 um)
+     - ph2 of the OM
+   * - OM pass, o1 to vpulse
+     - NMOS 100 um and PMOS 200 um, the PMOS body on o1
+     - ph1 of the OM, and the OM's latch
+   * - SAM charge switch M3, vddr to the top node
+     - NMOS 400 um
+     - ph2 of the SAM
+   * - SAM bottom pull-down, bottom node to vss
+     - NMOS 100 um
+     - ph2 of the SAM
+   * - SAM series switch, bottom node to the module above (o2 for SAM1, vddr
+       for SAM2)
+     - NMOS 100 um and PMOS 200 um, the PMOS body on the upper node
+     - ph1 of the SAM, and the SAM's latch
+
+Every length is 0.5 um. The transmission gates and M7 follow the schematic
+prototype of the architecture. M3 is four times wider than that prototype's
+switches. It is the only path from V_DDR to a module's top node, and with its
+gate at 3.3 V and its source at V_DDR it has about 0.3 V of overdrive at the
+top code. A 100 um M3 does not finish sharing the first step's droop between
+C_S1 and C_DEC within T_D1, and the share that gets locked into C_S1 grows
+with V_DDR. The amplitude then bows against the line between fine 0 and 31,
+and the codes bench read an interpolation error of 0.063 to 0.104 LSB over
+the corners, past the 0.1 LSB row at ss, -40 C (``signoff sim
+signoff/pulser.toml codes --schematic`` with M3 at 100 um). At 400 um the
+same bench reads at most 0.026 LSB (table below).
+
+Gate drive
+----------
+
+Every switch gate is driven from ground-referenced 3.3 V levels. A level
+converter takes one 1.8 V phase request to ``out`` (the same sense) and
+``outb``. Its input inverter runs on the 1.8 V rail, so the converter needs
+one request line only. Its cross-coupled latch has 4 um NMOS inputs against
+1 um PMOS loads of 1 um length, which the NMOS overcome with 1.8 V on their
+gates at ss, -40 C. Both outputs pass through three inverters tapered by
+three, which keeps the two senses' delays equal. One converter design serves
+every gate, up to the largest load, M3 and the bottom pull-down of a SAM
+(500 um of gate). The dead time measured at the gates (below) shows that the
+converters' skew stays near 1 ns.
+
+The latch of each module sits between its rail (o1 for the OM, o2 for SAM1,
+vddr for SAM2) and vss, and its output ``q`` drives the gate of the module's
+PMOS. The ph1 level pulls ``q`` low through a 10 um NMOS, which turns the
+PMOS on, and the complement of ph1 pulls ``qb`` low, which lets the latch
+take ``q`` to the rail. We added an NMOS follower from the rail to ``q``,
+gated by the complement of ph1. Whenever that gate is high, the module is in
+phase 2 and its rail is at V_DDR, at most 1.734 V, so the follower passes the
+whole rail at any corner. Below about 1.1 V of rail the latch's own PMOS
+cannot pull ``q`` up, and when the ph2 devices pull the PMOS's drain down,
+its gate-drain capacitance drags ``q`` below ground. The PMOS then conducts
+through the whole of phase 2. With the follower removed, the latch bench
+(``signoff sim signoff/pulser.toml latch --schematic``) read up to 46 pC per
+100 ns edge window (ss, -40 C, fine 10), and 30 pC at tt. With it, the
+largest charge over fine 0 to 31 at every corner is 0.0034 pC (ff, 125 C, at
+the OM's rising edge, M7's leakage). The latch's PMOS pull-up is therefore
+only 2 um, and the follower carries the reset.
+
+Control logic
+-------------
+
+``pl_logic`` decodes the coarse code and makes each module's ph1 and ph2. SAM1
+switches when either coarse bit is set, SAM2 when the upper bit is set, so a
+coarse code of 3 acts as 2. The benches feed each module's request and a copy
+of it 10 ns later, which the later control module's delay line will make. ph1
+is the AND of the two and ph2 their NOR, so ph1 rises 10 ns after ph2 falls
+and ph2 rises 10 ns after ph1 falls. A chain of the library's delay cells
+would need a dozen cells for each 10 ns, and we keep the logic small because
+``drive`` runs it live. The requests rise T_D1 = 20 ns apart from the OM
+upwards and fall in the reverse order, so the plateau of coarse c ends when
+the top module's request falls, 400 ns after EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event, ns after EN
+     - OM
+     - SAM1
+     - SAM2
+   * - ph2 falls
+     - 0
+     - 20
+     - 40
+   * - ph1 rises
+     - 10
+     - 30
+     - 50
+   * - ph1 falls (coarse 2)
+     - 440
+     - 420
+     - 400
+   * - ph2 rises (coarse 2)
+     - 450
+     - 430
+     - 410
+
+The latch bench measures the dead time at the switch gates, between the
+level converters' outputs at half of V_DDI. It is 8.96 to 9.84 ns over every
+corner, module and fine code.
+
+Benches
+-------
+
+The benches are Tcl commands that signoff runs at every corner, with the
+netlist it hands them. They share ``benches/pulser.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Prints
+   * - ``top``
+     - one train at coarse 2, fine 31
+     - ``amp_v``, the rise, the plateau's movement over its last 100 ns, the
+       shoot-through charge of every edge
+   * - ``codes``
+     - V_DDR at all 32 fine codes, trains at fine 0, 15, 16 and 31 of each
+       coarse setting
+     - ``amp_bottom_v``, ``monotonic``, ``dnl_max_lsb``, ``interp_err_lsb``,
+       and every train's amplitude, pulse count, movement and shoot-through
+   * - ``latch``
+     - trains of two pulses at coarse 2, every other fine code (no row)
+     - shoot-through of every edge and the dead times at the gates
+   * - ``cost``
+     - timed runs at tt (no row)
+     - seconds per simulated us, replayed and with the logic live
+
+Each bench first runs the control logic alone at its corner, one period for
+each coarse setting, and replays the phases as PWL sources, so no train
+simulates a logic cell. A train starts from the idle operating point and runs
+until two successive amplitudes agree within 0.1 fine LSB, at most four
+pulses. The LSB there is estimated from the train's own amplitude, as one
+fine step's share of V_DDR, because every charge in the stack scales with
+V_DDR. A train that does not settle makes its figures fail and never stops
+the run. Every train of a corner runs in one ngspice session, which pauses
+at each reading window to decide whether to go on. The last pulse runs on
+through its falling edges, where the shoot-through charge is the charge
+through the devices that must already be off, integrated over 100 ns after
+the other phase's request turns on.
+
+V_DDR comes from a source at the ladder relation's value for each fine code
+(V_REF 0.842 V, R1 one unit, R2 eleven) behind 750 ohm. On the 200 pF of
+C_DEC that is a 150 ns time constant, the loop speed that the LDO is designed
+for. The resistor keeps a DC drop of about 12 mV at the top code, which the
+LDO's loop will not have.
+
+Two details keep the trains from stalling. ngspice's trapezoidal rule stalled
+the time step on the replayed sub-nanosecond edges, so the train decks use
+the gear method. The phases of the three coarse settings are all present in
+one session, and edges 0.1 ps apart from different settings also stalled it,
+so the replayed edges lie on a 10 ps grid.
+
+Figures on the schematic
+------------------------
+
+From ``signoff run signoff/pulser.toml`` at commit cf1dd0a, on the schematic
+of ``pulser_core`` with the V_DDR stand-in.
+
+FIGURES
+
+The plateau still moves by about 0.2 fine LSB over its last 100 ns, because
+the stand-in puts back the charge of the last step through 750 ohm. This is
+printed and gates nothing. The LDO's loop decides it once it is built.
