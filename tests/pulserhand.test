@@ -8,10 +8,19 @@ set pulserhand_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TM
 file delete -force $pulserhand_scratch
 file mkdir $pulserhand_scratch
 
-# A copy of the made-up run under a name of its own; returns its report
+# The made-up run laid out as signoff writes it, under a name of its own;
+# returns its report. The cases are kept flat because git ignores spec/ and *.log.
 proc pulserhand_copy {name} {
     set folder [file join $::pulserhand_scratch $name]
-    file copy [file join $::pulserhand_cases pulserhand_run] $folder
+    set cases [file join $::pulserhand_cases pulserhand_run]
+    foreach {from to} {report.json report.json values.csv spec/values.csv
+            codes_command.txt spec/codes/tt/command.log codes_trains.out spec/codes/tt/trains.out
+            top_command.txt spec/top/tt/command.log top_train.sp spec/top/tt/train.sp
+            top_header.spice spec/top/tt/header.spice top_cells.spice spec/top/tt/cells.spice} {
+        set path [file join $folder $to]
+        file mkdir [file dirname $path]
+        file copy [file join $cases $from] $path
+    }
     return [file join $folder report.json]
 }
 
@@ -541,7 +550,7 @@ test pulserhand-waveform-three {three columns fail} -body {
     pulserhand::waveform $path
 } -returnCodes error -match glob -result {*cannot read ' 1e-9 1e-3 2'}
 
-set pulserhand_deck [pulserhand_read [file join $pulserhand_cases pulserhand_run spec top tt train.sp]]
+set pulserhand_deck [pulserhand_read [file join $pulserhand_cases pulserhand_run top_train.sp]]
 
 test pulserhand-deck-rewritten {includes point at the copies and the current is written after its measure} -body {
     set lines [split [pulserhand::shoot_deck $pulserhand_deck /scratch om_fall] \n]

@@ -1,0 +1,2 @@
+* made-up header at tt
+.temp 27
