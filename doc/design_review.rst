@@ -362,3 +362,52 @@ check, and the ladder's node analysis gives 0.9185 to 1.7342 V. The reviewer
 also cautioned that with the ladder MSB fault V_DDR reaches 2.155 V at fine
 31, where trains at ss -40 °C may not converge, so a code that does not
 converge must print a failing figure and never crash the run.
+
+Found while drawing the modules
+-------------------------------
+
+Drawing ``pulser_core`` at transistor level and running its benches over the
+corners showed three more faults in the plan. Each was fixed as "Changes to
+the plan" says.
+
+.. list-table:: Faults found in step 3
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A latch whose rail is too low to flip was expected to leave its PMOS
+       under a microampere. At ss, -40 C and fine 0 the ph2 pull-down drags
+       the undriven PMOS gate to -0.26 V through its gate-drain capacitance,
+       and the PMOS then carries 33 µA through all of phase 2. Without a fix
+       the latch bench reads up to 46 pC in the 100 ns after an edge (fine
+       10).
+     - high
+     - An NMOS follower from the rail to the gate, on the complement of ph1,
+       takes the gate to the rail in phase 2, when every rail is at V_DDR.
+     - The latch bench (at most 0.0034 pC over fine 0 to 31 at every
+       corner), and shoot_pc of ``top`` and ``codes`` at every corner
+   * - 18
+     - The short forms take the amplitude as linear in V_DDR. A 100 µm charge
+       switch M3, with about 0.3 V of overdrive at the top code, does not
+       share the first step's droop with C_DEC within T_D1, and the codes
+       bench read an interpolation error of 0.104 LSB at ss, -40 C against
+       the 0.1 LSB row.
+     - medium
+     - M3 is 400 µm (at most 0.026 LSB).
+     - codes.interp_err_lsb at every corner
+   * - 19
+     - The budget counted schematic devices. An extraction writes every
+       finger as a device, 428 MOS instances against the schematic's 140,
+       and that netlist ran at 12 to 14 s per simulated µs against a
+       break-even rate of 8.8 s per µs for 60 minutes on 2 cores.
+     - high
+     - Parallel fingers of the extracted netlist are merged into one device
+       with m before a bench simulates it, with one train compared against
+       the unmerged netlist.
+     - The cost bench on the first extracted netlist and the CI time on 2
+       cores (step 6)

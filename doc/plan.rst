@@ -141,3 +141,97 @@ so 3 sigma is 0.31 LSB. The unit is therefore 50 um long, inside the plan's
 simulated at 50 um beyond 40 samples. It is 73.5 kohm at tt instead of
 44.4 kohm, so the feedback divider draws less: with R1 one unit and R2 eleven,
 (1.734 - 0.842) V / 73.5 kohm = 12.1 uA at code 31.
+
+Reset follower in the latch
+---------------------------
+
+Each self-level-shifting latch has one more device than the architecture
+draws: an NMOS from the latch's rail to its output ``q``, gated by the
+complement of ph1. The architecture expected a latch that cannot flip at
+V_DDR(0) to leave its PMOS carrying under a microampere. That holds only
+while the PMOS's gate stays at 0 V. When the ph2 devices pull the PMOS's
+drain to ground, its gate-drain capacitance drags the undriven ``q`` below
+ground (to -0.26 V at ss, -40 C, fine 0, in a study deck of the modules), and
+the PMOS then conducts through the whole of phase 2 (33 µA there, about 20 pC
+a period, drawn from V_DDR through SAM1's charge switch). With the follower
+removed, the latch bench (``signoff sim signoff/pulser.toml latch
+--schematic``) read up to 46 pC in the 100 ns after an edge, at ss, -40 C,
+fine 10. The follower's gate is high only in phase 2, when every latch rail
+sits at V_DDR, so it takes ``q`` to the whole rail at any corner, and the
+same bench then reads at most 0.0034 pC. The latch's own pull-up shrinks to
+2 µm. The pulser page gives the sizes.
+
+Charge switch and the linear reading
+------------------------------------
+
+The short forms take every amplitude as linear in V_DDR between fine 0 and
+31. That holds only if M3, the NMOS that ties a SAM's top node to V_DDR in
+phase 2, shares the first step's droop between C_S1 and C_DEC before SAM1
+switches, T_D1 later. With its gate at 3.3 V and its source at V_DDR, M3 has
+about 0.3 V of overdrive at the top code, and at 100 µm the codes bench read
+an interpolation error of up to 0.104 LSB (ss, -40 C) against the 0.1 LSB row.
+M3 is 400 µm, and the error is at most 0.026 LSB over the corners.
+
+Control logic and dead time
+---------------------------
+
+The control logic takes each module's request and a copy 10 ns later, which
+the later control module's delay line will make, and makes ph1 as their AND
+and ph2 as their NOR. The library's delay cells would need a dozen cells per
+module for 10 ns, which ``drive`` would have to simulate live. The dead time
+at the switch gates, after the level converters, is 8.96 to 9.84 ns at every
+corner (latch bench).
+
+Simulation cost of the pulser
+-----------------------------
+
+The cost bench (``signoff sim signoff/pulser.toml cost --schematic --corner
+tt``, one thread) times a four-pulse train at the top code. The schematic of
+``pulser_core`` holds 140 MOS instances, and with the phases replayed it ran
+at 2.67 s per simulated µs. With the control logic live (66 more devices) it
+ran at 4.89 s per µs. Loading the models takes 0.56 s, since signoff includes
+the model files directly rather than through the library file.
+
+An extraction writes every finger as a device of its own, as the primitives'
+extracted netlists show (``sw_n_w100_f10_l0p5_rp`` holds ten, and the C_S
+array 150 MiM devices). The same schematic with every finger written out, 428
+MOS instances, ran at 12.0 to 14.0 s per µs, and the MiM devices changed
+little. That is our estimate for the extracted pulser before its wiring
+capacitance.
+
+The CI budget at the end of step 8 in simulated µs, with the replayed rate r:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Simulated µs
+     - Notes
+   * - ``codes``, seven corners
+     - 182
+     - 12 trains of about 2.1 µs each per corner, measured at tt
+   * - ``top``, seven corners
+     - 25
+     - one train of three pulses and its tail
+   * - ``drive``, seven corners
+     - 210
+     - about 30 µs of short pieces per corner, 2 µs of it with live logic
+   * - faults
+     - 207
+     - latch (``top`` at seven corners) and the block's ladder MSB fault
+       (``codes`` at seven corners)
+   * - ``mc``, 40 samples
+     - 0
+     - operating points only, about 5 s a sample
+
+The fixed part is about 28 core-minutes: 11 for the build, the tests and the
+primitives (338 s on 2 cores in the CI run of commit 70cda82), about 10 for
+the pulser's DRC, LVS and extraction, and 7 for the mismatch samples. That
+leaves 92 core-minutes for 624 simulated µs, so CI ends within 60 minutes on
+2 cores as long as r stays below 8.8 s per µs. The schematic runs at 2.67 s
+per µs, and the estimate for the extracted block, 12 to 14 s per µs, is past
+the break-even rate. The lever we will use is to merge parallel fingers of
+the extracted netlist, which share every net, into one device with m before
+a bench simulates it, as the schematic writes them. That brings the device
+count back to the schematic's, and the bench must compare one train on the
+merged and the unmerged netlist. A corner, a row or a fault is never a lever.

@@ -225,7 +225,86 @@ Figures on the schematic
 From ``signoff run signoff/pulser.toml`` at commit cf1dd0a, on the schematic
 of ``pulser_core`` with the V_DDR stand-in.
 
-FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - top.amp_v (V)
+     - rise (ns)
+     - codes.amp_bottom_v (V)
+     - codes.dnl_max_lsb
+     - codes.interp_err_lsb
+     - largest shoot-through (pC)
+   * - tt, 27 C
+     - 4.638
+     - 41.2
+     - 0.911
+     - 0.017
+     - 0.017
+     - 1e-5
+   * - tt, -40 C
+     - 4.640
+     - 41.0
+     - 0.911
+     - 0.011
+     - 0.012
+     - 2e-8
+   * - tt, 125 C
+     - 4.636
+     - 41.5
+     - 0.911
+     - 0.021
+     - 0.021
+     - 0.0016
+   * - ss, -40 C
+     - 4.686
+     - 41.1
+     - 0.911
+     - 0.025
+     - 0.026
+     - 7e-9
+   * - ss, 125 C
+     - 4.681
+     - 41.6
+     - 0.911
+     - 0.022
+     - 0.022
+     - 0.0008
+   * - ff, -40 C
+     - 4.586
+     - 41.0
+     - 0.911
+     - 0.002
+     - 0.002
+     - 8e-8
+   * - ff, 125 C
+     - 4.581
+     - 41.4
+     - 0.911
+     - 0.010
+     - 0.011
+     - 0.0034
+   * - Limit
+     - at least 4.2
+     - at most 100
+     - at most 1.0
+     - at most 0.5
+     - at most 0.1
+     -  
+
+Every corner is monotonic over all 96 codes. The top code keeps 0.38 V of
+margin at ff, 125 C, and the bottom code 0.089 V. The rise at the top code is
+two module delays plus about a nanosecond, against the 100 ns row, which
+``drive`` will judge. The rise and the shoot-through charge are printed by
+``top``. Opening the ph1 pull-down of the OM's latch (the planted latch fault)
+takes the top code to 2.18 to 2.54 V over the corners.
+
+``tests/pulserhand.tcl`` compares these figures at tt with hand values and a
+second simulation: the bottom code with V_DDR(0) over the stand-in's drop
+(0.9117 V), the top code with the same stack on ideal switches and
+capacitors (4.593 V), the DNL and interpolation error recomputed from the
+printed amplitudes, the rise with 2 T_D1 and the shoot-through charge with a
+second integration of the same current.
 
 The plateau still moves by about 0.2 fine LSB over its last 100 ns, because
 the stand-in puts back the charge of the last step through 750 ohm. This is

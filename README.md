@@ -30,6 +30,10 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 
 ![hav::pair example](doc/pictures/pr_n_w4_l0p6_m4_abba_d1_rp.png)
 
+## The pulser
+
+The pulse driver's switching part, `pulser_core`, is drawn as a transistor-level schematic in cells/ (doc/pulser.rst). Until `hav::block` lays it out, `signoff run signoff/pulser.toml` judges its rows on that schematic with the `top` and `codes` benches, and V_DDR comes from a stand-in in the benches until the LDO is built. `make sim CELL=pulser BENCH=latch CORNER=ss` runs one bench, here the latch study, at the ss corners.
+
 `hav::ringcheck CELL` tests that every MOS device of a cell lies inside a closed tap ring of its type (`make ringcheck` runs it on every example instance). The generator reference is doc/generators.rst.
 
 ## Make targets
@@ -40,7 +44,7 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 | `make test` | the tcltest suite in tests/, inside Magic |
 | `make ringcheck` | the guard-ring check on every example instance |
 | `make pictures` | redraws the PNGs of the examples in doc/pictures from Magic's GDS |
-| `make check` | `make prims`, `make test` and `make ringcheck`, then `signoff run` on every configuration and the hand calculations of every primitive row (`make hand`) |
+| `make check` | `make prims`, `make test` and `make ringcheck`, then `signoff run` on every configuration, the hand calculations of every primitive row (`make hand`) and those of the pulser's figures (`tests/pulserhand.tcl`) |
 | `make drc lvs pex sim CELL=... CORNER=...` | thin calls of `signoff` for one check, extraction or bench; `sim` runs every bench of the cell's configuration, or `BENCH=...`, at the corner or at every corner of a process (`CORNER=ss`) |
 
 ## Tools
