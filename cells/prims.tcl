@@ -24,3 +24,5 @@ hav::r2r -unit res_xhigh_po -bits 5 -dummies 2
 hav::r2r -unit res_xhigh_po -bits 1
 hav::r2r -unit res_xhigh_po -bits 3 -dummies 0
 hav::r2r -unit res_xhigh_po -bits 8 -dummies 2
+hav::pair -dev pfet_g5v0d10v5 -w 2 -l 1 -m 4 -pattern ABBA -dummies 1 -ring n
+hav::mirror -dev nfet_g5v0d10v5 -ratio 1:1 -w 0.5 -l 2 -ring p
