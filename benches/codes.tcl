@@ -22,7 +22,7 @@ proc codesbench::run {} {
     set lines [pulser::trainhead $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $edges $::env(SIGNOFF_VDD)]
     lappend lines .control "set num_threads=1"
     for {set fine 0} {$fine < 32} {incr fine} {
-        lappend lines "alter vsrc dc = [format %.6f [pulser::vddr $fine]]" op "let rail = v(vddr)" "echo rail $fine \$&rail" destroy
+        lappend lines {*}[pulser::setcode 0 $fine] op "let rail = v(vddr)" "echo rail $fine \$&rail" destroy
     }
     foreach coarse {0 1 2} {
         foreach fine $fines {

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# cost bench: seconds per simulated us of pulser_core with replayed phases and with the control logic live
+# cost bench: seconds per simulated us of the pulser with replayed phases and with the control logic live
 
 source [file join [file dirname [file normalize [info script]]] pulser.tcl]
 
@@ -72,15 +72,14 @@ proc cost::run {} {
 
     # the models and the operating point alone, then a fixed train at the top code
     set load [timed $dir load [join [list {*}$head .control "set num_threads=1" op .endc .end] \n]]
-    set train [join [list {*}$head .control "set num_threads=1" "alter vpick0 dc = 0" "alter vpick2 dc = 1" \
-        "alter vsrc dc = [pulser::vddr 31]" "tran $pulser::step ${stop}n" .endc .end] \n]
+    set train [join [list {*}$head .control "set num_threads=1" {*}[pulser::setcode 2 31] \
+        "tran $pulser::step ${stop}n" .endc .end] \n]
     set replayed [timed $dir replayed $train]
 
     # the same train with the logic live: the requests as in the logic run, now for coarse 2 in every period
     set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-    set lines [list "* pulser_core with the control logic live" ".include $header" ".include $netlist" ".include $kit" \
-        ".include [file join $pulser::root cells pl_logic.spice]" "vddi vddi 0 $::env(SIGNOFF_VDD)" "vddl vddl 0 1.8" \
-        "vsrc vsrc 0 [pulser::vddr 31]" "rldo vsrc vddr $pulser::rldo" "cl vpulse 0 $pulser::load" \
+    set lines [list "* pulser with the control logic live" ".include $header" ".include $netlist" ".include $kit" \
+        ".include [file join $pulser::root cells pl_logic.spice]" {*}[pulser::dut $::env(SIGNOFF_VDD)] \
         "vc0 c0 0 0" "vc1 c1 0 1.8" ".option method=gear"]
     foreach module $pulser::modules {
         foreach {suffix shift} [list "" 0 _d $pulser::dead] {
@@ -95,7 +94,6 @@ proc cost::run {} {
         }
     }
     lappend lines "xlogic en_om en_om_d en_s1 en_s1_d en_s2 en_s2_d c0 c1 ph1_om ph2_om ph1_s1 ph2_s1 ph1_s2 ph2_s2 vddl 0 pl_logic" \
-        "xdut vddi vddl 0 vddr vpulse ph1_om ph2_om ph1_s1 ph2_s1 ph1_s2 ph2_s2 pulser_core" \
         .control "set num_threads=1" "tran $pulser::step ${stop}n" .endc .end
     set live [timed $dir live [join $lines \n]]
 
@@ -114,7 +112,7 @@ proc cost::run {} {
     puts [format "load_s = %.2f" $load]
     puts [format "replayed_s_per_us = %.3f" [expr {($replayed - $load) / $us}]]
     puts [format "live_s_per_us = %.3f" [expr {($live - $load) / $us}]]
-    puts "core_devices = [devices $text pulser_core]"
+    puts "core_devices = [devices $text pulser]"
     puts "logic_devices = [devices $cells pl_logic]"
     puts [format "simulated_us = %.2f" $us]
 }

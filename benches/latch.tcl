@@ -27,8 +27,8 @@ proc latch::run {} {
         foreach module {om s1 s2} gates {{p1o p2o} {p1a p2a} {p1b p2b}} {
             lassign $gates one two
             lappend lines "let dr_$module = -1" "let df_$module = -1" \
-                "meas tran a1 when v(xdut.$one)=1.65 rise=last" "meas tran a2 when v(xdut.$two)=1.65 fall=last" \
-                "meas tran b1 when v(xdut.$one)=1.65 fall=last" "meas tran b2 when v(xdut.$two)=1.65 rise=last" \
+                "meas tran a1 when v(xdut.xcore.$one)=1.65 rise=last" "meas tran a2 when v(xdut.xcore.$two)=1.65 fall=last" \
+                "meas tran b1 when v(xdut.xcore.$one)=1.65 fall=last" "meas tran b2 when v(xdut.xcore.$two)=1.65 rise=last" \
                 "let dr_$module = a1 - a2" "let df_$module = b2 - b1" \
                 "echo dead $fine $module \$&dr_$module \$&df_$module"
         }

@@ -1,4 +1,4 @@
-# Shared parts of the pulser benches: timing, the V_DDR stand-in, the logic run and its replay, trains
+# Shared parts of the pulser benches: timing, the logic run and its replay, trains
 
 namespace eval pulser {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -22,19 +22,43 @@ namespace eval pulser {
     variable r2 11.0
     variable bits 5
 
-    # The stand-in for the LDO is a source at the ladder value behind 750 ohm.
-    # On the 200 pF of C_DEC that is a 150 ns time constant, the loop speed
-    # that the LDO is designed for; the resistor's DC drop is 12 mV at the
-    # top code's average load.
-    variable rldo 750
+    # V_REF on its pin
+    variable pin 0.842
 
-    # trains: most pulses, agreement in fine LSB, time step
+    # Trains: most pulses, agreement in fine LSB, and the most time step.
+    # Against 0.5 ns, a 2 ns step halved the run time and moved the top
+    # code's amplitude by 0.5 mV (0.007 LSB), where 10 ns moved it by 5 mV.
     variable pulses 4
     variable agree 0.1
-    variable step 0.5n
+    variable step 2n
 
-    # modules from the output end, with their gate drive nets inside pulser_core
+    # modules from the output end
     variable modules {om s1 s2}
+
+}
+
+# The kit's xhigh_po model lets an operating point settle on states with
+# hundreds of volts across a resistor, where its voltage coefficient turns
+# the resistance negative, and no start-up reaches them. So every operating
+# point starts from guesses for the LDO's output and for every net of its
+# resistor strings, inside the instance named by prefix. The inner nets are
+# the schematic's.
+proc pulser::ldoguesses {prefix output} {
+    variable pin
+    set guesses [list "v($output)=1.3" "v(${prefix}fb)=$pin" "v(${prefix}vrb)=$pin" "v(${prefix}soft)=$pin"]
+    lappend guesses "v(${prefix}rs1)=$pin"
+    set step 0
+    foreach net {r2a r2b r2c r2d r2e r2f r2g r2h r2i r2j} {
+        incr step
+        lappend guesses "v($prefix$net)=[format %.4f [expr {$pin * (11 - $step) / 11.0}]]"
+    }
+    foreach net {n0 n1 n2 n3 m0 m1 m2 m3 m4 mt} {
+        lappend guesses "v(${prefix}xladder.$net)=[format %.4f [expr {$pin / 2.0}]]"
+    }
+    foreach net {rb1 rb2 rb3} level {2.7 2.1 1.5} {
+        lappend guesses "v($prefix$net)=$level"
+    }
+    return [join $guesses]
 }
 
 # V_DDR of a fine code by the ladder relation
@@ -53,6 +77,15 @@ proc pulser::vddr {fine} {
 # A plain decimal number, as ngspice prints one. string is double also takes nan, inf and hex.
 proc pulser::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# seconds of a SPICE number with a scale letter, as the load is written
+proc pulser::seconds {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp {^([0-9]+\.?[0-9]*)([fpnum]?)$} $text -> number scale]} {
+        error "cannot read '$text' as a number with a scale letter"
+    }
+    return [expr {$number * ($scale eq "" ? 1.0 : [dict get $scales $scale])}]
 }
 
 # A fine LSB as a share of the amplitude at a fine code. Every charge in the
@@ -265,22 +298,34 @@ proc pulser::ngspice {dir name deck} {
     if {$status} {
         error "ngspice on $name.sp failed: [lindex [split [string trim $output] \n] end]"
     }
-    foreach line [split $output \n] {
+    # An operating point that strays to hundreds of volts across a resistor
+    # overflows the xhigh_po model's voltage coefficient, and ngspice then
+    # goes on to gmin stepping. That message, with the line it names, is the
+    # only error let through, and every bench checks the solution it reads.
+    set lines [split $output \n]
+    set index 0
+    foreach line $lines {
+        if {[regexp {^Error: [-+0-9.eE]+, 2 out of range for \^$} $line]
+                && [regexp {^\s+in line b\.\S+\.brbody$} [lindex $lines [expr {$index + 1}]]]} {
+            incr index
+            continue
+        }
         if {[regexp -nocase {^\s*error|simulation interrupted due to error|timestep too small|no convergence} $line]} {
             error "ngspice on $name.sp: $line"
         }
+        incr index
     }
     return $output
 }
 
-# Switch devices of each module inside pulser_core, by the edge on which they
+# Switch devices of each module inside the pulser, by the edge on which they
 # must already be off: the ph2 devices once ph1 rises, the transmission gate
 # once ph2 rises.
 namespace eval pulser {
     variable devices {
-        om {rise {xom.xm7 n} fall {xom.xpp p xom.xpn n}}
-        s1 {rise {xsa.xm3 n xsa.xpd n} fall {xsa.xsp p xsa.xsn n}}
-        s2 {rise {xsb.xm3 n xsb.xpd n} fall {xsb.xsp p xsb.xsn n}}
+        om {rise {xcore.xom.xm7 n} fall {xcore.xom.xpp p xcore.xom.xpn n}}
+        s1 {rise {xcore.xsa.xm3 n xcore.xsa.xpd n} fall {xcore.xsa.xsp p xcore.xsa.xsn n}}
+        s2 {rise {xcore.xsb.xm3 n xcore.xsb.xpd n} fall {xcore.xsb.xsp p xcore.xsb.xsn n}}
     }
 }
 
@@ -288,31 +333,62 @@ proc pulser::current {path kind} {
     return "@m.xdut.$path.msky130_fd_pr__${kind}fet_g5v0d10v5\[id\]"
 }
 
+# Lines that put the pulser in a deck: supplies, V_REF, the fine code and
+# the pick of the coarse setting as parameters, which alterparam sets before
+# a reset, the load, and the operating point guesses. With powerup at 1 the
+# supplies and V_REF rise from 0 over the first microsecond. The fine code
+# steps from code to code2 at tcode seconds.
+proc pulser::dut {vdd} {
+    variable load
+    variable pin
+    set lines [list ".param code=31 code2=31 tcode=1 powerup=0 pick0=1 pick1=0 pick2=0 pickidle=0" \
+        "vddi vddi 0 pwl(0 \{$vdd * (1 - powerup)\} 1u $vdd)" "vddl vddl 0 pwl(0 \{1.8 * (1 - powerup)\} 1u 1.8)" \
+        "vref vref 0 pwl(0 \{$pin * (1 - powerup)\} 1u $pin)" "cl vpulse 0 $load"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set weight [expr {2 ** $bit}]
+        set before "\{1.8 * (floor(code / $weight) - 2 * floor(code / [expr {2 * $weight}]))\}"
+        set after "\{1.8 * (floor(code2 / $weight) - 2 * floor(code2 / [expr {2 * $weight}]))\}"
+        lappend lines "vfine$bit fine$bit 0 pwl(0 $before \{tcode\} $before \{tcode + 1e-9\} $after)"
+    }
+    lappend lines "xdut vddi vddl 0 vref fine0 fine1 fine2 fine3 fine4 ph1_om ph2_om ph1_s1 ph2_s1 ph1_s2 ph2_s2 vpulse vddr pulser" \
+        ".nodeset [ldoguesses xdut.xldo. vddr]"
+    return $lines
+}
+
+# Control lines that set the fine code and the coarse pick, then start again
+# from the netlist, so the next operating point begins from the guesses
+# rather than from the last solution.
+proc pulser::setcode {coarse fine} {
+    return [list "alterparam pick0 = [expr {$coarse == 0}]" "alterparam pick1 = [expr {$coarse == 1}]" \
+        "alterparam pick2 = [expr {$coarse == 2}]" "alterparam pickidle = [expr {$coarse eq "idle"}]" \
+        "alterparam code = $fine" "alterparam code2 = $fine" reset]
+}
+
 # The train deck: the replayed phases of all three coarse settings, each on
 # nodes of its own, and a selector that passes those of the coarse setting
-# whose pick source is at 1, so every train of a corner runs in one session.
-# The selector is a sum of products, since a conditional one stalled the
-# time step at edges of the phases it did not pass.
-proc pulser::trainhead {header netlist edges vdd} {
+# whose pick is 1, so every train of a corner runs in one session. The
+# selector is a sum of products, since a conditional one stalled the time
+# step at edges of the phases it did not pass.
+proc pulser::trainhead {header netlist edges vdd {count 0}} {
     variable modules
     variable pulses
-    variable rldo
-    variable load
-    variable devices
-    set lines [list "* pulser trains" ".include $header" ".include $netlist" \
-        "vddi vddi 0 $vdd" "vddl vddl 0 1.8" "vsrc vsrc 0 [vddr 0]" "rldo vsrc vddr $rldo" \
-        "cl vpulse 0 $load" "vpick0 pick0 0 1" "vpick1 pick1 0 0" "vpick2 pick2 0 0" \
+    if {$count <= 0} {
+        set count $pulses
+    }
+    set lines [list "* pulser trains" ".include $header" ".include $netlist" {*}[dut $vdd] \
+        "vpick0 pick0 0 \{pick0\}" "vpick1 pick1 0 \{pick1\}" "vpick2 pick2 0 \{pick2\}" \
+        "vpickidle pickidle 0 \{pickidle\}" \
         "* the trapezoidal rule stalls on the sub-ns edges of the replayed phases" ".option method=gear"]
     foreach module $modules {
         foreach phase {ph1 ph2} {
             set net ${phase}_$module
             foreach coarse {0 1 2} {
-                lappend lines "v${net}_$coarse ${net}_$coarse 0 [replaypwl $edges $net $coarse $pulses]"
+                lappend lines "v${net}_$coarse ${net}_$coarse 0 [replaypwl $edges $net $coarse $count]"
             }
-            lappend lines "b$net $net 0 v = v(pick0) * v(${net}_0) + v(pick1) * v(${net}_1) + v(pick2) * v(${net}_2)"
+            lappend lines "v${net}_idle ${net}_idle 0 [expr {$phase eq "ph2" ? 1.8 : 0}]" \
+                "b$net $net 0 v = v(pick0) * v(${net}_0) + v(pick1) * v(${net}_1) + v(pick2) * v(${net}_2) + v(pickidle) * v(${net}_idle)"
         }
     }
-    lappend lines "xdut vddi vddl 0 vddr vpulse ph1_om ph2_om ph1_s1 ph2_s1 ph1_s2 ph2_s2 pulser_core"
     return $lines
 }
 
@@ -356,9 +432,8 @@ proc pulser::train {coarse fine {limit 0}} {
     variable width
     lassign [reading $coarse 0] - first
     set stop [expr {[lindex [reading $coarse [expr {$pulses - 1}]] 1] + $coarse * $delay + $dead + 130}]
-    set lines [list "* train at coarse $coarse, fine $fine" \
-        "alter vpick0 dc = [expr {$coarse == 0}]" "alter vpick1 dc = [expr {$coarse == 1}]" "alter vpick2 dc = [expr {$coarse == 2}]" \
-        "alter vsrc dc = [format %.6f [vddr $fine]]" "delete all" [saves] "let wend = ${first}e-9" \
+    set lines [list "* train at coarse $coarse, fine $fine" {*}[setcode $coarse $fine] \
+        "delete all" [saves] "let wend = ${first}e-9" \
         "stop when time > \$&wend" "tran $step ${stop}n" \
         "let wbeg = wend - ${window}e-9" "meas tran amp avg v(vpulse) from=\$&wbeg to=\$&wend" \
         "let n = 1" "let prev = amp" "let converged = 0" \
@@ -384,7 +459,27 @@ proc pulser::train {coarse fine {limit 0}} {
         "meas tran t10 when v(vpulse)=\$&lo rise=1 from=\$&base" \
         "meas tran t90 when v(vpulse)=\$&hi rise=1 from=\$&base" "let rise = t90 - t10"
 
-    # shoot-through: charge through the devices that must be off, over 100 ns
+    lassign [shoot $coarse] shootlines names
+    lappend lines {*}$shootlines
+    set echo "echo train $coarse $fine \$&n \$&converged \$&amp \$&prev \$&move \$&rise"
+    foreach name $names {
+        append echo " $name \$&$name"
+    }
+    lappend lines $echo
+    return $lines
+}
+
+# Shoot-through: the charge through the devices that must be off, over the
+# 100 ns after the other phase's request turns on, on the pulse that starts
+# at the vector base; a window past the vector reached counts as -1.
+# Returns the control lines and the names of the charges.
+proc pulser::shoot {coarse} {
+    variable modules
+    variable devices
+    variable delay
+    variable dead
+    variable width
+    set lines {}
     set names {}
     foreach module $modules {
         if {![moves $module $coarse]} {
@@ -406,12 +501,7 @@ proc pulser::train {coarse fine {limit 0}} {
             lappend names $name
         }
     }
-    set echo "echo train $coarse $fine \$&n \$&converged \$&amp \$&prev \$&move \$&rise"
-    foreach name $names {
-        append echo " $name \$&$name"
-    }
-    lappend lines $echo
-    return $lines
+    return [list $lines $names]
 }
 
 # Trains echoed by a session: list of dicts with coarse, fine, pulses,

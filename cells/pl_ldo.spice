@@ -8,24 +8,18 @@
 
 .subckt pl_ldo vddi vddl vss vref vout sense fine0 fine1 fine2 fine3 fine4
 
-* bias: eight ladder units into an NMOS diode, about 4 uA
+* bias: four ladder units into an NMOS diode, about 8 uA, halved into the PMOS diode
 xrb1 vddi rb1 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
 xrb2 rb1 rb2 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
 xrb3 rb2 rb3 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrb4 rb3 rb4 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrb5 rb4 rb5 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrb6 rb5 rb6 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrb7 rb6 rb7 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrb8 rb7 nb vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xbn nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 m=1
+xrb4 rb3 nb vss sky130_fd_pr__res_xhigh_po_1p41 l=50
+xbn nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 m=2
 xbn2 pb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 m=1
 xbp pb pb vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 m=1
 
-* soft start: four units and six MiM units, about 1.4 us
+* soft start: two units and six MiM units, about 0.7 us
 xrs1 vref rs1 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrs2 rs1 rs2 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrs3 rs2 rs3 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrs4 rs3 soft vss sky130_fd_pr__res_xhigh_po_1p41 l=50
+xrs2 rs1 soft vss sky130_fd_pr__res_xhigh_po_1p41 l=50
 xcss soft vss cap_m3_r2_c3
 
 * reference buffer: the error amplifier's reference and the ladder's legs
@@ -43,23 +37,11 @@ xet et pb vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 m=2
 xepair ea n1 vrb fb et vddi pr_p_w2_l1_m4_abba_d1_rn
 xemirror ea n1 vss vss mr_n_1to1_w0p5_l2_d1_rp
 
-* Fourteen units load n1 towards a replica of the second stage. They set the
-* first stage's gain, and with it keep the pole at n1 well above the loop's
-* crossover, while at balance they carry no current.
-xrl1 n1 rl1 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl2 rl1 rl2 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl3 rl2 rl3 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl4 rl3 rl4 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl5 rl4 rl5 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl6 rl5 rl6 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl7 rl6 rl7 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl8 rl7 rl8 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl9 rl8 rl9 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl10 rl9 rl10 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl11 rl10 rl11 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl12 rl11 rl12 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl13 rl12 rl13 vss sky130_fd_pr__res_xhigh_po_1p41 l=50
-xrl14 rl13 nrep vss sky130_fd_pr__res_xhigh_po_1p41 l=50
+* A long NMOS in triode, its gate on vddi, loads n1 towards a replica of the
+* second stage with about 350 kohm. It sets the first stage's gain, and with
+* it keeps the pole at n1 well above the loop's crossover, while at balance
+* it carries no current. The kit's models stop at 20 um of length.
+xrl n1 vddi nrep vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 m=1
 xrep nrep nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 m=1
 xrepb nrep pb vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 m=1
 

@@ -20,8 +20,10 @@ namespace eval pulserhand {
 
     # Ideal-switch model of the top train. The schematic's parasitics at o1, o2
     # and vpulse are junction and gate capacitances that no hand value gives,
-    # so we assume 1 pF at each of them.
+    # so we assume 1 pF at each of them. The LDO is a source at V_DDR(31)
+    # behind 750 ohm, which on C_DEC is its loop's time constant.
     variable ron 10
+    variable rldo 750
     variable parasitic 1e-12
     variable pulses 4
     variable storagecell cap_m3_r10_c15
@@ -163,24 +165,21 @@ proc pulserhand::reported {report bench row name} {
     return [dict create value $value log $log]
 }
 
-# Bottom amplitude: at coarse 0 the load hangs on V_DDR, and the stand-in
-# gives up the load's charge C_L * A through rldo once every period.
-proc pulserhand::bottom_hand {} {
-    set rail [pulser::vddr 0]
-    set load [spice_number $pulser::load]
-    set frequency [expr {1e9 / $pulser::period}]
-    return [expr {$rail / (1.0 + $pulser::rldo * $load * $frequency)}]
+# Bottom amplitude: at coarse 0 the load hangs on V_DDR, and the LDO puts
+# back the load's charge within the plateau, so the amplitude is V_DDR(0)
+# as the codes bench's operating point gives it.
+proc pulserhand::bottom_hand {rail} {
+    return [dict get $rail 0]
 }
 
 proc pulserhand::bottom {report} {
     variable corner
     variable bottomtolerance
     set measured [dict get [reported $report codes amp_bottom amp_bottom_v] value]
-    set hand [bottom_hand]
+    set hand [bottom_hand [rail [file join [file dirname $report] spec codes $corner trains.out]]]
     set result [near $hand $measured $bottomtolerance 0.0]
-    dict set result line [format "amp_bottom %s: codes %.5f V, hand %.5f V (V_DDR(0) %.5f V / (1 + %g ohm x %g pF x %g MHz)), difference %+.2f mV, band %.2f mV (%g %%): %s" \
-        $corner $measured $hand [pulser::vddr 0] $pulser::rldo [expr {[spice_number $pulser::load] * 1e12}] [expr {1e3 / $pulser::period}] \
-        [expr {1e3 * [dict get $result difference]}] [expr {1e3 * [dict get $result band]}] \
+    dict set result line [format "amp_bottom %s: codes %.5f V, hand %.5f V (V_DDR(0) at the operating point), difference %+.2f mV, band %.2f mV (%g %%): %s" \
+        $corner $measured $hand [expr {1e3 * [dict get $result difference]}] [expr {1e3 * [dict get $result band]}] \
         [expr {100 * $bottomtolerance}] [verdict [dict get $result agrees]]]
     return $result
 }
@@ -303,14 +302,15 @@ proc pulserhand::phase_pwl {module phase coarse count} {
     return "pwl([join $points])"
 }
 
-proc pulserhand::ideal_deck {storage reservoir} {
+proc pulserhand::ideal_deck {storage reservoir rail} {
     variable ron
+    variable rldo
     variable parasitic
     variable pulses
     set coarse $::top::coarse
     lassign [pulser::reading $coarse [expr {$pulses - 1}]] from to
     set lines [list "* top train with ideal switches and capacitors" \
-        "vsrc vsrc 0 [format %.6f [pulser::vddr $::top::fine]]" "rldo vsrc vddr $pulser::rldo" \
+        "vsrc vsrc 0 [format %.6f $rail]" "rldo vsrc vddr $rldo" \
         "cdec vddr 0 [format %.6g $reservoir]" "cl vpulse 0 $pulser::load" \
         "cs2 o2 x2 [format %.6g $storage]" "cs1 o1 x1 [format %.6g $storage]" \
         "cp1 o1 0 $parasitic" "cp2 o2 0 $parasitic" "cpv vpulse 0 $parasitic" \
@@ -342,10 +342,10 @@ proc pulserhand::scratch {name} {
     return $folder
 }
 
-proc pulserhand::ideal_amplitude {storage reservoir} {
+proc pulserhand::ideal_amplitude {storage reservoir rail} {
     set folder [scratch ideal]
     try {
-        set output [pulser::ngspice $folder ideal [ideal_deck $storage $reservoir]]
+        set output [pulser::ngspice $folder ideal [ideal_deck $storage $reservoir $rail]]
     } finally {
         file delete -force $folder
     }
@@ -366,7 +366,8 @@ proc pulserhand::top {report} {
     set measured [dict get [reported $report top amp_top amp_v] value]
     set storage [dict get [mim_capacitance [file join $root build spice $storagecell.spice] $storagecell] farad]
     set reservoir [dict get [mim_capacitance [file join $root build spice $reservoircell.spice] $reservoircell] farad]
-    set hand [ideal_amplitude $storage $reservoir]
+    set rail [dict get [rail [file join [file dirname $report] spec codes $corner trains.out]] $::top::fine]
+    set hand [ideal_amplitude $storage $reservoir $rail]
     set result [near $hand $measured $toptolerance 0.0]
     dict set result line [format "amp_top %s: top %.5f V, ideal switches %.5f V (C_S %.2f pF, C_DEC %.2f pF, %g pF assumed at o1, o2 and vpulse, ron %g ohm, %d pulses), difference %+.2f mV, band %.2f mV (%g %%): %s" \
         $corner $measured $hand [expr {$storage * 1e12}] [expr {$reservoir * 1e12}] [expr {$pulserhand::parasitic * 1e12}] \

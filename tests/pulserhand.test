@@ -74,19 +74,19 @@ proc pulserhand_agrees {result} {
     return [dict get $result agrees]
 }
 
-# Bottom amplitude: 0.91855 V over 1 + 750 ohm x 10 pF x 1 MHz
-test pulserhand-bottom-hand {the hand value from the bench's own constants} -body {
-    format %.5f [pulserhand::bottom_hand]
-} -result 0.91171
+# Bottom amplitude: V_DDR(0) of the made-up run's rail, 0.918545 V
+test pulserhand-bottom-hand {the hand value is the rail at fine 0} -body {
+    format %.6f [pulserhand::bottom_hand [pulserhand::rail [file join $::pulserhand_cases pulserhand_run codes_trains.out]]]
+} -result 0.918545
 
 test pulserhand-bottom-run {the made-up run agrees} -body {
     set result [pulserhand::bottom [pulserhand_copy bottom_run]]
     list [dict get $result agrees] [dict get $result measured] [format %.5f [dict get $result band]]
-} -result {1 0.911 0.00912}
+} -result {1 0.911 0.00919}
 
 proc pulserhand_bottom {name share} {
     set report [pulserhand_copy $name]
-    pulserhand_both $report codes amp_bottom amp_bottom_v [format %.6f [expr {[pulserhand::bottom_hand] * (1 + $share)}]]
+    pulserhand_both $report codes amp_bottom amp_bottom_v [format %.6f [expr {0.918545 * (1 + $share)}]]
     return [pulserhand_agrees [pulserhand::bottom $report]]
 }
 
@@ -98,11 +98,19 @@ test pulserhand-bottom-below {0.99 % below agrees, 1.01 % fails} -body {
     list [pulserhand_bottom bottom_below_in -0.0099] [pulserhand_bottom bottom_below_out -0.0101]
 } -result {1 0}
 
-test pulserhand-bottom-unloaded {the unloaded V_DDR(0) is 0.75 % above the hand value and still agrees} -body {
-    set report [pulserhand_copy bottom_unloaded]
-    pulserhand_both $report codes amp_bottom amp_bottom_v [format %.6f [pulser::vddr 0]]
+# A weakness kept in view: the band is wider than the load's effect, so a
+# bench that printed V_DDR(0) in place of the amplitude would still agree.
+test pulserhand-bottom-rail-itself {V_DDR(0) itself agrees} -body {
+    set report [pulserhand_copy bottom_rail_itself]
+    pulserhand_both $report codes amp_bottom amp_bottom_v 0.918545
     pulserhand_agrees [pulserhand::bottom $report]
 } -result 1
+
+test pulserhand-bottom-no-rail {a codes session without its rail fails} -body {
+    set report [pulserhand_copy bottom_norail]
+    file delete [pulserhand_path $report spec codes tt trains.out]
+    pulserhand::bottom $report
+} -returnCodes error -match glob -result {*trains.out*}
 
 test pulserhand-bottom-missing-report {a missing report fails} -body {
     set report [pulserhand_copy bottom_noreport]
