@@ -43,6 +43,13 @@ proc codesbench::run {} {
         }
     }
     set rail [codes::rail $pairs]
+
+    # a false operating point of the kit's resistor model shows as V_DDR far off the ladder relation
+    dict for {fine value} $rail {
+        if {abs($value - [pulser::vddr $fine]) > 0.1} {
+            error "V_DDR at fine $fine is $value V, more than 0.1 V off the ladder relation's [format %.4f [pulser::vddr $fine]] V"
+        }
+    }
     set trains [pulser::trains $output]
     if {[llength $trains] != 3 * [llength $fines]} {
         error "the session echoed [llength $trains] trains, expected [expr {3 * [llength $fines]}]"

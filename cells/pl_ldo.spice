@@ -43,7 +43,7 @@ xemirror ea n1 vss vss mr_n_1to1_w0p5_l2_d1_rp
 * it carries no current. The kit's models stop at 20 um of length.
 xrl n1 vddi nrep vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 m=1
 xrep nrep nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 m=1
-xrepb nrep pb vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 nf=1 m=1
+xrepb nrep pb vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 nf=1 m=1
 
 * output stage: the second stage into a PMOS diode mirrored twenty times into
 * the pass device, a bleed that keeps the pass device's gm up at every code,

@@ -411,3 +411,58 @@ the plan" says.
        the unmerged netlist.
      - The cost bench on the first extracted netlist and the CI time on 2
        cores (step 6)
+
+Found while drawing the LDO
+---------------------------
+
+Drawing the LDO and running ``drive``, ``ldo`` and ``mc`` on the whole
+schematic showed four more faults in the plan.
+
+.. list-table:: Faults found in step 4
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The short forms read V_DDR by operating point. With the kit's
+       res_xhigh_po model, whose resistance turns negative past a few hundred
+       volts, fresh operating points at each code converged on states with
+       hundreds of volts across the ladder in 17 to 22 of 40 mismatch
+       samples at tt.
+     - high
+     - Operating points start from guesses for every net of the LDO's
+       resistor strings, the benches check V_DDR against the ladder relation,
+       and ``mc`` reads V_DDR from a transient that walks up through the
+       codes ("Changes to the plan", section "Operating points and the
+       resistor model").
+     - ``mc`` over 40 samples with its reading check, the rail check of
+       ``codes`` and the end checks of ``drive``
+   * - 21
+     - A triode load of two 20 µm NMOS in series left the node between them
+       floating while vddi rose. The power-up piece of ``drive`` drove it to
+       11 V and read 9.3 V of |V_GS| against the 5.5 V limit.
+     - medium
+     - One 20 µm device, the longest the kit's models take.
+     - drive.vgs_max_v and the other device-limit figures at every corner
+   * - 22
+     - The plan takes V_DDR as the ladder relation. The LDO's finite loop
+       gain and its code-dependent pass current leave V_DDR about 7 mV high
+       at code 0 and low at code 31 at tt, so V_DDR(31)/V_DDR(0) is 1.869
+       against the 1.883 that the overlap of the coarse ranges needs.
+     - low
+     - Recorded. Only the calibration row, a stretch row, depends on the
+       overlap; twelve units of R2 would restore it.
+     - codes.cal_err_lsb once the calibration table exists (step 5)
+   * - 23
+     - The LDO's 38 res_xhigh_po units doubled the cost of a simulated µs,
+       since the kit's resistor model is a behavioural one with two
+       parasitic capacitors per unit.
+     - medium
+     - Fewer units where a device serves (the triode load, a shorter soft
+       start and bias string), a 2 ns time step in the trains, and the
+       budget redone from the measured CI time.
+     - The CI time on 2 cores

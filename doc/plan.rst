@@ -235,3 +235,63 @@ the extracted netlist, which share every net, into one device with m before
 a bench simulates it, as the schematic writes them. That brings the device
 count back to the schematic's, and the bench must compare one train on the
 merged and the unmerged netlist. A corner, a row or a fault is never a lever.
+
+The LDO
+-------
+
+The architecture asks for a class-AB output stage. Ours has three parts: a
+PMOS pass device mirrored twenty times from a diode that an NMOS second stage
+pulls on, so its source current is not limited by a tail; an 8 µA bleed,
+which keeps the pass device's current and the loop's crossover up at low
+codes where the divider draws little; and an NMOS sink driven by a second
+small amplifier whose mirror is half again as wide on its output side, so
+the sink stays off until fb sits about 10 mV above the reference. On a step
+down the pass device is cut off and the sink carries the charge. The LDO's
+output and the top of R1 are separate ports, which ``pulser`` joins, so that
+the ``ldo`` bench breaks the loop on one wire without a source inside the
+cell.
+
+The LDO holds V_DDR within about 7 mV of the ladder relation at tt, high at
+code 0 and low at code 31. Its DC loop gain is 41 to 45 dB, and the pass
+device's current grows with the divider's from code 0 to 31. So the ratio
+V_DDR(31)/V_DDR(0) is 1.869 rather than the 1.888 the ladder is drawn for,
+below the 1.883 that "Overlap of the coarse ranges" asks for, and the
+coarse ranges overlap less. That costs only the calibration row, which is a
+stretch row. Twelve units of R2 would raise the drawn ratio to 1.894.
+
+Operating points and the resistor model
+---------------------------------------
+
+The kit's res_xhigh_po model has a body resistance that falls as the voltage
+across it grows and turns negative past a few hundred volts. An operating
+point can converge on a state with such voltages across the ladder, which no
+start-up reaches. Fresh operating points at each code, with guesses for
+V_DDR, fb and the reference, gave such states in 17 to 22 of 40 mismatch
+samples at tt (``signoff sim signoff/pulser.toml mc``), and so did walks
+that changed one bit at a time. So:
+
+- every operating point starts from guesses for V_DDR and for every net of
+  the LDO's resistor strings (``pulser::ldoguesses``), after a reset that
+  drops the last solution;
+- ``codes`` and ``drive`` check the V_DDR they read against the ladder
+  relation and stop on a reading more than 0.1 V off;
+- ``mc`` reads V_DDR from one transient: the LDO alone with C_DEC starts
+  from rest with the reference's nets preset, settles for 3 µs and walks up
+  through the codes, 0.8 µs a code, so every step rises by one LSB and the
+  pass device drives it. A transient stays on the physical branch at a time
+  step of 4 ns, where 10 ns did not, and a walk with a reading off the ladder
+  relation runs again at 1 ns. In the run of 40 samples, one walk ran again.
+
+The short form of ``mc`` thus reads V_DDR by settling rather than by
+operating point, which costs about 25 s a sample instead of 8.
+
+Simulation cost with the LDO
+----------------------------
+
+The LDO adds 70 MOS devices and 38 res_xhigh_po units to the 140 devices of
+``pulser_core``. The cost bench ran the pulser at 7.5 s per simulated µs with
+the phases replayed and 13.8 s with the logic live, against 2.67 s for
+``pulser_core`` with the V_DDR stand-in. Half of it is the kit's resistor
+model: the same netlist with plain resistors ran in half the time. The
+time step is now at most 2 ns in the trains (0.5 mV, 0.007 LSB, against
+0.5 ns), and the ph2 level converters have one output chain each.

@@ -9,10 +9,10 @@ phase 1 it puts C_S in series with the module below it. The coarse setting
 0.918 V to 1.734 V. The block's plan is "havstep architecture", and the
 changes we made to it are in "Changes to the plan".
 
-This page covers the switching part, ``pulser_core``, which is drawn as a
-transistor-level schematic in cells/. Its rows are judged on that schematic
-until ``hav::block`` lays it out. V_DDR comes from a stand-in in the benches
-until the LDO is built.
+The block is drawn as a transistor-level schematic in cells/: the switching
+part ``pulser_core`` and the LDO ``pl_ldo``, joined in the top cell
+``pulser``. Its rows are judged on that schematic until ``hav::block`` lays
+it out.
 
 Cells
 -----
@@ -30,7 +30,7 @@ capacitor is the subcircuit that ``hav::caparray`` writes from its layout
      - Ports
    * - ``pl_lc``
      - level converter: an inverter on the 1.8 V rail, a cross-coupled PMOS
-       latch and two tapered chains of three inverters
+       latch and two tapered chains of three inverters, for the ph1 requests
      - ``in out outb vddl vddi vss``
    * - ``pl_slsl``
      - self-level-shifting latch with its set and reset pull-downs and a
@@ -46,12 +46,27 @@ capacitor is the subcircuit that ``hav::caparray`` writes from its layout
    * - ``pl_logic``
      - the 1.8 V control logic in sky130_fd_sc_hd cells
      - ``en_om en_om_d en_s1 en_s1_d en_s2 en_s2_d c0 c1`` and the six phases
+   * - ``pl_lc1``
+     - the same converter with one output, for the ph2 requests
+     - ``in out vddl vddi vss``
    * - ``pulser_core``
      - the three modules, their latches and six level converters, and C_DEC
        (``cap_m3_r11_c11_k2``)
      - ``vddi vddl vss vddr vpulse`` and the six phase requests
+   * - ``pl_lcs``
+     - static level converter of a fine-code bit
+     - ``in out outb vddl vddi vss``
+   * - ``pl_ldo``
+     - the LDO with its ladder (``r2r_b5_d2``), reference buffer and output
+       stage
+     - ``vddi vddl vss vref vout sense fine0`` to ``fine4``
+   * - ``pulser``
+     - ``pl_ldo`` and ``pulser_core``, with the pins of the architecture's
+       pin table
+     - ``vddi vddl vss vref fine0`` to ``fine4``, the six phase requests,
+       ``vpulse vddr``
 
-The control logic is not part of ``pulser_core``. It lives with the benches
+The control logic is not part of ``pulser``. It lives with the benches
 in this release, as the architecture says, and is simulated from the kit's
 cell netlists.
 
@@ -166,6 +181,65 @@ The latch bench measures the dead time at the switch gates, between the
 level converters' outputs at half of V_DDI. It is 8.96 to 9.84 ns over every
 corner, module and fine code.
 
+LDO
+---
+
+The LDO makes V_DDR = (1 + R1/R2_EQ) V_REF with 1/R2_EQ = 1/R2 + k/R, k the
+fine code over 32. R1 is one 50 um res_xhigh_po unit, R2 eleven, and the
+ladder is the ``hav::r2r -unit res_xhigh_po -bits 5 -dummies 2`` subcircuit.
+Each leg goes to vss through a 4 um NMOS when its bit is set and to the
+buffered reference ``vrb`` through another when it is clear, and the ladder's
+termination also returns to ``vrb``. A static level converter per bit drives
+the two switches at 3.3 V. The output ``vout`` and the top of R1 ``sense``
+are separate ports, which ``pulser`` joins on vddr, so that the ``ldo`` bench
+can break the loop on one wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Design
+   * - bias
+     - four ladder units from vddi into an NMOS diode, about 8 uA, mirrored
+       into a PMOS diode for the tails
+   * - soft start
+     - two units and six MiM units (``cap_m3_r2_c3``) from the vref pin,
+       about 0.7 us
+   * - reference buffer
+     - PMOS pair, NMOS mirror, NMOS second stage with a PMOS load and a MiM
+       unit (``cap_m3_r1_c1``) as Miller capacitor, in unity gain; its output
+       ``vrb`` is both the error amplifier's reference and the legs' return
+   * - error amplifier
+     - PMOS pair (``hav::pair -w 2 -l 1 -m 4``) on an NMOS mirror
+       (``hav::mirror -ratio 1:1 -w 0.5 -l 2``), 8 uA of tail, loaded by a
+       20 um NMOS in triode towards a replica of the second stage
+   * - output stage
+     - an NMOS second stage into a PMOS diode mirrored twenty times into the
+       40 um pass device, an 8 uA bleed, and a 20 um NMOS sink driven by a
+       second small amplifier that stays off until fb sits about 10 mV above
+       ``vrb``
+   * - feedback
+     - R1, R2 and the ladder, all of one unit
+
+The output stage is class AB. The pass device can source far more than its
+quiescent current, since the second stage's NMOS is not limited by a tail,
+and the sink pulls up to a few hundred microamperes on a step down, where the
+pass device is cut off. The bleed keeps the pass device's current, and with
+it the loop's crossover, from falling with the divider's current at low
+codes.
+
+The loop's dominant pole is V_DDR itself, on C_DEC's 200 pF or, while the
+phases are idle, on C_DEC and both C_S (440 pF). The triode load at n1 sets
+the first stage's gain and keeps the pole at n1 well above the crossover. It
+carries no current at balance, since its other end is a replica of the
+second stage biased near the second stage's own current. An earlier load of
+two 20 um devices in series left the node between them floating while vddi
+rose, and at power-up the simulation drove it to 11 V.
+
+The soft start sits in front of the buffer, so the error amplifier's
+reference and the legs rise together and V_DDR's target scales with them at
+every code.
+
 Benches
 -------
 
@@ -187,6 +261,21 @@ netlist it hands them. They share ``benches/pulser.tcl``.
        coarse setting
      - ``amp_bottom_v``, ``monotonic``, ``dnl_max_lsb``, ``interp_err_lsb``,
        and every train's amplitude, pulse count, movement and shoot-through
+   * - ``drive``
+     - power-up with the top code pulsing, an 8-period top-code train from
+       the idle operating point, the 31 to 0 step with the phases idle, the
+       0 to 31 step while pulsing, one period with the logic live
+     - ``rise_ns``, ``settle_us``, ``iq_ua``, ``train_drift_lsb``,
+       ``energy_ratio``, the power-up overshoot, shoot-through on every edge,
+       and the device-limit figures over every piece
+   * - ``ldo``
+     - the LDO alone, its loop broken at the sense line, codes 0 and 31 with
+       C_DEC alone and with both C_S
+     - ``pm_deg``, the crossover and DC gain of each case
+   * - ``mc``
+     - the LDO alone with C_DEC, one mismatch sample a run, walking up
+       through every code
+     - ``pass``, the DNL and monotonicity of V_DDR
    * - ``latch``
      - trains of two pulses at coarse 2, every other fine code (no row)
      - shoot-through of every edge and the dead times at the gates
@@ -207,11 +296,25 @@ through its falling edges, where the shoot-through charge is the charge
 through the devices that must already be off, integrated over 100 ns after
 the other phase's request turns on.
 
-V_DDR comes from a source at the ladder relation's value for each fine code
-(V_REF 0.842 V, R1 one unit, R2 eleven) behind 750 ohm. On the 200 pF of
-C_DEC that is a 150 ns time constant, the loop speed that the LDO is designed
-for. The resistor keeps a DC drop of about 12 mV at the top code, which the
-LDO's loop will not have.
+The loop gain is measured by double injection at the break between vout and
+sense: a series voltage source, then a shunt current source, each alone, give
+T = -(B^2 + B - A D)/(B^2 - A D), with A the series source's current and B
+the voltage at sense in the first run and D that voltage in the second. This
+keeps the break's own loading and leaves the operating point untouched.
+
+The device-limit check (``tcl/model/limits.tcl``) reads every 5 V MOS and
+MiM capacitor from the netlist and computes, after each piece of ``drive``,
+the largest |V_GS|, |V_GD|, |V_DS|, reverse body bias and MiM voltage with
+the device and time. ``drive`` prints the largest over every piece.
+
+The kit's res_xhigh_po model brings a hazard. Its body resistance falls as
+the voltage across it grows and turns negative past a few hundred
+volts, so an operating point can settle on a state with such voltages across
+the ladder, which no start-up reaches. Every operating point therefore starts
+from guesses for the LDO's output and for the nets of its resistor strings,
+each bench checks the V_DDR it reads against the ladder relation, and ``mc``
+reads V_DDR from a transient, which stays on the physical branch (see
+"Changes to the plan").
 
 Two details keep the trains from stalling. ngspice's trapezoidal rule stalled
 the time step on the replayed sub-nanosecond edges, so the train decks use
