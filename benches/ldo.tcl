@@ -53,6 +53,33 @@ proc ldo::case {code load withcs} {
         "echo loop $code $load \$&ugf_$name \$&at_$name \$&dc_$name \$iq"]
 }
 
+# The loop lines of a session: every case once, each with a crossing. The
+# margin is 180 degrees plus the phase there. Returns the cases, each with
+# code, load, pm, ugf and gain, and the least margin.
+proc ldo::margins {output} {
+    variable loads
+    variable codes
+    set cases {}
+    foreach line [split $output \n] {
+        if {![string match "loop *" $line]} {
+            continue
+        }
+        if {![regexp {^loop (\d+) (\w+) (\S+) (\S+) (\S+) (\S+)$} $line -> code load ugf phase gain iq]
+                || ![pulser::number $ugf] || ![pulser::number $phase] || ![pulser::number $gain] || ![pulser::number $iq]} {
+            error "cannot read '$line'"
+        }
+        if {$ugf <= 0 || $phase < -360} {
+            error "the loop at code $code with load $load has no unity-gain crossing between 1 kHz and 1 GHz"
+        }
+        lappend cases [dict create code $code load $load pm [expr {180.0 + $phase}] ugf $ugf gain $gain]
+    }
+    set expected [expr {[llength $codes] * [llength $loads] / 2}]
+    if {[llength $cases] != $expected} {
+        error "the session gave [llength $cases] loop cases, expected $expected"
+    }
+    return [dict create cases $cases least [tcl::mathfunc::min {*}[lmap case $cases {dict get $case pm}]]]
+}
+
 proc ldo::run {} {
     variable loads
     variable codes
@@ -71,31 +98,15 @@ proc ldo::run {} {
     lappend lines .endc .end
     set output [pulser::ngspice $::env(SIGNOFF_DIR) loop [join $lines \n]]
 
-    # every case once, each with a crossing; the margin is 180 degrees plus the phase there
-    set margins {}
-    set found {}
-    foreach line [split $output \n] {
-        if {![string match "loop *" $line]} {
-            continue
+    set margins [margins $output]
+    foreach case [dict get $margins cases] {
+        dict with case {
+            puts [format "pm_%s_c%d_deg = %.2f" $load $code $pm]
+            puts [format "ugf_%s_c%d_mhz = %.4f" $load $code [expr {$ugf / 1e6}]]
+            puts [format "gain_%s_c%d_db = %.2f" $load $code $gain]
         }
-        if {![regexp {^loop (\d+) (\w+) (\S+) (\S+) (\S+) (\S+)$} $line -> code load ugf phase gain iq]
-                || ![pulser::number $ugf] || ![pulser::number $phase] || ![pulser::number $gain] || ![pulser::number $iq]} {
-            error "cannot read '$line'"
-        }
-        if {$ugf <= 0 || $phase < -360} {
-            error "the loop at code $code with load $load has no unity-gain crossing between 1 kHz and 1 GHz"
-        }
-        set margin [expr {180.0 + $phase}]
-        lappend margins $margin
-        lappend found "$code $load"
-        puts [format "pm_%s_c%d_deg = %.2f" $load $code $margin]
-        puts [format "ugf_%s_c%d_mhz = %.4f" $load $code [expr {$ugf / 1e6}]]
-        puts [format "gain_%s_c%d_db = %.2f" $load $code $gain]
     }
-    if {[llength $found] != [llength $codes] * [llength $loads] / 2} {
-        error "the session gave [llength $found] loop cases, expected [expr {[llength $codes] * [llength $loads] / 2}]"
-    }
-    puts [format "pm_deg = %.2f" [tcl::mathfunc::min {*}$margins]]
+    puts [format "pm_deg = %.2f" [dict get $margins least]]
 }
 
 if {[info exists ::argv0] && [info script] eq $::argv0} {
