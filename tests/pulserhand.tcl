@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Hand checks of the pulser's top and codes figures at tt
+# Hand checks of the pulser's top, codes, drive and ldo figures at tt
 
 package require json
 
@@ -30,6 +30,22 @@ namespace eval pulserhand {
     variable reservoircell cap_m3_r11_c11_k2
     variable mimmodels {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__cap_mim_m3_2}
     variable scratches 0
+
+    # bands of the drive, ldo and ladder checks
+    variable iqtolerance 0.03
+    variable trainband 0.1
+    variable energyceiling 1.5
+    variable pmband 3.0
+    variable steptolerance 0.1
+
+    # A node this far beyond the supplies, or V_DDR this far off the ladder
+    # relation, marks a false operating point.
+    variable opmargin 0.5
+    variable railband 0.1
+
+    # every resistor of the LDO's feedback and ladder is one of these units
+    variable unitmodel sky130_fd_pr__res_xhigh_po_1p41
+    variable unitlength 50
 }
 
 source [file join $pulserhand::root benches top.tcl]
@@ -594,13 +610,13 @@ proc pulserhand::shoot_deck {text folder current} {
     return [join $lines \n]
 }
 
-proc pulserhand::shoot_charge {deck header cells current} {
+proc pulserhand::shoot_charge {report deck header cells current} {
     set folder [scratch shoot]
     try {
         file copy $header [file join $folder header.spice]
         file copy $cells [file join $folder cells.spice]
         set text [shoot_deck [read_text $deck "top deck"] $folder $current]
-        set output [pulser::ngspice $folder train $text]
+        set output [simulate $report $folder train $text]
         set found [regexp -all -inline -line {^window (\S+) (\S+)$} $output]
         if {[llength $found] != 3 || ![pulser::number [lindex $found 1]] || ![pulser::number [lindex $found 2]]} {
             error "the rerun of the top deck printed no window for q_$current"
@@ -635,7 +651,7 @@ proc pulserhand::shoot {report} {
             error "no top deck file at [file join $folder $name]"
         }
     }
-    set ours [shoot_charge [file join $folder train.sp] [file join $folder header.spice] \
+    set ours [shoot_charge $report [file join $folder train.sp] [file join $folder header.spice] \
         [file join $folder cells.spice] om_fall]
     set charge [expr {[dict get $ours charge] * 1e12}]
     set result [shoot_compare $charge $measured]
@@ -643,6 +659,628 @@ proc pulserhand::shoot {report} {
         $corner $measured $charge [dict get $ours points] [expr {[dict get $ours from] * 1e9}] [expr {[dict get $ours to] * 1e9}] \
         [dict get $result difference] [dict get $result band] [expr {100 * $shoottolerance}] $shootfloor \
         [verdict [dict get $result agrees]]]
+    return $result
+}
+
+# Reruns and new decks on a run's netlists
+
+# ngspice with the run's own .spiceinit, as signoff runs it. Without it the
+# kit's mismatch and its xhigh_po model behave otherwise.
+proc pulserhand::simulate {report folder name deck} {
+    set init [file join [file dirname $report] spice]
+    if {![file isfile [file join $init .spiceinit]]} {
+        error "no .spiceinit at $init"
+    }
+    set saved [array get ::env SPICE_USERINIT_DIR]
+    set ::env(SPICE_USERINIT_DIR) $init
+    try {
+        return [pulser::ngspice $folder $name $deck]
+    } finally {
+        unset ::env(SPICE_USERINIT_DIR)
+        array set ::env $saved
+    }
+}
+
+# Paths of files in a bench's run folder at the corner, by name
+proc pulserhand::run_files {report bench names} {
+    variable corner
+    set folder [file join [file dirname $report] spec $bench $corner]
+    set files {}
+    foreach name $names {
+        set path [file join $folder $name]
+        if {![file isfile $path]} {
+            error "no $bench run file at $path"
+        }
+        dict set files $name $path
+    }
+    return $files
+}
+
+# V_DDI as the run's header sets it
+proc pulserhand::supply {path} {
+    set found [regexp -all -inline -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} [read_text $path header]]
+    if {[llength $found] != 2 || ![pulser::number [lindex $found 1]]} {
+        error "$path does not set vdd once to a number"
+    }
+    return [expr {double([lindex $found 1])}]
+}
+
+# The numbers of the one line that a run echoed after a word, count of them
+# or any number of them when count is empty
+proc pulserhand::said {output word {count {}}} {
+    set found {}
+    foreach line [split $output \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $word} {
+            lappend found [lrange $words 1 end]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the run echoed [llength $found] '$word' lines, expected 1"
+    }
+    set values [lindex $found 0]
+    if {($count eq "" && [llength $values] == 0) || ($count ne "" && [llength $values] != $count)} {
+        error "cannot read '$word $values'"
+    }
+    foreach value $values {
+        if {![pulser::number $value]} {
+            error "cannot read '$word $values'"
+        }
+    }
+    return [lmap value $values {expr {double($value)}}]
+}
+
+# A run's deck with its includes pointed at the run's header and cells. The
+# cells of build/spice, which the ldo deck includes, come from our own build.
+proc pulserhand::repoint {text files what} {
+    variable root
+    set lines {}
+    set includes {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)$} [string trim $line] -> path]} {
+            set name [file tail $path]
+            set folder [file dirname $path]
+            if {$name in {header.spice cells.spice}} {
+                lappend includes $name
+                set line ".include [dict get $files $name]"
+            } elseif {[file tail $folder] eq "spice" && [file tail [file dirname $folder]] eq "build"
+                    && [file isfile [file join $root build spice $name]]} {
+                set line ".include [file join $root build spice $name]"
+            } else {
+                error "the $what includes $path, neither header.spice, cells.spice nor a cell of build/spice"
+            }
+        }
+        lappend lines $line
+    }
+    if {[lsort $includes] ne {cells.spice header.spice}} {
+        error "the $what includes [join $includes {, }], expected header.spice and cells.spice once each"
+    }
+    return $lines
+}
+
+# Node voltages of an operating point that a run printed between op_begin
+# and op_end. The kit's xhigh_po model can settle on a false state with
+# hundreds of volts across a resistor, so a node beyond the supplies fails.
+proc pulserhand::operating_point {output vdd} {
+    variable opmargin
+    set lines [lmap line [split $output \n] {string trim $line}]
+    set begin [lsearch -all -exact $lines op_begin]
+    set end [lsearch -all -exact $lines op_end]
+    if {[llength $begin] != 1 || [llength $end] != 1 || $end < $begin} {
+        error "the run printed no operating point between op_begin and op_end"
+    }
+    set nodes {}
+    foreach line [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] {
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) = (\S+)$} $line -> name value] || ![pulser::number $value]} {
+            error "cannot read '$line' in the operating point"
+        }
+        if {[string match *#branch $name]} {
+            continue
+        }
+        if {$value < -$opmargin || $value > $vdd + $opmargin} {
+            error "the operating point is false: $name is at $value V, beyond the supplies of 0 and $vdd V"
+        }
+        dict set nodes $name [expr {double($value)}]
+    }
+    if {[dict size $nodes] == 0} {
+        error "the operating point has no node voltages"
+    }
+    return $nodes
+}
+
+# V_DDR of an operating point, refused off the ladder relation
+proc pulserhand::on_ladder {nodes node fine} {
+    variable railband
+    if {![dict exists $nodes $node]} {
+        error "the operating point has no node $node"
+    }
+    set value [dict get $nodes $node]
+    set relation [pulser::vddr $fine]
+    if {abs($value - $relation) > $railband} {
+        error [format "the operating point is false: V_DDR is %.4f V at code %d, off the ladder relation's %.4f V by more than %g V" \
+            $value $fine $relation $railband]
+    }
+    return $value
+}
+
+# Quiescent current of the LDO alone at code 31, against drive's at the idle
+# operating point. The switching core draws nothing from vddi when idle but
+# its level converters' leakage.
+
+proc pulserhand::iq_deck {header cells reservoir vdd} {
+    variable reservoircell
+    set lines [list "* LDO alone at code 31 with C_DEC" ".include $header" ".include $cells" ".include $reservoir" \
+        "vddi vddi 0 $vdd" "vddl vddl 0 1.8" "vref vref 0 $pulser::pin"]
+    set fines {}
+    for {set bit 0} {$bit < $pulser::bits} {incr bit} {
+        lappend lines "vfine$bit fine$bit 0 1.8"
+        lappend fines fine$bit
+    }
+    lappend lines "xldo vddi vddl 0 vref vout vout [join $fines] pl_ldo" "xdec vout 0 $reservoircell" \
+        ".nodeset [pulser::ldoguesses xldo. vout]" .control "set num_threads=1" op \
+        "echo op_begin" "print all" "echo op_end" "let iq = -i(vddi)" "echo quiescent \$&iq" .endc .end
+    return [join $lines \n]
+}
+
+proc pulserhand::iq {report} {
+    variable root
+    variable corner
+    variable iqtolerance
+    variable reservoircell
+    set measured [dict get [reported $report drive iq iq_ua] value]
+    set files [run_files $report ldo {header.spice cells.spice}]
+    set reservoir [file join $root build spice $reservoircell.spice]
+    if {![file isfile $reservoir]} {
+        error "no C_DEC netlist at $reservoir"
+    }
+    set vdd [supply [dict get $files header.spice]]
+    set folder [scratch iq]
+    try {
+        set output [simulate $report $folder iq [iq_deck [dict get $files header.spice] [dict get $files cells.spice] $reservoir $vdd]]
+    } finally {
+        file delete -force $folder
+    }
+    set rail [on_ladder [operating_point $output $vdd] vout 31]
+    set hand [expr {[lindex [said $output quiescent 1] 0] * 1e6}]
+    set result [near $hand $measured $iqtolerance 0.0]
+    dict set result line [format "iq %s: drive %.3f uA, LDO alone %.3f uA (code 31 with C_DEC, one operating point, V_DDR %.4f V), difference %+.3f uA, band %.3f uA (%g %%): %s" \
+        $corner $measured $hand $rail [dict get $result difference] [dict get $result band] \
+        [expr {100 * $iqtolerance}] [verdict [dict get $result agrees]]]
+    return $result
+}
+
+# Settling of the 31 to 0 step, read again from every time point of a rerun
+# of drive's down piece
+
+proc pulserhand::settle_deck {text files wave} {
+    set lines {}
+    set echoes 0
+    foreach line [repoint $text $files "down deck"] {
+        lappend lines $line
+        if {[string match "echo got_samples *" [string trim $line]]} {
+            incr echoes
+            lappend lines "wrdata $wave v(vddr)"
+        }
+    }
+    if {$echoes != 1} {
+        error "the down deck echoes its samples $echoes times, expected once"
+    }
+    return [join $lines \n]
+}
+
+# the time of the fine code's step, in seconds
+proc pulserhand::step_time {text} {
+    set found [regexp -all -inline -line {^\s*alterparam tcode = (\S+)\s*$} $text]
+    if {[llength $found] != 2 || ![pulser::number [lindex $found 1]]} {
+        error "the down deck does not set tcode once to a number"
+    }
+    return [expr {double([lindex $found 1])}]
+}
+
+# Seconds after the step from which V_DDR stays within one LSB of its last
+# value, the crossing into the band interpolated between two points
+proc pulserhand::settled {points step lsb} {
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "[llength $points] items do not make two or more time and value pairs"
+    }
+    if {[lindex $points 0] > $step || [lindex $points end-1] <= $step} {
+        error "the waveform from [lindex $points 0] to [lindex $points end-1] s does not cover the step at $step s"
+    }
+    set final [lindex $points end]
+    set out -1
+    set index 0
+    set before [lindex $points 0]
+    foreach {time value} $points {
+        if {$time < $before} {
+            error "time runs back from $before to $time s"
+        }
+        set before $time
+        if {$time >= $step && abs($value - $final) > $lsb} {
+            set out $index
+        }
+        incr index 2
+    }
+    if {$out < 0} {
+        return 0.0
+    }
+    lassign [lrange $points $out [expr {$out + 3}]] time value next level
+    set departure [expr {$value - $final}]
+    set edge [expr {$departure > 0 ? $lsb : -$lsb}]
+    set crossing [expr {$time + ($next - $time) * ($edge - $departure) / ($level - $value)}]
+    return [expr {$crossing - $step}]
+}
+
+# Drive samples V_DDR once a period, so its settling lies up to one period
+# after ours.
+proc pulserhand::settle_window {ours measured} {
+    set from [expr {$measured - $pulser::period / 1000.0}]
+    return [dict create hand $ours measured $measured difference [expr {$measured - $ours}] from $from \
+        agrees [expr {$ours >= $from && $ours <= $measured}]]
+}
+
+proc pulserhand::settle {report} {
+    variable corner
+    set log [dict get [reported $report drive settle settle_us] log]
+    set measured [figure $log settle_down_us]
+    set files [run_files $report drive {down.sp down.out header.spice cells.spice}]
+    set text [read_text [dict get $files down.sp] "down deck"]
+    set step [step_time $text]
+    set lsb [expr {[pulser::vddr 31] - [pulser::vddr 30]}]
+    set folder [scratch settle]
+    try {
+        set wave [file join $folder vddr.txt]
+        set output [simulate $report $folder down [settle_deck $text $files $wave]]
+        set original [said [read_text [dict get $files down.out] "down output"] got_samples]
+        set again [said $output got_samples [llength $original]]
+        foreach first $original second $again {
+            if {abs($first - $second) > 1e-5 * abs($first) + 1e-9} {
+                error "the rerun of down.sp samples V_DDR at [join $again], down.out at [join $original]; the deck is not the one that was run"
+            }
+        }
+        set points [waveform $wave]
+    } finally {
+        file delete -force $folder
+    }
+    set ours [expr {[settled $points $step $lsb] * 1e6}]
+    set result [settle_window $ours $measured]
+    dict set result line [format "settle_down %s: drive %.3f us, ours %.3f us (from %d points of a rerun of its down deck, within %.2f mV of the last %.4f V after the step at %g us), difference %+.3f us, window %.3f to %.3f us: %s" \
+        $corner $measured $ours [expr {[llength $points] / 2}] [expr {$lsb * 1e3}] [lindex $points end] [expr {$step * 1e6}] \
+        [dict get $result difference] [dict get $result from] $measured [verdict [dict get $result agrees]]]
+    return $result
+}
+
+# Train drift: drive's last pulse from idle against top's converged amplitude,
+# within a tenth of a fine LSB
+proc pulserhand::train {report} {
+    variable corner
+    variable trainband
+    set top [dict get [reported $report top amp_top amp_v] value]
+    set log [dict get [reported $report drive train train_drift_lsb] log]
+    set measured [figure $log amp_v]
+    set lsb [expr {$top * [pulser::lsbshare 31]}]
+    set result [near $top $measured 0.0 [expr {$trainband * $lsb}]]
+    dict set result line [format "train %s: drive %.5f V at the last pulse from idle, top %.5f V converged, difference %+.3f mV (%+.4f fine LSB), band %.3f mV (%g of a fine LSB of %.3f mV): %s" \
+        $corner $measured $top [expr {1e3 * [dict get $result difference]}] [expr {[dict get $result difference] / $lsb}] \
+        [expr {1e3 * [dict get $result band]}] $trainband [expr {1e3 * $lsb}] [verdict [dict get $result agrees]]]
+    return $result
+}
+
+# Energy of a period. The supply gives at least V_DDI times the load's charge
+# and the idle current's, and the gate drive and the pass device's headroom
+# add the rest, up to half as much again.
+proc pulserhand::energy_bounds {energy vdd load amp iq period} {
+    variable energyceiling
+    set charge [expr {$vdd * $load * $amp}]
+    set idle [expr {$vdd * $iq * $period}]
+    set floor [expr {$charge + $idle}]
+    set ceiling [expr {$energyceiling * $floor}]
+    return [dict create hand $floor measured $energy difference [expr {$energy - $floor}] \
+        charge $charge idle $idle ceiling $ceiling agrees [expr {$energy >= $floor && $energy <= $ceiling}]]
+}
+
+proc pulserhand::energy {report} {
+    variable corner
+    variable energyceiling
+    set log [dict get [reported $report drive energy energy_ratio] log]
+    set measured [figure $log energy_pj]
+    set amp [figure $log amp_v]
+    set iq [figure $log iq_ua]
+    set vdd [supply [dict get [run_files $report drive header.spice] header.spice]]
+    set load [pulser::seconds $pulser::load]
+    set result [energy_bounds [expr {$measured * 1e-12}] $vdd $load $amp [expr {$iq * 1e-6}] [expr {$pulser::period * 1e-9}]]
+    set pj {}
+    foreach key {hand charge idle ceiling difference} {
+        dict set pj $key [expr {[dict get $result $key] * 1e12}]
+    }
+    dict set result line [format "energy %s: drive %.2f pJ, floor %.2f pJ (V_DDI %g V x C_L %g pF x %.5f V = %.2f pJ, plus V_DDI x iq %.3f uA x %g ns = %.2f pJ), ratio %.3f, difference %+.2f pJ, band %.2f to %.2f pJ (1 to %g x the floor): %s" \
+        $corner $measured [dict get $pj hand] $vdd [expr {$load * 1e12}] $amp [dict get $pj charge] $iq $pulser::period \
+        [dict get $pj idle] [expr {$measured / [dict get $pj hand]}] [dict get $pj difference] [dict get $pj hand] \
+        [dict get $pj ceiling] $energyceiling [verdict [dict get $result agrees]]]
+    return $result
+}
+
+# Phase margin at code 31 with C_DEC alone by the series voltage source
+# alone (Middlebrook). The return arrives at vout, so T = -v(vout) / v(sense).
+# At the crossover vout's impedance is far below the divider's, and the
+# break's loading no longer counts.
+
+proc pulserhand::loop_deck {text files} {
+    set lines {}
+    foreach line [repoint $text $files "ldo deck"] {
+        if {[string trim $line] eq ".control"} {
+            break
+        }
+        lappend lines $line
+    }
+    if {[llength [lsearch -all -regexp $lines {^vinject vout sense }]] != 1} {
+        error "the ldo deck has no series source vinject from vout to sense"
+    }
+    if {[llength [lsearch -all -regexp $lines {^\.param\s.*\mcode=.*\mwithcs=.*\minject=}]] != 1} {
+        error "the ldo deck has no parameters code, withcs and inject"
+    }
+    lappend lines .control "set num_threads=1" "alterparam code = 31" "alterparam withcs = 0" \
+        "alterparam inject = 0" reset op "echo op_begin" "print all" "echo op_end" "ac dec 40 1k 1g" \
+        "let t = -v(vout) / v(sense)" "let db_t = db(t)" "let ph_t = 180 * cph(t) / pi" "let ugf = -1" "let at = -999" \
+        "meas ac ugf when db_t=0 fall=1" "meas ac at find ph_t when db_t=0 fall=1" "echo middlebrook \$&ugf \$&at" .endc .end
+    return [join $lines \n]
+}
+
+proc pulserhand::middlebrook {output} {
+    lassign [said $output middlebrook 2] ugf phase
+    if {$ugf <= 0 || $phase < -360} {
+        error "the voltage-injection loop has no unity-gain crossing between 1 kHz and 1 GHz"
+    }
+    return [dict create ugf $ugf pm [expr {180.0 + $phase}]]
+}
+
+proc pulserhand::ldo_pm {report} {
+    variable corner
+    variable pmband
+    set log [dict get [reported $report ldo ldo_pm pm_deg] log]
+    set measured [figure $log pm_dec_c31_deg]
+    set files [run_files $report ldo {loop.sp header.spice cells.spice}]
+    set vdd [supply [dict get $files header.spice]]
+    set folder [scratch loop]
+    try {
+        set output [simulate $report $folder loop [loop_deck [read_text [dict get $files loop.sp] "ldo deck"] $files]]
+    } finally {
+        file delete -force $folder
+    }
+    on_ladder [operating_point $output $vdd] vout 31
+    set ours [middlebrook $output]
+    set result [near [dict get $ours pm] $measured 0.0 $pmband]
+    dict set result line [format "ldo_pm %s: ldo %.2f deg (double injection, code 31, C_DEC alone), ours %.2f deg (series voltage alone, crossing at %.4f MHz), difference %+.2f deg, band %.2f deg: %s" \
+        $corner $measured [dict get $ours pm] [expr {[dict get $ours ugf] / 1e6}] [dict get $result difference] $pmband \
+        [verdict [dict get $result agrees]]]
+    return $result
+}
+
+# V_DDR steps: the codes bench's rail against the ladder relation
+# V_REF (1 + R1/R2 + k R1/R), R1, R2 and the ladder's R counted in units
+
+# Subcircuits of a netlist as ports and lines of words, lower case
+proc pulserhand::subcircuits {path} {
+    set text [regsub -all {\n\+} [read_text $path netlist] " "]
+    set cells {}
+    set inside {}
+    foreach line [split [string tolower $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [lindex $words 1]
+            dict set cells $inside ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
+            dict set cells $inside lines {}
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside {}
+        } elseif {$inside ne {}} {
+            dict with cells $inside {
+                lappend lines $words
+            }
+        }
+    }
+    return $cells
+}
+
+# Unit resistors of a cell as pairs of nets, dummies left out. Any other
+# resistor fails, since the ratios must be those of unit counts.
+proc pulserhand::units {cells cell path} {
+    variable unitmodel
+    variable unitlength
+    if {![dict exists $cells $cell]} {
+        error "$path has no subcircuit $cell"
+    }
+    set units {}
+    foreach words [dict get $cells $cell lines] {
+        set name [lindex $words 0]
+        set model [lindex [lsearch -all -inline -not $words *=*] end]
+        if {[string match r* $name]} {
+            error "$path has a resistor $name in $cell that is not a unit $unitmodel l=$unitlength"
+        }
+        if {![string match x* $name] || ![string match sky130_fd_pr__res_* $model]} {
+            continue
+        }
+        if {$model ne $unitmodel || [lsearch -all -inline $words *=*] ne "l=$unitlength"} {
+            error "$path has a resistor $name in $cell that is not a unit $unitmodel l=$unitlength"
+        }
+        lassign [lrange $words 1 2] one two
+        if {$one ne $two} {
+            lappend units [list $one $two]
+        }
+    }
+    return $units
+}
+
+# Resistance in units from a net to a set of grounded nets, by nodal
+# analysis with one unit of current into the net
+proc pulserhand::resistance {units from grounded} {
+    if {$from in $grounded} {
+        error "$from is one of the grounded nets"
+    }
+    set reached [list $from]
+    set queue [list $from]
+    while {[llength $queue]} {
+        set queue [lassign $queue net]
+        if {$net in $grounded} {
+            continue
+        }
+        foreach unit $units {
+            foreach {here there} [concat $unit [lreverse $unit]] {
+                if {$here eq $net && $there ni $reached} {
+                    lappend reached $there
+                    lappend queue $there
+                }
+            }
+        }
+    }
+    set nodes {}
+    foreach net $reached {
+        if {$net ni $grounded} {
+            lappend nodes $net
+        }
+    }
+    if {[llength $nodes] == [llength $reached]} {
+        error "no unit connects $from to [join $grounded {, }]"
+    }
+
+    # conductance matrix, one row per node with the source column at the end
+    set count [llength $nodes]
+    set rows {}
+    foreach node $nodes {
+        lappend rows [lrepeat [expr {$count + 1}] 0.0]
+    }
+    foreach unit $units {
+        lassign $unit one two
+        if {$one ni $reached} {
+            continue
+        }
+        foreach {here there} [list $one $two $two $one] {
+            set row [lsearch -exact $nodes $here]
+            if {$row < 0} {
+                continue
+            }
+            lset rows $row $row [expr {[lindex $rows $row $row] + 1.0}]
+            set column [lsearch -exact $nodes $there]
+            if {$column >= 0} {
+                lset rows $row $column [expr {[lindex $rows $row $column] - 1.0}]
+            }
+        }
+    }
+    lset rows 0 $count 1.0
+
+    # Gaussian elimination with partial pivoting
+    for {set column 0} {$column < $count} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $count} {incr row} {
+            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $rows $pivot $column]) < 1e-12} {
+            error "the units from $from to [join $grounded {, }] make a singular network"
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+        for {set row [expr {$column + 1}]} {$row < $count} {incr row} {
+            set factor [expr {[lindex $rows $row $column] / [lindex $rows $column $column]}]
+            if {$factor == 0} {
+                continue
+            }
+            for {set index $column} {$index <= $count} {incr index} {
+                lset rows $row $index [expr {[lindex $rows $row $index] - $factor * [lindex $rows $column $index]}]
+            }
+        }
+    }
+    set voltages [lrepeat $count 0.0]
+    for {set row [expr {$count - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $rows $row $count]
+        for {set index [expr {$row + 1}]} {$index < $count} {incr index} {
+            set sum [expr {$sum - [lindex $rows $row $index] * [lindex $voltages $index]}]
+        }
+        lset voltages $row [expr {$sum / [lindex $rows $row $row]}]
+    }
+    return [lindex $voltages 0]
+}
+
+# R1 from sense to fb and R2 from fb down to vss over the LDO's own units,
+# the ladder's R at its output with every other port grounded, and the bits
+# from its fine ports
+proc pulserhand::ladder_hand {path {cell pl_ldo}} {
+    set cells [subcircuits $path]
+    set own [units $cells $cell $path]
+    set r1 [resistance $own sense fb]
+    set r2 [resistance $own fb vss]
+
+    # the ladder: the one instance on fb whose cell holds units
+    set ladders {}
+    foreach words [dict get $cells $cell lines] {
+        set nets [lsearch -all -inline -not [lrange $words 1 end] *=*]
+        set model [lindex $nets end]
+        set nets [lrange $nets 0 end-1]
+        if {![string match x* [lindex $words 0]] || ![dict exists $cells $model] || "fb" ni $nets} {
+            continue
+        }
+        if {[llength [units $cells $model $path]] > 0} {
+            lappend ladders [list $model $nets]
+        }
+    }
+    if {[llength $ladders] != 1} {
+        error "$path has [llength $ladders] ladders of units on fb in $cell, expected 1"
+    }
+    lassign [lindex $ladders 0] ladder nets
+    set ports [dict get $cells $ladder ports]
+    if {[llength $ports] != [llength $nets]} {
+        error "$path connects [llength $nets] nets to $ladder, which has [llength $ports] ports"
+    }
+    set out [lindex $ports [lsearch -exact $nets fb]]
+    set r [resistance [units $cells $ladder $path] $out [lsearch -all -inline -not -exact $ports $out]]
+    set bits [llength [lsearch -all -regexp [dict get $cells $cell ports] {^fine[0-9]+$}]]
+    if {$bits == 0} {
+        error "$path has no fine ports on $cell"
+    }
+    return [dict create r1 $r1 r2 $r2 r $r ladder $ladder bits $bits \
+        step [expr {$pulser::pin * $r1 / $r / 2 ** $bits}] base [expr {$pulser::pin * (1.0 + $r1 / $r2)}]]
+}
+
+# Every step of the rail against the hand step; the furthest off is the worst
+proc pulserhand::steps {rail step} {
+    variable steptolerance
+    set worst -1.0
+    for {set fine 0} {$fine + 1 < [dict size $rail]} {incr fine} {
+        set rise [expr {[dict get $rail [expr {$fine + 1}]] - [dict get $rail $fine]}]
+        if {abs($rise - $step) > $worst} {
+            set worst [expr {abs($rise - $step)}]
+            set at $fine
+            set worstrise $rise
+        }
+    }
+    if {$worst < 0} {
+        error "the rail has no step"
+    }
+    set result [near $step $worstrise $steptolerance 0.0]
+    dict set result at $at
+    return $result
+}
+
+proc pulserhand::vddr_steps {report} {
+    variable corner
+    variable steptolerance
+    reported $report codes amp_bottom amp_bottom_v
+    set files [run_files $report codes {trains.out cells.spice}]
+    set hand [ladder_hand [dict get $files cells.spice]]
+    set result [steps [rail [dict get $files trains.out]] [dict get $hand step]]
+    set at [dict get $result at]
+    dict set result line [format "vddr_steps %s: codes %.3f mV from fine %d to %d (the worst of %d steps), hand %.3f mV (V_REF %g V x R1/R / %d, R1 %g, R2 %g and the ladder's R %g units from the netlist), difference %+.3f mV, band %.3f mV (%g %%): %s" \
+        $corner [expr {1e3 * [dict get $result measured]}] $at [expr {$at + 1}] [expr {2 ** [dict get $hand bits] - 1}] \
+        [expr {1e3 * [dict get $hand step]}] $pulser::pin [expr {2 ** [dict get $hand bits]}] \
+        [dict get $hand r1] [dict get $hand r2] [dict get $hand r] \
+        [expr {1e3 * [dict get $result difference]}] [expr {1e3 * [dict get $result band]}] \
+        [expr {100 * $steptolerance}] [verdict [dict get $result agrees]]]
     return $result
 }
 
@@ -657,7 +1295,8 @@ proc pulserhand::main {arguments} {
         set report [file normalize [lindex $arguments 0]]
     }
     set agrees 1
-    foreach {check name} {bottom amp_bottom top amp_top dnl dnl interp mc_method rise rise shoot shoot_om_fall} {
+    foreach {check name} {bottom amp_bottom top amp_top dnl dnl interp mc_method rise rise shoot shoot_om_fall
+            iq iq settle settle_down train train energy energy ldo_pm ldo_pm vddr_steps vddr_steps} {
         if {[catch {$check $report} result]} {
             puts "$name $corner: cannot check: $result"
             set agrees 0
