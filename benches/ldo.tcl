@@ -60,6 +60,7 @@ proc ldo::margins {output} {
     variable loads
     variable codes
     set cases {}
+    set seen {}
     foreach line [split $output \n] {
         if {![string match "loop *" $line]} {
             continue
@@ -68,6 +69,13 @@ proc ldo::margins {output} {
                 || ![pulser::number $ugf] || ![pulser::number $phase] || ![pulser::number $gain] || ![pulser::number $iq]} {
             error "cannot read '$line'"
         }
+        if {$code ni $codes || ![dict exists $loads $load]} {
+            error "'$line' names a case the bench does not run"
+        }
+        if {"$code $load" in $seen} {
+            error "the session gave the case at code $code with load $load twice"
+        }
+        lappend seen "$code $load"
         if {$ugf <= 0 || $phase < -360} {
             error "the loop at code $code with load $load has no unity-gain crossing between 1 kHz and 1 GHz"
         }

@@ -219,7 +219,7 @@ test ldo-margins-missing {a missing case fails} -body {
 
 test ldo-margins-extra {a fifth case fails} -body {
     ldo::margins "$drive_loop\nloop 31 all 773640 -93.6973 42.9908 6.88614E-05"
-} -returnCodes error -result {the session gave 5 loop cases, expected 4}
+} -returnCodes error -result {the session gave the case at code 31 with load all twice}
 
 test ldo-margins-none {a session without loop lines fails} -body {
     ldo::margins "No. of Data Rows : 241"
