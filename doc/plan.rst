@@ -295,3 +295,11 @@ the phases replayed and 13.8 s with the logic live, against 2.67 s for
 model: the same netlist with plain resistors ran in half the time. The
 time step is now at most 2 ns in the trains (0.5 mV, 0.007 LSB, against
 0.5 ns), and the ph2 level converters have one output chain each.
+
+In the CI run of commit 86d6141 the whole of ``.ci/run`` took 2273 s on 2
+cores, of which ``signoff run signoff/pulser.toml`` took 1768 s on the
+schematic. That leaves about 22 minutes for the block's DRC, LVS and
+extraction, its ladder fault (a ``codes`` run at seven corners) and any
+slowdown of the extracted netlist, which is too little at today's rate.
+Merging the extracted fingers keeps the device count at the schematic's,
+and the resistor model's share of the time is the next lever to study.

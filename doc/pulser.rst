@@ -325,90 +325,170 @@ so the replayed edges lie on a 10 ps grid.
 Figures on the schematic
 ------------------------
 
-From ``signoff run signoff/pulser.toml`` at commit cf1dd0a, on the schematic
-of ``pulser_core`` with the V_DDR stand-in.
+From ``signoff run signoff/pulser.toml`` at commit fc14b8d, on the schematic
+of ``pulser`` with its LDO. Every corner is monotonic over all 96 codes, and
+all 40 mismatch samples of ``mc`` pass (the largest V_DDR DNL among them is
+0.155 LSB; one walk ran again at 1 ns).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - top.amp_v (V)
-     - rise (ns)
      - codes.amp_bottom_v (V)
      - codes.dnl_max_lsb
      - codes.interp_err_lsb
-     - largest shoot-through (pC)
+     - drive.rise_ns
+     - drive.iq_ua
+     - ldo.pm_deg
+     - drive.energy_ratio
    * - tt, 27 C
-     - 4.638
+     - 4.661
+     - 0.922
+     - 0.027
+     - 0.018
      - 41.2
-     - 0.911
-     - 0.017
-     - 0.017
-     - 1e-5
+     - 67.9
+     - 78.4
+     - 2.06
    * - tt, -40 C
-     - 4.640
-     - 41.0
-     - 0.911
+     - 4.668
+     - 0.922
+     - 0.017
      - 0.011
-     - 0.012
-     - 2e-8
+     - 41.0
+     - 67.1
+     - 78.7
+     - 2.04
    * - tt, 125 C
-     - 4.636
+     - 4.652
+     - 0.923
+     - 0.041
+     - 0.027
      - 41.5
-     - 0.911
-     - 0.021
-     - 0.021
-     - 0.0016
+     - 69.4
+     - 78.6
+     - 2.10
    * - ss, -40 C
-     - 4.686
+     - 4.717
+     - 0.920
+     - 0.029
+     - 0.024
      - 41.1
-     - 0.911
-     - 0.025
-     - 0.026
-     - 7e-9
+     - 57.8
+     - 78.9
+     - 1.86
    * - ss, 125 C
-     - 4.681
-     - 41.6
-     - 0.911
-     - 0.022
-     - 0.022
-     - 0.0008
+     - 4.702
+     - 0.921
+     - 0.048
+     - 0.035
+     - 41.7
+     - 59.9
+     - 79.1
+     - 1.91
    * - ff, -40 C
-     - 4.586
-     - 41.0
-     - 0.911
-     - 0.002
-     - 0.002
-     - 8e-8
+     - 4.614
+     - 0.923
+     - 0.017
+     - 0.007
+     - 40.9
+     - 79.7
+     - 78.1
+     - 2.28
    * - ff, 125 C
-     - 4.581
+     - 4.595
+     - 0.925
+     - 0.035
+     - 0.019
      - 41.4
-     - 0.911
-     - 0.010
-     - 0.011
-     - 0.0034
+     - 82.0
+     - 77.8
+     - 2.35
    * - Limit
      - at least 4.2
-     - at most 100
      - at most 1.0
      - at most 0.5
      - at most 0.1
-     -  
+     - at most 100
+     - at most 100
+     - at least 45
+     - below 0.8 (stretch)
 
-Every corner is monotonic over all 96 codes. The top code keeps 0.38 V of
-margin at ff, 125 C, and the bottom code 0.089 V. The rise at the top code is
-two module delays plus about a nanosecond, against the 100 ns row, which
-``drive`` will judge. The rise and the shoot-through charge are printed by
-``top``. Opening the ph1 pull-down of the OM's latch (the planted latch fault)
-takes the top code to 2.18 to 2.54 V over the corners.
+The top code keeps 0.40 V of margin at ff, 125 C, and the bottom code
+0.075 V. The LDO's current leaves 18 uA at ff, 125 C. The largest device
+voltages over every piece of ``drive`` are 4.742 V of |V_GS| and 4.745 V of
+|V_GD| and reverse body bias (all at ss, -40 C, in the OM's latch), against
+5.5 V, and 1.753 V across a MiM capacitor, against 5.0 V. The 8-period train
+from idle drifts by at most 0.0003 fine LSB. Power-up overshoots V_DDR's
+final value by 0.13 to 0.69 LSB, and the largest shoot-through charge is
+0.0035 pC (ff, 125 C). Opening the ph1 pull-down of the OM's latch (the
+planted latch fault) takes the top code to 2.19 to 2.54 V over the corners.
 
-``tests/pulserhand.tcl`` compares these figures at tt with hand values and a
-second simulation: the bottom code with V_DDR(0) over the stand-in's drop
-(0.9117 V), the top code with the same stack on ideal switches and
-capacitors (4.593 V), the DNL and interpolation error recomputed from the
-printed amplitudes, the rise with 2 T_D1 and the shoot-through charge with a
-second integration of the same current.
+``settle_us`` reads 1.098 us at every corner, against 5 us. That is the
+sampling of the bench, not the loop: V_DDR is sampled once a microsecond
+while the phases are idle, and the first sample after the step is already
+within 1 LSB. A rerun of the down step at tt with every time point settles in
+0.207 us.
 
-The plateau still moves by about 0.2 fine LSB over its last 100 ns, because
-the stand-in puts back the charge of the last step through 750 ohm. This is
-printed and gates nothing. The LDO's loop decides it once it is built.
+The energy ratio is a stretch row and is missed by a factor of 2.3 to 2.9.
+The LDO's quiescent current over the 1 us period costs 224 pJ at tt, more
+than C_L V_pp^2 itself (217 pJ), so the row stays out of reach while the LDO
+draws tens of microamperes, whatever the switches' sizes.
+
+``tests/pulserhand.tcl`` compares the figures at tt with hand values and
+second simulations. After this run it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second value
+     - Band
+   * - bottom amplitude
+     - 0.92199 V
+     - 0.92505 V, V_DDR(0) at the operating point
+     - 1 %
+   * - top amplitude
+     - 4.66087 V
+     - 4.57819 V, the stack on ideal switches and capacitors
+     - 5 %
+   * - DNL and interpolation error
+     - 0.02654 and 0.01823 LSB
+     - the same from the printed amplitudes
+     - 0.0001 LSB
+   * - rise
+     - 41.2 ns
+     - 40 ns, 2 T_D1
+     - 5 ns
+   * - I(vddi)
+     - 67.908 uA
+     - 67.907 uA, the LDO alone at one operating point
+     - 3 %
+   * - settling after the step down
+     - 1.098 us
+     - 0.207 us from every time point
+     - the bench's sampling window
+   * - train drift
+     - 4.66089 V at the last pulse
+     - 4.66087 V from ``top``
+     - 0.1 fine LSB
+   * - energy
+     - 447.8 pJ
+     - 377.9 pJ of floor (C_L's charge and the LDO's current)
+     - 1 to 1.5 times the floor
+   * - phase margin
+     - 78.43 degrees
+     - 78.27 degrees with the series source alone
+     - 3 degrees
+   * - V_DDR step
+     - 25.50 mV, the worst of 31
+     - 26.31 mV from the netlist's resistor values
+     - 10 %
+
+The top amplitude's second value is lower because it puts 1 pF on each
+stack node where the schematic has junction and gate capacitances that no
+hand value gives, so its band is wide. The V_DDR steps are compared on the
+schematic's resistor values, and they will be compared again on the
+extracted values once the layout exists.

@@ -32,7 +32,7 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 
 ## The pulser
 
-The pulse driver's switching part, `pulser_core`, is drawn as a transistor-level schematic in cells/ (doc/pulser.rst). Until `hav::block` lays it out, `signoff run signoff/pulser.toml` judges its rows on that schematic with the `top` and `codes` benches, and V_DDR comes from a stand-in in the benches until the LDO is built. `make sim CELL=pulser BENCH=latch CORNER=ss` runs one bench, here the latch study, at the ss corners.
+The pulse driver is drawn as a transistor-level schematic in cells/: the switching core `pulser_core`, the LDO `pl_ldo` and the top cell `pulser` (doc/pulser.rst). Until `hav::block` lays it out, `signoff run signoff/pulser.toml` judges its rows on that schematic with the `top`, `codes`, `drive`, `ldo` and `mc` benches, and `tests/pulserhand.tcl` compares their figures at tt with hand values and second simulations. `make sim CELL=pulser BENCH=latch CORNER=ss` runs one bench, here the latch study, at the ss corners.
 
 `hav::ringcheck CELL` tests that every MOS device of a cell lies inside a closed tap ring of its type (`make ringcheck` runs it on every example instance). The generator reference is doc/generators.rst.
 
