@@ -3,6 +3,8 @@
 
 source [file join [file dirname [file normalize [info script]]] pulser.tcl]
 source [file join $pulser::root tcl model codes.tcl]
+source [file join $pulser::root tcl model fit.tcl]
+source [file join $pulser::root benches ldo.tcl]
 
 namespace eval codesbench {
     variable fines {0 15 16 31}
@@ -99,6 +101,100 @@ proc codesbench::run {} {
     }
     puts "codes: largest DNL at coarse [lindex [dict get $figures dnl_at] 0], fine [lindex [dict get $figures dnl_at] 1];\
         largest interpolation error at coarse [lindex [dict get $figures interp_at] 0], fine [lindex [dict get $figures interp_at] 1]"
+
+    # A fit that cannot run or leaves the drawn spread fails both of its rows.
+    if {[llength $unsettled]} {
+        puts "model_err_pct = 99"
+        puts "cal_err_lsb = 99"
+        return
+    }
+    if {[catch {model $dir [dict get $figures table] [codes::simulated $triples]} problem]} {
+        puts "codes: $problem"
+        puts "model_err_pct = 99"
+        puts "cal_err_lsb = 99"
+    }
+}
+
+# The fitted model, its error over all 96 codes and the calibration table
+proc codesbench::model {dir table simulated} {
+    set header $::env(SIGNOFF_HEADER)
+    set setup [setup $dir $header]
+    set spice [file join $pulser::root build spice]
+    set drawn [dict get [pulser::mim [file join $spice $pulser::storagecell.spice] $pulser::storagecell [pulser::capset $header]] farad]
+    set low [dict get [pulser::mim [file join $spice $pulser::storagecell.spice] $pulser::storagecell low] farad]
+    set high [dict get [pulser::mim [file join $spice $pulser::storagecell.spice] $pulser::storagecell high] farad]
+
+    set fit [fit::fit $setup $simulated $drawn]
+    puts "codes: fit on [join [lmap key [dict get $fit codes] {format "coarse %d fine %d" {*}$key}] {, }]\
+        in [dict get $fit iterations] iterations, C_S drawn [format %.2f [expr {$drawn * 1e12}]] pF at this corner"
+    puts [format "fit_cs_pf = %.3f" [expr {[dict get $fit cs] * 1e12}]]
+    puts [format "fit_cp_pf = %.4f" [expr {[dict get $fit cp] * 1e12}]]
+    set problems [fit::bounds $fit $low $high $drawn]
+
+    set model [fit::amplitudes $setup [dict get $fit cs] [dict get $fit cp]]
+    set errors [fit::errors $model $table $simulated]
+    foreach group {fit held linear} name {fit held linear} {
+        puts [format "model_err_%s_pct = %.4f" $name [dict get $errors $group worst]]
+    }
+    dict with errors all {
+        puts [format "codes: largest model error %.4f %% at coarse %d, fine %d" $worst {*}$at]
+    }
+
+    set rows [fit::table $model [tcl::mathfunc::min {*}[dict values $table]] [tcl::mathfunc::max {*}[dict values $table]]]
+    fit::write $rows [file join $dir calibration.txt]
+    set calibration [fit::calerr $rows $table]
+    puts [format "cal_err_held_lsb = %.4f" [dict get $calibration held]]
+    puts [format "codes: largest calibration error %.4f LSB at a request of %.5f V, coarse %d, fine %d; %d table rows" \
+        [dict get $calibration worst] [dict get $calibration at] {*}[dict get $calibration code] [llength $rows]]
+
+    if {[llength $problems]} {
+        error "[join $problems {; }], so the fit describes another circuit"
+    }
+    puts [format "model_err_pct = %.4f" [dict get $errors all worst]]
+    puts [format "cal_err_lsb = %.4f" [dict get $calibration worst]]
+}
+
+# The model's inputs at this corner: V_DDR by the ladder relation, C_L,
+# C_DEC at the corner's capacitor parameters, tau from the ldo bench's loop
+# at code 31 with C_DEC alone and with both C_S, and the time from each
+# coarse setting's last step to the middle of its reading window.
+proc codesbench::setup {dir header} {
+    set lines [ldo::deck $header $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD)]
+    lappend lines .control "set num_threads=1"
+    foreach code $ldo::codes {
+        foreach {load withcs} $ldo::loads {
+            lappend lines {*}[ldo::case $code $load $withcs]
+        }
+    }
+    lappend lines .endc .end
+    set loop [ldo::margins [pulser::ngspice $dir loop [join $lines \n]]]
+    set taus {}
+    foreach load {dec all} {
+        foreach case [dict get $loop cases] {
+            if {[dict get $case code] == 31 && [dict get $case load] eq $load} {
+                lappend taus [expr {1.0 / (2 * acos(-1) * [dict get $case ugf])}]
+            }
+        }
+    }
+
+    set spice [file join $pulser::root build spice]
+    set capset [pulser::capset $header]
+    set cdec [dict get [pulser::mim [file join $spice $pulser::reservoircell.spice] $pulser::reservoircell $capset] farad]
+    set storage [dict get [pulser::mim [file join $spice $pulser::storagecell.spice] $pulser::storagecell $capset] farad]
+    puts [format "tau_dec_ns = %.2f" [expr {[lindex $taus 0] * 1e9}]]
+    puts [format "tau_all_ns = %.2f" [expr {[lindex $taus 1] * 1e9}]]
+
+    set vddr {}
+    for {set fine 0} {$fine < 32} {incr fine} {
+        dict set vddr $fine [pulser::vddr $fine]
+    }
+    set after {}
+    foreach coarse {0 1 2} {
+        lassign [pulser::reading $coarse 0] from to
+        set step [lindex [pulser::request [lindex $pulser::modules $coarse] $coarse 0] 0]
+        dict set after $coarse [expr {(($from + $to) / 2.0 - $step - $pulser::dead) * 1e-9}]
+    }
+    return [fit::setup $vddr [pulser::seconds $pulser::load] $cdec [list $cdec [expr {$cdec + 2 * $storage}]] $taus $after]
 }
 
 if {[info exists ::argv0] && [info script] eq $::argv0} {

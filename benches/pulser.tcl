@@ -35,6 +35,11 @@ namespace eval pulser {
     # modules from the output end
     variable modules {om s1 s2}
 
+    # the kit's MiM units, and the arrays of C_S and C_DEC
+    variable mimmodels {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__cap_mim_m3_2}
+    variable storagecell cap_m3_r10_c15
+    variable reservoircell cap_m3_r11_c11_k2
+
 }
 
 # The kit's xhigh_po model lets an operating point settle on states with
@@ -86,6 +91,123 @@ proc pulser::seconds {text} {
         error "cannot read '$text' as a number with a scale letter"
     }
     return [expr {$number * ($scale eq "" ? 1.0 : [dict get $scales $scale])}]
+}
+
+proc pulser::text {path what} {
+    if {![file isfile $path]} {
+        error "no $what at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The capacitor parameter set (nom, low or high) that a run's header includes
+proc pulser::capset {header} {
+    set sets [lsort -unique [regexp -all -inline {parameters_cap_(?:nom|low|high)\.spice} [text $header "run header"]]]
+    if {[llength $sets] != 1} {
+        error "$header includes [llength $sets] capacitor parameter sets, expected one"
+    }
+    regexp {parameters_cap_(\w+)\.spice} [lindex $sets 0] -> set
+    return $set
+}
+
+# The kit's MiM area capacitance and width bias in one of its parameter sets
+# (nom, low or high). The header of every run sets corner_factor to 1 and
+# switches the process and mismatch terms off.
+proc pulser::kitmim {set} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    if {$set ni {nom low high}} {
+        error "capacitor parameter set '$set' is not nom, low or high"
+    }
+    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set path [file join $folder parameters_cap_$set.spice]
+    set text [pulser::text $path "kit capacitor parameters"]
+    set values {}
+    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
+        if {![regexp "\\.param\\s+$name\\s*=\\s*\\S(\[-0-9.eE\]+)\\+corner_factor\\*(\[-0-9.eE\]+)\\S" $text -> base shift]
+                || ![pulser::number $base] || ![pulser::number $shift]} {
+            error "$path gives no value of $name that we can read"
+        }
+        dict set values $name [expr {$base + $shift}]
+    }
+
+    # The formula is read back from the models, so that a kit that changes it
+    # stops the bench rather than skewing C_S.
+    variable mimmodels
+    set path [file join $folder models_capacitors.spice]
+    set text [pulser::text $path "kit capacitor models"]
+    set text [regsub -all {\n\+} $text " "]
+    set text [regsub -all {[ \t]+} $text " "]
+    foreach model $mimmodels {
+        if {![regexp "\\.subckt $model (.*?)\\.ends $model" $text -> body]} {
+            error "$path has no subcircuit $model"
+        }
+        foreach piece [list "wc = \u007bw+sw_cap_mim_dw*1e6\u007d" "lc = \u007bl+sw_cap_mim_dw*1e6\u007d" \
+                "carea = \u007bsw_cap_mim_ca*wc*lc*" "c1 c0 c1 c = \u007bcarea\u007d"] {
+            if {[string first $piece $body] < 0} {
+                error "$path no longer has '$piece' in $model, which the MiM capacitance assumes"
+            }
+        }
+    }
+    return $values
+}
+
+# Capacitance of a MiM cell from its units between top and bot, in farad,
+# with the count of units
+proc pulser::mim {path cell set} {
+    variable mimmodels
+    set kit [kitmim $set]
+    set ca [dict get $kit sw_cap_mim_ca]
+    set dw [expr {[dict get $kit sw_cap_mim_dw] * 1e6}]
+    set inside 0
+    set farad 0.0
+    set units 0
+    foreach line [split [pulser::text $path "$cell netlist"] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            continue
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [lindex $words 3] ni $mimmodels} {
+            continue
+        }
+        # a dummy unit has both plates on one net and adds nothing
+        if {[lindex $words 1] eq [lindex $words 2]} {
+            continue
+        }
+        if {[lsort [lrange $words 1 2]] ne {bot top}} {
+            error "$path has a MiM unit of $cell on [join [lrange $words 1 2] { and }], not between top and bot"
+        }
+        set unit [dict create m 1]
+        foreach word [lrange $words 4 end] {
+            if {[regexp {^(w|l|m)=(.*)$} $word -> key value]} {
+                if {![pulser::number $value]} {
+                    error "$path gives $key=$value in $cell, which is not a number"
+                }
+                dict set unit $key $value
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $unit $key]} {
+                error "$path gives no $key for a MiM unit of $cell"
+            }
+        }
+        dict with unit {
+            set farad [expr {$farad + $m * $ca * ($w + $dw) * ($l + $dw)}]
+            incr units $m
+        }
+    }
+    if {$units == 0} {
+        error "$path has no MiM units in $cell"
+    }
+    return [dict create farad $farad units $units]
 }
 
 # A fine LSB as a share of the amplitude at a fine code. Every charge in the

@@ -47,18 +47,19 @@ corner, and drive.shoot_pc watches the lowest code.
 
 The calibration row is judged on requests, not on codes. Where the ranges
 overlap, the code nearest in volts is not always the one with the smallest
-error in fine LSB. Just above A(0,31) the next code up is A(1,1), and a
-request between the two is better served by coarse 1, whose LSB is larger.
-So the table returns, for each request, the code whose error is smallest in
-the fine LSB of that code's own coarse setting. codes.cal_err_lsb is then
-computed exactly rather than by sampling requests. The simulated amplitudes
-are sorted, and for every interval between neighbours the worst request in
-it is found under the same rule. Comparing the table's prediction with the
-simulation of the same code would pass a table with a gap, and 200 sampled
-requests read 0.500 LSB where the exact worst case is 0.597 LSB. The row
-sits at its quantization floor, 0.5 LSB wherever only one coarse setting
-covers an amplitude, so any DNL at all moves it past the limit. It is a
-stretch row and gates nothing.
+error in fine LSB. With the ladder's ratio of 1.888, A(1,1) is the next
+code above A(0,31), and a request between the two is better served by
+coarse 1, whose LSB is larger. So the table returns, for each request, the
+code whose error is smallest in the fine LSB of that code's own coarse
+setting. codes.cal_err_lsb is then computed exactly rather than by sampling
+requests, at the ends of the table's intervals ("Model, fit and
+calibration"). Comparing the table's prediction with the simulation of the
+same code would pass a table with a gap, and 200 sampled requests read
+0.500 LSB where the exact worst case is 0.597 LSB. The row sits near its
+quantization floor, 0.5 LSB wherever only one coarse setting covers an
+amplitude, so any DNL or model error moves it past the limit. It is a
+stretch row and gates nothing. The LDO's own ratio is 1.869 ("The LDO"),
+so on the schematic A(1,0) lies above A(0,31), by 21 mV at tt.
 
 Drift from idle
 ---------------
@@ -303,3 +304,62 @@ extraction, its ladder fault (a ``codes`` run at seven corners) and any
 slowdown of the extracted netlist, which is too little at today's rate.
 Merging the extracted fingers keeps the device count at the schematic's,
 and the resistor model's share of the time is the next lever to study.
+
+Model, fit and calibration
+--------------------------
+
+The block model of the architecture restores the rail after the last step,
+less e^(-t/τ) of its droop, and reaches the output through the stack's own
+transfer rather than one to one. At coarse 2 that transfer is about 0.82,
+and at tt, fine 31 the difference is about 32 mV (0.7 %). We take τ as
+1/(2π f_u), with f_u the LDO's unity-gain frequency from the ``ldo`` bench's
+cases at code 31, with C_DEC alone and with both C_S, which ``codes`` runs
+again at its own corner (four small-signal runs of a few seconds). The rail
+carries C_DEC, the C_S of every module that stays off the stack and the
+stack's input capacitance, so τ is interpolated linearly in that
+capacitance between the two loads (about 440 pF of rail at coarse 0 and
+210 pF at coarse 2).
+
+f_u nearly halves at code 0 (1.09 against 1.97 MHz at tt with C_DEC
+alone), and yet we use code 31's value at every code. A train's rail at tt
+shows why: after the last step the LDO pulls V_DDR back within 25 ns, far
+faster than the small-signal τ of 81 ns, because the pass device is driven
+hard by a droop of 60 to 120 mV. The fastest small-signal τ is the nearer
+one, and with code 0's τ at fine 0 the fitted C_S moved further from the
+drawn value at every corner.
+
+The fit is a least-squares fit of the relative amplitude error at fine 0
+and 31 of coarse 1 and 2, with C_S and C_P free. The model takes V_DDR from
+the ladder relation, so the LDO's own error against that relation (about
+7 mV at the ends) shows in the model error, as it will on silicon. C_L is
+10 pF, and C_DEC is its drawn value, 242 MiM units at the capacitor
+parameters of the run's corner. On the schematic, C_S is 150 units at those
+parameters, 107.4 pF (cap_low) to 137.1 pF (cap_high), and a fitted C_S
+outside that spread fails, as does a C_P below zero or above a tenth of the
+drawn C_S. The extracted spread of the architecture (112.9 to 142.6 pF)
+takes over once the rows run on the extracted block. A fit that does not
+converge, or ends outside the bounds, prints a failing model error and
+calibration error instead of stopping the bench.
+
+The amplitudes pin C_S only loosely. An amplitude moves by about 0.07 % for
+1 % of C_S, and 0.1 % on A(1,0) moves the fitted C_S by about 5 pF. The
+block also does things the model leaves out: each charge switch lowers the
+output by 30 to 40 mV as it opens, and the rail recovers partly between
+steps. So the fitted C_S and C_P are effective values, and the bound is
+what tells whether they still describe the drawn circuit. Coarse 0 and
+fine 15 and 16 stay outside the fit, and so do the 84 codes that the short
+form reads as linear in V_DDR. Coarse 0 hardly depends on C_S, and fine 15
+and 16 lie on the line through fine 0 and 31, so these codes test the
+model's shape, not C_S.
+
+The calibration table maps each request to the code whose model amplitude
+is nearest in the model's fine LSB of that code's coarse setting. It is
+written as request intervals, each with its code. cal_err_lsb takes, for
+each request between the bottom and the top simulated amplitude, the
+simulated amplitude of the code that the table gives, and its error in the
+simulated fine LSB of that code's coarse setting. On each interval of the
+table that error is the distance to one amplitude, so its worst case lies
+at an interval's end, and the check evaluates it there and at both ends of
+the range. In the short form the simulated amplitude of most codes is the
+linear reading, which interp_err_lsb bounds. The figure is also given for
+the requests whose code is outside the fit.
