@@ -466,3 +466,72 @@ schematic showed four more faults in the plan.
        start and bias string), a 2 ns time step in the trains, and the
        budget redone from the measured CI time.
      - The CI time on 2 cores
+
+Review of the model, fit and calibration
+----------------------------------------
+
+Before the fit and the table were built, the changed plan ("Changes to the
+plan", section "Model, fit and calibration") went with the specification
+to a fresh reviewer. It worked cases on the schematic's amplitudes from the
+``codes`` runs at all seven corners, on the ``ldo`` bench at each corner
+and on the proof deck, with its own Tcl fit.
+
+.. list-table:: Faults found in the model and fit plan
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 24
+     - C_S and C_P fitted at fine 0 and 31 of coarse 1 and 2 are 0.99
+       correlated, since fine 0 and 31 of one coarse setting carry one gain.
+       0.1 % on A(1,0) moved C_S from 125.7 to 131.1 pF at tt, and the fit
+       left the drawn spread at three of seven corners.
+     - high
+     - Recorded, with the cause measured on a train at tt: V_DDR differs from
+       the ladder relation by up to 1 %, and each charge switch lowers the
+       output by 30 to 40 mV as it opens. The bound stays a gate, so
+       model_err fails where the fit leaves the spread.
+     - codes.fit_cs_pf and model_err_pct at every corner, tests/model.test
+   * - 25
+     - At ff, -40 °C the first Gauss-Newton step took C_P to -0.095 pF, and
+       the model refused it with an error, which would stop the bench.
+     - medium
+     - The fit passes through any value and judges the bounds at its end. A
+       fit that fails or leaves the bounds prints model_err_pct = 99 and
+       cal_err_lsb = 99.
+     - tests/model.test (bounds just past each end, a fit from an unreachable
+       start)
+   * - 26
+     - The codes outside the fit cannot catch a wrong C_S: fine 15 and 16 lie
+       on the line through fine 0 and 31, and coarse 0 moves by under 0.1 %
+       for C_S from 100 to 150 pF.
+     - medium
+     - The plan says so. The bound on the fitted C_S carries that check.
+     - codes.model_err_held_pct, printed apart
+   * - 27
+     - τ taken at code 31 alone, where f_u at code 0 is 0.55 times that.
+     - low
+     - Measured instead: a train's rail recovers within 25 ns after the last
+       step, faster than either small-signal τ, and code 0's τ moved the
+       fitted C_S further from the drawn value. Code 31's τ stays.
+     - codes.tau_dec_ns and tau_all_ns at every corner
+   * - 28
+     - The overlap section described cal_err on the simulated amplitudes
+       alone, which gives the quantization floor (0.504 LSB at tt) rather than
+       the table's error (0.731 LSB). Its example of A(1,1) above A(0,31) does
+       not hold on the LDO, whose ratio puts A(1,0) 21 mV above A(0,31).
+     - medium
+     - The overlap section points to the interval-end method, and the
+       example is tied to the ladder's ratio.
+     - tests/model.test (a dense scan of requests against fit::calerr)
+   * - 29
+     - The plan put the recovery through the stack's transfer at 0.2 % of the
+       amplitude against one to one. At tt, fine 31 with τ of 85 ns and
+       325 ns to the window it is 32 mV, 0.69 %.
+     - low
+     - The figure is corrected.
+     - none needed

@@ -109,3 +109,29 @@ relative tolerance of 1e-6 and prints each final amplitude with twelve
 digits. The bench checks a formula and is no block, so its switches and
 rail are ideal. ``charge::proof`` compares each amplitude with the derived
 model, and the test fails past 0.01 %.
+
+The block on its LDO
+--------------------
+
+On chip the rail is C_DEC behind the LDO, not an ideal source. When the
+output joins o_1, C_L takes its charge from the rail, which then holds C_DEC
+and the C_S of both modules. When module n steps, its lower plate draws the
+ladder's input charge (C_S in series with G_n) from the rail, which by then
+holds C_DEC and the modules still charging. The LDO is slow against the
+20 ns between steps, so ``charge::steps`` lets the rail droop at each step
+and nothing come back until the last one. The droop that a module's C_S
+sees when it leaves the rail stays locked in it. From the last step to the
+middle of the reading window (after) the LDO restores the rail, less
+e^(-after/τ) of the droop, and the stack carries that restoration to the
+output through T_N.
+
+τ is 1/(2π f_u), with f_u from the ``ldo`` bench at code 31 with C_DEC
+alone and with both C_S, interpolated linearly in the rail's capacitance
+after the last step (C_DEC, the modules still on the rail and the stack's
+input). ``codes`` runs those loop cases again at its own corner.
+
+At tt, coarse 2, fine 31 with the drawn values (C_S 121.8 pF, C_P 1 pF,
+C_DEC 196.5 pF, V_DDR 1.734 V, τ 85 ns, 325 ns from the last step to the
+window), the rail falls to 1.696, 1.644 and 1.563 V through the three
+steps, and the model gives 4.658 V, where an ideal rail gives 4.783 V. The
+``top`` bench read 4.661 V there on the schematic.

@@ -34,6 +34,8 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 
 The pulse driver is drawn as a transistor-level schematic in cells/: the switching core `pulser_core`, the LDO `pl_ldo` and the top cell `pulser` (doc/pulser.rst). Until `hav::block` lays it out, `signoff run signoff/pulser.toml` judges its rows on that schematic with the `top`, `codes`, `drive`, `ldo` and `mc` benches, and `tests/pulserhand.tcl` compares their figures at tt with hand values and second simulations. `make sim CELL=pulser BENCH=latch CORNER=ss` runs one bench, here the latch study, at the ss corners.
 
+The amplitude model, its proof against an ideal-switch run at the first reference paper's values (`ngspice -b benches/proof.sp`) and the fit are in doc/model.rst. The `codes` bench fits C_S and C_P at its corner and writes the calibration table, request intervals with their coarse and fine codes, to calibration.txt in its run folder.
+
 `hav::ringcheck CELL` tests that every MOS device of a cell lies inside a closed tap ring of its type (`make ringcheck` runs it on every example instance). The generator reference is doc/generators.rst.
 
 ## Make targets
