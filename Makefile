@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CONFIGS := prims pulser
+CONFIGS := prims pulser tiles
 CELL ?= sw_p_w40_f8_l0p5_rn
 CORNER ?= tt
 BENCH ?=
@@ -12,7 +12,7 @@ CONFIG := $(if $(filter pulser,$(CELL)),pulser,prims)
 # names listed under a TOML table header in a file
 tables = $(shell awk '/^\[\[/{inside = ($$0 == "[[$(1)]]")} inside && /^name = /{gsub(/"/, "", $$3); print $$3}' $(2))
 
-.PHONY: all prims ringcheck test hand check signoff pending pictures drc lvs pex sim clean
+.PHONY: all prims tiles ringcheck test hand check signoff pending pictures drc lvs pex sim clean
 
 all: prims
 
@@ -25,8 +25,16 @@ build/prims.cells: cells/prims.tcl signoff/prims.toml $(wildcard tcl/hav/*.tcl l
 		$(MAGIC) tcl/magic.tcl > build/prims.log 2>&1 || { tail -5 build/prims.log; rm -f $@; exit 1; }
 	@grep '^built' build/prims.log
 
-ringcheck: build/prims.cells
-	HAV_DO=ringcheck HAV_CELLS="$$(cat build/prims.cells)" $(MAGIC) tcl/magic.tcl > build/ringcheck.log 2>&1 \
+# the pulser's tiles, drawn by hav::block over the primitives
+tiles: build/tiles.cells
+
+build/tiles.cells: build/prims.cells cells/tiles.tcl signoff/tiles.toml
+	HAV_DO=build HAV_LIST=cells/tiles.tcl HAV_OUT=$@ HAV_TOML=signoff/tiles.toml \
+		$(MAGIC) tcl/magic.tcl > build/tiles.log 2>&1 || { tail -5 build/tiles.log; rm -f $@; exit 1; }
+	@grep '^built' build/tiles.log
+
+ringcheck: build/prims.cells build/tiles.cells
+	HAV_DO=ringcheck HAV_CELLS="$$(cat build/prims.cells build/tiles.cells)" $(MAGIC) tcl/magic.tcl > build/ringcheck.log 2>&1 \
 		|| { grep -h '^error' build/ringcheck.log; exit 1; }
 	@grep '^ring check' build/ringcheck.log
 
@@ -42,7 +50,7 @@ hand:
 	tclsh tests/hand.tcl mirror
 	tclsh tests/hand.tcl r2r
 
-signoff: prims
+signoff: prims tiles
 	@status=0; for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || status=1; \
 		if [ $$config = prims ]; then $(MAKE) --no-print-directory hand || status=1; fi; \
@@ -62,7 +70,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # every step runs, so a failing test still leaves the sign-off and the pending list
-check: prims
+check: prims tiles
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory ringcheck || status=1; \

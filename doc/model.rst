@@ -110,6 +110,15 @@ digits. The bench checks a formula and is no block, so its switches and
 rail are ideal. ``charge::proof`` compares each amplitude with the derived
 model, and the test fails past 0.01 %.
 
+The derived model agrees with the run within 4.5e-8 % at every setting
+(largest at coarse 6). The printed form agrees at coarse 0 and 1 and then
+reads high by 0.020 % at coarse 2, 0.118 % at coarse 4 and 0.291 % at coarse
+6, so it fails the proof from coarse 2 on. The figures are from
+``ngspice -b benches/proof.sp`` with ``charge::proof`` on its output, which
+``tests/model.test`` runs in CI together with the planted fault
+``tests/faults/model_printed.patch`` (the printed recursion in
+``charge::stack``), which must fail.
+
 The block on its LDO
 --------------------
 
@@ -135,3 +144,182 @@ C_DEC 196.5 pF, V_DDR 1.734 V, τ 85 ns, 325 ns from the last step to the
 window), the rail falls to 1.696, 1.644 and 1.563 V through the three
 steps, and the model gives 4.658 V, where an ideal rail gives 4.783 V. The
 ``top`` bench read 4.661 V there on the schematic.
+
+The fit
+-------
+
+C_S and C_P are fitted to four simulated codes of the ``codes`` bench,
+fine 0 and 31 of coarse 1 and 2, by Gauss-Newton on the relative error,
+starting from the drawn C_S and 1 pF. V_DDR of every fine code is the ladder
+relation with the drawn ratios and V_REF = 0.842 V, C_DEC is its drawn value
+at the run's capacitor corner and C_L is the bench's 10 pF. Coarse 0 and
+fine 15 and 16 of every coarse setting are held out, and the 72 codes that
+``codes`` takes as linear in V_DDR between fine 0 and 31 are a third group.
+``codes`` prints the largest error of each group (model_err_fit_pct,
+model_err_held_pct, model_err_linear_pct) and model_err_pct over all 96.
+
+A fitted C_S outside the drawn spread over the corners fails, and so does a
+C_P below zero or above a tenth of the drawn C_S. On the schematic that
+spread is 150 MiM units at cap_low and cap_high, 107.39 to 137.10 pF. Such a
+fit prints model_err_pct = 99 and cal_err_lsb = 99, with the reason.
+
+The calibration table
+---------------------
+
+``fit::table`` writes ``calibration.txt`` into the ``codes`` run folder, a
+row for each interval of requested amplitude with the code it maps to. For
+each request the table takes the code whose model amplitude is nearest in
+the fine LSB of that code's own coarse setting. That choice changes only
+where two codes' weighted distances are equal, so the table's edges are
+those points, and each row's code is taken at its middle. At tt it has 102
+rows from 0.92199 V to 4.66 V. The overlap of coarse 0 and 1 reads as
+follows (model values, V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - Coarse
+     - Fine
+   * - 1.689496
+     - 1.715682
+     - 0
+     - 30
+   * - 1.715682
+     - 1.715871
+     - 1
+     - 0
+   * - 1.715871
+     - 1.732870
+     - 0
+     - 31
+   * - 1.732870
+     - 1.765455
+     - 1
+     - 0
+
+The sliver of coarse 1, fine 0 sits where the request is half a coarse-0
+LSB from both fine 30 and fine 31 but just under half a coarse-1 LSB from
+A(1,0), so the rule picks it.
+
+cal_err_lsb is then judged on the simulated amplitudes, never on the
+model. On a row, the error is the distance from the request to one
+simulated amplitude, so it is largest at an end of the row, and
+``fit::calerr`` takes the worst over every row's ends in the simulated fine
+LSB of the chosen code's coarse setting. The rows whose code is outside the
+fit are reported apart (cal_err_held_lsb).
+
+Figures on the schematic
+------------------------
+
+From ``signoff sim signoff/pulser.toml codes --corner C --schematic`` at
+every corner, at commit 6216425. Drawn C_S is 150 units at the corner's
+capacitor parameters, τ is from the loop at code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - τ, C_DEC / all (ns)
+     - C_S drawn (pF)
+     - C_S fit (pF)
+     - C_P fit (pF)
+     - Model error, fit / held / all (%)
+     - cal_err (LSB)
+   * - tt
+     - 80.9 / 179.5
+     - 121.81
+     - 126.12
+     - 0.916
+     - 0.44 / 0.69 / 0.69
+     - 0.731
+   * - tt, -40 °C
+     - 71.2 / 158.0
+     - 121.81
+     - 121.61
+     - 0.547
+     - 0.37 / 0.59 / 0.59
+     - 0.697
+   * - tt, 125 °C
+     - 96.7 / 214.5
+     - 121.81
+     - 134.53
+     - 1.491
+     - 0.57 / 0.90 / 0.90
+     - 0.811
+   * - ss, -40 °C
+     - 84.8 / 188.2
+     - 137.10
+     - 138.17 (outside)
+     - 0.690
+     - 0.33 / 0.50 / 0.50
+     - 0.712
+   * - ss, 125 °C
+     - 117.3 / 260.4
+     - 137.10
+     - 151.07 (outside)
+     - 1.489
+     - 0.49 / 0.76 / 0.76
+     - 0.833
+   * - ff, -40 °C
+     - 57.5 / 127.5
+     - 107.39
+     - 104.12 (outside)
+     - 0.201
+     - 0.41 / 0.64 / 0.64
+     - 0.717
+   * - ff, 125 °C
+     - 77.3 / 171.3
+     - 107.39
+     - 115.19
+     - 1.185
+     - 0.63 / 1.00 / 1.00
+     - 0.842
+
+Where the fit stays inside the spread, model_err_pct is at most 1.00 %
+(ff, 125 °C) against the 3 % limit. At ss, -40 °C, ss, 125 °C and ff,
+-40 °C the fitted C_S leaves the spread, so those corners print 99 and the
+row is missed; the errors in the table are what the fit would give. The
+largest error is at coarse 0, fine 0 at every corner, where V_DDR on the
+LDO lies about 0.7 % above the ladder relation. cal_err_lsb lies between
+0.70 and 0.84 LSB against the 0.5 LSB stretch limit, with the quantization
+floor at 0.5 LSB wherever one coarse setting covers a request.
+
+The fitted C_S follows temperature more than the capacitor corner: it is
+7 to 10 % above the drawn value at 125 °C and within 3 % of it at -40 °C. The
+model's τ grows with temperature, so the model restores less of the droop
+and the fit raises C_S to make up the amplitude. A train at tt shows the
+rail back within 25 ns of the last step, far faster than any small-signal
+τ, since the droop drives the pass device hard.
+
+Attempts at the corners outside the spread
+------------------------------------------
+
+Each attempt was a change to the model or the fit, run with the ``codes``
+data of all seven corners from commit fc14b8d (the same circuit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - τ from the loop at each code instead of code 31
+     - The fitted C_S moved further from the drawn value at every corner.
+   * - Recovery of the rail between the steps as well as after the last
+     - Further from the drawn value.
+   * - Fit on 12 codes (fine 0, 15, 16 and 31 of every coarse setting)
+     - Two corners failed to converge.
+   * - The simulated rail at the reading window instead of the restored
+       model rail (a diagnosis, since the model must not need a transient)
+     - Model error 0.19 to 0.28 %, but C_S about 7 % below the drawn value
+       at every corner, which fails at ff.
+   * - An offset for the charge that each charge switch injects as it opens
+       (30 to 40 mV at the output on a tt train)
+     - C_S about 20 % low.
+
+The two remaining causes are the LDO's DC error against the ladder
+relation, which the model takes as exact, and the output's own parasitic
+and the charge injected as switches open, which the model has no place for.
+Both are circuit levers (loop gain of the LDO, switch sizes at the output)
+rather than model terms, and they stay open in the pending list.

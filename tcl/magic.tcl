@@ -20,8 +20,10 @@ set status [catch {
                     continue
                 }
                 set name [uplevel #0 $line]
-                puts "built $name: $line"
-                lappend made $name
+                foreach cell $name {
+                    puts "built $cell: $line"
+                    lappend made $cell
+                }
             }
             # the list must make exactly the cells that the configuration names
             if {[info exists env(HAV_TOML)]} {

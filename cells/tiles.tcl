@@ -1,0 +1,1 @@
+hav::block pulser -coarse 3
