@@ -37,6 +37,14 @@ namespace eval pulserhand {
     variable pmband 3.0
     variable steptolerance 0.1
 
+    # The scan's step is under 0.002 of the smallest fine LSB, so a band of
+    # 0.01 LSB holds it and the rounding of calibration.txt. The model band
+    # is in points of percent and holds the rounding of the printed fit.
+    variable calband 0.01
+    variable scanpoints 100000
+    variable modelband 0.002
+    variable fitcodes {{1 0} {1 31} {2 0} {2 31}}
+
     # A node this far beyond the supplies, or V_DDR this far off the ladder
     # relation, marks a false operating point.
     variable opmargin 0.5
@@ -422,6 +430,228 @@ proc pulserhand::interp {report} {
     dict set result line [format "mc_method %s: codes %.5f LSB, ours %.5f LSB at coarse %d, fine %d, difference %+.6f LSB, band %.6f LSB: %s" \
         $corner $measured [dict get $ours interp] $coarse $fine \
         [dict get $result difference] $dnlband [verdict [dict get $result agrees]]]
+    return $result
+}
+
+# Calibration error by a dense scan of requests through the codes bench's table
+
+# Amplitude of all 96 codes: simulated where it was, elsewhere linear in
+# V_DDR between fine 0 and 31 of its coarse setting
+proc pulserhand::code_table {rail amps} {
+    set span [expr {[dict get $rail 31] - [dict get $rail 0]}]
+    if {$span == 0} {
+        error "V_DDR is the same at fine 0 and 31"
+    }
+    set table {}
+    foreach coarse {0 1 2} {
+        set low [dict get $amps $coarse 0]
+        set high [dict get $amps $coarse 31]
+        for {set fine 0} {$fine < 32} {incr fine} {
+            if {[dict exists $amps $coarse $fine]} {
+                set amp [dict get $amps $coarse $fine]
+            } else {
+                set amp [expr {$low + ($high - $low) * ([dict get $rail $fine] - [dict get $rail 0]) / $span}]
+            }
+            dict set table [list $coarse $fine] $amp
+        }
+    }
+    return $table
+}
+
+# Rows of calibration.txt as {from to coarse fine}, each rising and
+# starting where the one before ends
+proc pulserhand::calibration_rows {path} {
+    set rows {}
+    foreach line [split [read_text $path "calibration table"] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4 || ![pulser::number [lindex $words 0]] || ![pulser::number [lindex $words 1]]
+                || ![regexp {^[012]$} [lindex $words 2]] || ![regexp {^([0-9]|[12][0-9]|3[01])$} [lindex $words 3]]} {
+            error "$path: cannot read '$line'"
+        }
+        lassign $words from to coarse fine
+        if {!($to > $from)} {
+            error "$path: the row '$line' does not rise"
+        }
+        if {[llength $rows] && $from != [lindex $rows end 1]} {
+            error "$path: the row '$line' does not start where the one before ends"
+        }
+        lappend rows [list [expr {double($from)}] [expr {double($to)}] $coarse $fine]
+    }
+    if {![llength $rows]} {
+        error "$path has no rows"
+    }
+    return $rows
+}
+
+# Worst error over evenly spaced requests from the bottom to the top
+# amplitude, each looked up in the rows, in the simulated fine LSB of the
+# chosen code's coarse setting
+proc pulserhand::scan_table {rows table count} {
+    set lsbs {}
+    foreach coarse {0 1 2} {
+        set lsb [expr {([dict get $table [list $coarse 31]] - [dict get $table [list $coarse 0]]) / 31.0}]
+        if {$lsb <= 0} {
+            error "the amplitude at coarse $coarse does not rise from fine 0 to 31"
+        }
+        dict set lsbs $coarse $lsb
+    }
+    set low [tcl::mathfunc::min {*}[dict values $table]]
+    set high [tcl::mathfunc::max {*}[dict values $table]]
+
+    # The table's ends are the bench's unrounded amplitudes written to 1 uV,
+    # and the log's are rounded to 10 uV.
+    set from [lindex $rows 0 0]
+    set to [lindex $rows end 1]
+    if {abs($from - $low) > 1e-5 || abs($to - $high) > 1e-5} {
+        error [format "the table covers %.6f to %.6f V, but the amplitudes run from %.6f to %.6f V" $from $to $low $high]
+    }
+
+    set worst -1.0
+    set index 0
+    set last [expr {[llength $rows] - 1}]
+    for {set point 0} {$point <= $count} {incr point} {
+        set request [expr {$low + ($high - $low) * $point / double($count)}]
+        while {$index < $last && $request > [lindex $rows $index 1]} {
+            incr index
+        }
+        lassign [lindex $rows $index] - - coarse fine
+        set error [expr {abs($request - [dict get $table [list $coarse $fine]]) / [dict get $lsbs $coarse]}]
+        if {$error > $worst} {
+            set worst $error
+            set at $request
+            set code [list $coarse $fine]
+        }
+    }
+    set step [expr {($high - $low) / $count / [tcl::mathfunc::min {*}[dict values $lsbs]]}]
+    return [dict create worst $worst at $at code $code step $step rows [llength $rows]]
+}
+
+proc pulserhand::calibration {report} {
+    variable corner
+    variable calband
+    variable scanpoints
+    set reported [reported $report codes calibration cal_err_lsb]
+    set measured [dict get $reported value]
+    set log [dict get $reported log]
+
+    # The bench prints 99 for a fit that failed or left its bounds, and that is no table error.
+    if {$measured == 99} {
+        error "the codes bench printed cal_err_lsb = 99, so its fit failed or left the drawn spread and the table's error is not given"
+    }
+    set files [run_files $report codes {trains.out calibration.txt}]
+    set table [code_table [rail [dict get $files trains.out]] [amplitudes $log]]
+    set ours [scan_table [calibration_rows [dict get $files calibration.txt]] $table $scanpoints]
+    set result [near [dict get $ours worst] $measured 0.0 $calband]
+    dict set result line [format "calibration %s: codes %.4f LSB, ours %.4f LSB at a request of %.5f V, coarse %d, fine %d (%d requests through the %d rows of calibration.txt, a step of %.4f LSB), difference %+.4f LSB, band %.4f LSB: %s" \
+        $corner $measured [dict get $ours worst] [dict get $ours at] {*}[dict get $ours code] [expr {$scanpoints + 1}] \
+        [dict get $ours rows] [dict get $ours step] [dict get $result difference] $calband [verdict [dict get $result agrees]]]
+    return $result
+}
+
+# Model error at the fit codes from the printed C_S, C_P and tau
+
+# Amplitude of coarse 1 or 2 on the LDO, written out for two modules: the
+# rail droops at each step, and by the reading window the LDO has put back
+# all but e^(-after/tau) of the last droop, which reaches the output through
+# the stack. tau is linear in the rail's capacitance between C_DEC alone and
+# C_DEC with both drawn C_S.
+proc pulserhand::fitted_amplitude {coarse vddr cs cp cl cdec storage taudec tauall after} {
+    # ladder: loads of the upper nodes, step transfers and input capacitances
+    set load1 [expr {$cp + $cl}]
+    set input1 [expr {$cs * $load1 / ($cs + $load1)}]
+    set load2 [expr {$cp + $input1}]
+    set input2 [expr {$cs * $load2 / ($cs + $load2)}]
+    set transfer1 [expr {$cs / ($cs + $load1)}]
+    set transfer2 [expr {$transfer1 * $cs / ($cs + $load2)}]
+
+    # rail when the output joins, after module 1 steps and after module 2
+    set full [expr {$cdec + 2 * ($cs + $cp)}]
+    set rail0 [expr {$vddr * $full / ($full + $cl)}]
+    set rail1 [expr {$rail0 * ($cdec + $cs + $cp) / ($cdec + $cs + $cp + $input1)}]
+    set rail2 [expr {$rail1 * $cdec / ($cdec + $input2)}]
+
+    switch -- $coarse {
+        1 {
+            set amp [expr {$rail0 + $transfer1 * $rail1}]
+            set droop [expr {$transfer1 * ($vddr - $rail1)}]
+            set held [expr {$cdec + $cs + $cp + $input1}]
+        }
+        2 {
+            set amp [expr {$rail0 + $transfer1 * $rail1 + $transfer2 * $rail2}]
+            set droop [expr {$transfer2 * ($vddr - $rail2)}]
+            set held [expr {$cdec + $input2}]
+        }
+        default {
+            error "the written-out model covers coarse 1 and 2, not '$coarse'"
+        }
+    }
+    set tau [expr {$taudec + ($tauall - $taudec) * ($held - $cdec) / (2.0 * $storage)}]
+    if {$tau <= 0} {
+        error [format "tau comes to %.3g s at coarse %d" $tau $coarse]
+    }
+    return [expr {$amp + $droop * (1.0 - exp(-$after / $tau))}]
+}
+
+# Seconds from a coarse setting's last step to the middle of its reading window
+proc pulserhand::after_step {coarse} {
+    lassign [pulser::reading $coarse 0] from to
+    set step [lindex [pulser::request [lindex $pulser::modules $coarse] $coarse 0] 0]
+    return [expr {(($from + $to) / 2.0 - $step - $pulser::dead) * 1e-9}]
+}
+
+# Model error in percent at each fit code, the printed amplitude against the written-out model
+proc pulserhand::fit_errors {log storage reservoir} {
+    variable fitcodes
+    set cs [expr {[figure $log fit_cs_pf] * 1e-12}]
+    set cp [expr {[figure $log fit_cp_pf] * 1e-12}]
+    set taudec [expr {[figure $log tau_dec_ns] * 1e-9}]
+    set tauall [expr {[figure $log tau_all_ns] * 1e-9}]
+    if {$cs <= 0 || $taudec <= 0 || $tauall <= 0} {
+        error "the codes log gives a C_S or tau that is not positive"
+    }
+    set load [pulser::seconds $pulser::load]
+    set errors {}
+    foreach key $fitcodes {
+        lassign $key coarse fine
+        set model [fitted_amplitude $coarse [pulser::vddr $fine] $cs $cp $load $reservoir $storage $taudec $tauall [after_step $coarse]]
+        set amp [figure $log amp_c${coarse}_f${fine}_v]
+        dict set errors $key [dict create model $model amp $amp error [expr {100.0 * abs($amp - $model) / abs($model)}]]
+    }
+    return $errors
+}
+
+# The codes bench prints the largest model error over the fit codes, so the
+# written-out model at all four is compared with it, and coarse 2, fine 31 is shown.
+proc pulserhand::model_fit {report} {
+    variable root
+    variable corner
+    variable modelband
+    variable storagecell
+    variable reservoircell
+    set log [dict get [reported $report codes model_err model_err_pct] log]
+    set measured [figure $log model_err_fit_pct]
+    set storage [dict get [mim_capacitance [file join $root build spice $storagecell.spice] $storagecell] farad]
+    set reservoir [dict get [mim_capacitance [file join $root build spice $reservoircell.spice] $reservoircell] farad]
+    set errors [fit_errors $log $storage $reservoir]
+    set worst -1.0
+    dict for {key values} $errors {
+        if {[dict get $values error] > $worst} {
+            set worst [dict get $values error]
+            set at $key
+        }
+    }
+    set result [near $worst $measured 0.0 $modelband]
+    dict set result at $at
+    dict set result errors $errors
+    set top [dict get $errors {2 31}]
+    dict set result line [format "model_err %s: at coarse 2, fine 31 the written-out model gives %.5f V and codes %.5f V, %.4f %%; over the fit codes codes %.4f %%, ours %.4f %% at coarse %d, fine %d (C_S %.3f pF, C_P %.4f pF, tau %.2f and %.2f ns as printed, C_DEC %.2f pF), difference %+.4f %%, band %.4f %%: %s" \
+        $corner [dict get $top model] [dict get $top amp] [dict get $top error] $measured $worst {*}$at \
+        [figure $log fit_cs_pf] [figure $log fit_cp_pf] [figure $log tau_dec_ns] [figure $log tau_all_ns] \
+        [expr {$reservoir * 1e12}] [dict get $result difference] $modelband [verdict [dict get $result agrees]]]
     return $result
 }
 
@@ -1209,7 +1439,8 @@ proc pulserhand::main {arguments} {
     }
     set agrees 1
     foreach {check name} {bottom amp_bottom top amp_top dnl dnl interp mc_method rise rise shoot shoot_om_fall
-            iq iq settle settle_down train train energy energy ldo_pm ldo_pm vddr_steps vddr_steps} {
+            iq iq settle settle_down train train energy energy ldo_pm ldo_pm vddr_steps vddr_steps
+            calibration calibration model_fit model_err} {
         if {[catch {$check $report} result]} {
             puts "$name $corner: cannot check: $result"
             set agrees 0
