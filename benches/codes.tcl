@@ -140,7 +140,10 @@ proc codesbench::model {dir table simulated} {
         puts [format "codes: largest model error %.4f %% at coarse %d, fine %d" $worst {*}$at]
     }
 
-    set rows [fit::table $model [tcl::mathfunc::min {*}[dict values $table]] [tcl::mathfunc::max {*}[dict values $table]]]
+    set low [tcl::mathfunc::min {*}[dict values $table]]
+    set high [tcl::mathfunc::max {*}[dict values $table]]
+    set rows [fit::table $model $low $high]
+    fit::covered $rows $low $high
     fit::write $rows [file join $dir calibration.txt]
     set calibration [fit::calerr $rows $table]
     puts [format "cal_err_held_lsb = %.4f" [dict get $calibration held]]

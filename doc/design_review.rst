@@ -503,8 +503,8 @@ and on the proof deck, with its own Tcl fit.
      - The fit passes through any value and judges the bounds at its end. A
        fit that fails or leaves the bounds prints model_err_pct = 99 and
        cal_err_lsb = 99.
-     - tests/model.test (bounds just past each end, a fit from an unreachable
-       start)
+     - tests/model.test (bounds just past each end, a fit whose steps pass
+       below zero C_P, a fit that cannot reach its amplitudes)
    * - 26
      - The codes outside the fit cannot catch a wrong C_S: fine 15 and 16 lie
        on the line through fine 0 and 31, and coarse 0 moves by under 0.1 %

@@ -140,8 +140,8 @@ after the last step (C_DEC, the modules still on the rail and the stack's
 input). ``codes`` runs those loop cases again at its own corner.
 
 At tt, coarse 2, fine 31 with the drawn values (C_S 121.8 pF, C_P 1 pF,
-C_DEC 196.5 pF, V_DDR 1.734 V, τ 85 ns, 325 ns from the last step to the
-window), the rail falls to 1.696, 1.644 and 1.563 V through the three
+C_DEC 196.5 pF, τ 85 ns, 325 ns from the last step to the window) and
+V_DDR = 1.7342 V from the ladder relation at code 31, the rail falls to 1.696, 1.644 and 1.563 V through the three
 steps, and the model gives 4.658 V, where an ideal rail gives 4.783 V. The
 ``top`` bench read 4.661 V there on the schematic.
 

@@ -8,9 +8,6 @@ set model_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR)
 file delete -force $model_scratch
 file mkdir $model_scratch
 
-# Known misses stay in as knownBug tests, which tcltest skips, and are printed at the end
-set model_misses {}
-
 proc model_near {value hand {tolerance 1e-12}} {
     return [expr {abs($value - $hand) <= $tolerance * abs($hand)}]
 }
@@ -635,13 +632,18 @@ test model-calerr-empty {an empty table} -body {
     fit::calerr {} [model_even]
 } -returnCodes error -result {fit: the calibration table is empty}
 
-# Misses: calerr takes its rows as fit::table writes them, from low to high
-# without a gap, and does not look. A table with requests that no row holds
-# passes, and its worst leaves them out.
-test model-calerr-gap {a table with a gap between two rows is refused} -constraints knownBug -body {
-    fit::calerr {{1.0 1.012 0 0} {1.02 1.045 0 1} {3.6 3.621 2 0}} [model_even]
-} -returnCodes error -match glob -result {*}
-lappend model_misses model-calerr-gap
+test model-calerr-gap {a table with a gap between two rows is refused} -body {
+    fit::covered {{1.0 1.012 0 0} {1.02 1.045 0 1} {1.045 3.621 2 0}} 1.0 3.621
+} -returnCodes error -result {fit: the calibration table holds no row from 1.012000 V on}
+
+test model-covered-ends {a table that stops short of either end is refused} -body {
+    list [catch {fit::covered {{1.0 1.012 0 0} {1.012 3.62 2 0}} 1.0 3.621} one] $one \
+        [catch {fit::covered {{1.001 1.012 0 0} {1.012 3.621 2 0}} 1.0 3.621} two] $two
+} -result {1 {fit: the calibration table holds no row from 3.620000 V on} 1 {fit: the calibration table holds no row from 1.000000 V on}}
+
+test model-covered-whole {rows from the bottom to the top without a gap pass} -body {
+    fit::covered {{1.0 1.012 0 0} {1.012 3.621 2 0}} 1.0 3.621
+} -result {}
 
 # calerr's exact worst against 20000 requests evenly spaced from the bottom
 # to the top, each looked up in the rows. The scan can only fall short, by at
@@ -669,9 +671,6 @@ test model-calerr-scan {fit::calerr against a dense scan on a 96-code table} -bo
 
 file delete -force $model_scratch
 
-if {[llength $model_misses]} {
-    puts "model.test misses: [join $model_misses {, }]"
-}
 
 # Alone, exit non-zero on a failure because cleanupTests does not. Under all.tcl, leave the totals to it.
 if {[info script] eq $::argv0} {

@@ -281,9 +281,9 @@ proc fit::table {model low high} {
 
 # Worst error of the table over every request, in the simulated fine LSB of
 # the chosen code's coarse setting. On one row the error is the distance to
-# one amplitude, so it is largest at a row's end. The same is given for the
-# rows whose code is outside the fit. Returns worst, at, code, held and
-# heldat.
+# one amplitude, so it is largest at a row's end, and fit::covered must have
+# passed the rows first. The same is given for the rows whose code is
+# outside the fit. Returns worst, at, code, held and heldat.
 proc fit::calerr {rows table} {
     variable codes
     if {![llength $rows]} {
@@ -313,6 +313,22 @@ proc fit::calerr {rows table} {
         }
     }
     return $result
+}
+
+# The rows must run from low to high without a gap, since calerr judges
+# only the requests that a row holds.
+proc fit::covered {rows low high} {
+    set previous $low
+    foreach row $rows {
+        lassign $row from to
+        if {$from != $previous || !($to > $from)} {
+            error "fit: the calibration table holds no row from [format %.6f $previous] V on"
+        }
+        set previous $to
+    }
+    if {$previous != $high} {
+        error "fit: the calibration table holds no row from [format %.6f $previous] V on"
+    }
 }
 
 # The table as text, one row a line
