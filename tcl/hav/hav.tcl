@@ -196,11 +196,14 @@ proc hav::done {name} {
         && [file exists [file join $build mag $name.mag]]}]
 }
 
-# drop any copy of a cell in memory or on disk
+# Drop any copy of a cell in memory or on disk. A saved cell also stays in
+# memory under its file's path, which would block saving it again.
 proc hav::forget {name} {
     variable build
-    if {$name in [cellname list allcells]} {
-        cellname delete $name
+    foreach copy [list $name [file join $build mag $name]] {
+        if {$copy in [cellname list allcells]} {
+            cellname delete $copy
+        }
     }
     file delete [file join $build mag $name.mag]
 }
