@@ -546,6 +546,72 @@ such as a line break, is refused, so every error stays on one line.
      - 2 fingers of L 1750.005 um make 3500.01 um of gate in a row, above the
        maximum of 3500 um
 
+hav::block
+----------
+
+``hav::block pulser -coarse 3`` draws the pulser's tiles and returns their
+names. Each tile is a layout cell named after its subcircuit in
+``cells/``, so that it can be signed off against that subcircuit port for
+port (``signoff/tiles.toml``). ``-coarse`` counts the coarse settings, 1 to
+3. With 1 the SAM tile is left out. ``hav::block -help`` prints the usage,
+and anything else is refused with a one-line error before a cell is drawn.
+
+Every tile is drawn by ``hav::tile`` from a list of its devices. Each entry
+names an instance, the hav command that makes its cell and the net on each
+of the cell's pins:
+
+.. code-block:: tcl
+
+   hav::tile pl_lcs {in out outb vddl vddi vss} {
+       {xip {hav::switch -dev pfet_g5v0d10v5 -w 1 -fingers 1 -ring n} {d inb g in s vddl b vddl}}
+       ...
+   }
+
+The cells go in a row from left to right, each inside its own guard ring,
+so a floating PMOS gets an n-well of its own tied to the net on its ``b``
+pin. Above the row runs a channel with one met4 track for every net, and
+capacitor arrays, when a tile has them, go in a second row above the
+channel. Each pin gets a vertical met3 stub to its track: a met1 pin goes
+up through a via1 and a short met2 jog, a met2 pin through a via2, and a
+capacitor's met3 plate straight down. A capacitor's top plate leaves on
+met4 past the edge of its bottom plate before it drops to met3. Stubs all
+reach the channel, so no two share an x position, and they are placed on
+the pitch in the order of their pins' right ends. A tile can be a cell of
+another tile. Its ports sit on its own tracks over a stub of the same net,
+which the outer tile extends up to its own channel.
+
+.. list-table:: Tile values (``hav::tilerules``)
+   :header-rows: 1
+
+   * - Value
+     - µm
+     - Use
+   * - gap
+     - 3.0
+     - between cells of a row, so that n-wells at different potentials stay
+       2.3 µm apart
+   * - margin
+     - 2.0
+     - between a row and the channel
+   * - pitch
+     - 0.8
+     - stub to stub and track to track
+   * - wire
+     - 0.4
+     - met3 stub and met4 track width
+   * - via1, via
+     - 0.26, 0.32
+     - via1, and via2 and via3
+   * - jog
+     - 0.7
+     - met2 from a via1 to its via2
+   * - platespace
+     - 0.3
+     - via3 pad to a capacitor's bottom plate
+   * - shortest
+     - 0.8
+     - shortest track, for met4's minimum area
+
 Guard-ring check
 ----------------
 
