@@ -21,6 +21,8 @@ namespace eval hav {
         pl_lcs hav::tile_lcs
         pl_lc hav::tile_lc
         pl_slsl hav::tile_slsl
+        pl_omt hav::tile_omt
+        pl_samt hav::tile_samt
         cap_m3_r11_c11_k2 hav::tile_dec
     }
 }
@@ -45,7 +47,7 @@ proc hav::block {args} {
     variable tiles
     set made {}
     dict for {tile procedure} $tiles {
-        if {$tile eq "pl_sam" && $coarse < 2} {
+        if {$tile eq "pl_samt" && $coarse < 2} {
             continue
         }
         lappend made [$procedure]
@@ -65,8 +67,9 @@ proc hav::cellbox {cell} {
 # Ports of a generated cell from its .mag file, each {name layer x0 y0 x1
 # y1}. A label is grown to the largest rectangle of its layer drawn in the
 # cell itself that contains it, which is the bus or plate it sits on. A
-# tile's met4 port stays as it is, since only there does its own stub end.
-proc hav::cellpins {cell} {
+# label on a layer in kept stays as it is. That is met4 for a sub-tile,
+# whose port is the one place on its track where its own stub ends.
+proc hav::cellpins {cell {kept metal4}} {
     set path [file join $hav::build mag $cell.mag]
     set rects [magrects $path]
     set handle [open $path]
@@ -76,7 +79,7 @@ proc hav::cellpins {cell} {
     foreach {- layer x0 y0 x1 y1 name} [regexp -all -inline -line {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
         set best [list $x0 $y0 $x1 $y1]
         set area 0
-        foreach rect [expr {[dict exists $rects $layer] && $layer ne "metal4" ? [dict get $rects $layer] : {}}] {
+        foreach rect [expr {[dict exists $rects $layer] && $layer ni $kept ? [dict get $rects $layer] : {}}] {
             lassign $rect rx0 ry0 rx1 ry1
             if {$rx0 <= $x0 && $ry0 <= $y0 && $rx1 >= $x1 && $ry1 >= $y1 && ($rx1 - $rx0) * ($ry1 - $ry0) > $area} {
                 set best $rect
@@ -96,6 +99,9 @@ proc hav::tile {name ports devices {capacitors {}}} {
     variable tilerules
     dict with tilerules {}
     setup
+    if {[done $name]} {
+        return $name
+    }
 
     # cells first, so that the tile is drawn in one go
     set entries {}
@@ -103,7 +109,9 @@ proc hav::tile {name ports devices {capacitors {}}} {
         foreach entry [set $group] {
             lassign $entry instance make connections
             set cell [uplevel #0 $make]
-            lappend entries [list $row $instance $cell $connections [cellbox $cell] [cellpins $cell]]
+            # a capacitor's top plate can be met anywhere along its edge
+            set pins [expr {$row ? [cellpins $cell {}] : [cellpins $cell]}]
+            lappend entries [list $row $instance $cell $connections [cellbox $cell] $pins]
         }
     }
     fresh $name
@@ -235,7 +243,7 @@ proc hav::tile {name ports devices {capacitors {}}} {
                     # edge, then go down to met3 clear of the plate.
                     set plate [platebottom [lindex $stub 3] $base]
                     set down [expr {$plate - $platespace - $via / 2 - $wire / 2}]
-                    rect metal4 $left $down $right1 [expr {$y0 + $wire / 2}]
+                    rect metal4 $left [expr {$down - $wire / 2}] $right1 [expr {$y0 + $wire / 2}]
                     rect via3 [expr {$at - $via / 2}] [expr {$down - $via / 2}] [expr {$at + $via / 2}] [expr {$down + $via / 2}]
                     rect metal3 $left [expr {$track - $wire / 2}] $right1 [expr {$down + $wire / 2}]
                 }
