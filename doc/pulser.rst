@@ -43,6 +43,14 @@ capacitor is the subcircuit that ``hav::caparray`` writes from its layout
      - supply adder module: C_S (``cap_m3_r10_c15``), charge switch M3,
        bottom pull-down and the series transmission gate
      - ``o x up vddr chg sern serp vss``
+   * - ``pl_omt``
+     - the OM as one tile: ``pl_om`` with its latch and the converters of
+       its two phases
+     - ``o1 vpulse ph1 ph2 vddl vddi vss``
+   * - ``pl_samt``
+     - a SAM as one tile in the same way, for SAM1 (``up`` on o2) and for
+       SAM2 (``up`` on vddr)
+     - ``o x up vddr ph1 ph2 vddl vddi vss``
    * - ``pl_logic``
      - the 1.8 V control logic in sky130_fd_sc_hd cells
      - ``en_om en_om_d en_s1 en_s1_d en_s2 en_s2_d c0 c1`` and the six phases

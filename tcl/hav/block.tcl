@@ -99,6 +99,8 @@ proc hav::tile {name ports devices {capacitors {}}} {
     variable tilerules
     dict with tilerules {}
     setup
+
+    # a tile drawn in this session is placed in a module as it is
     if {[done $name]} {
         return $name
     }

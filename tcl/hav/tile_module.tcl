@@ -1,9 +1,6 @@
-# hav::tile_omt and hav::tile_samt: a pulser module with its converters and latch as one tile
+# hav::tile_omt and hav::tile_samt: a pulser module and its gate drive as one tile
 
-# Each module is laid out as its converters and latch, which are tiles of
-# their own, then its switches. Every floating PMOS sits in its own n ring,
-# tied to the node that holds its body.
-
+# output module
 proc hav::tile_omt {} {
     set p {hav::switch -dev pfet_g5v0d10v5}
     set n {hav::switch -dev nfet_g5v0d10v5}
@@ -16,6 +13,8 @@ proc hav::tile_omt {} {
         [list xpp "$p -w 200 -fingers 20 -ring n" {d vpulse g g s o1 b o1}]]]
 }
 
+# Supply adder module. One tile serves SAM1 and SAM2, since SAM2 only has up
+# on vddr.
 proc hav::tile_samt {} {
     set p {hav::switch -dev pfet_g5v0d10v5}
     set n {hav::switch -dev nfet_g5v0d10v5}
