@@ -14,6 +14,7 @@ namespace eval hav {
         jog 140
         platespace 60
         shortest 160
+        nudge 10
     }
 
     # tile -> procedure that draws it, in the order hav::block builds them
@@ -22,6 +23,7 @@ namespace eval hav {
         pl_lc hav::tile_lc
         pl_slsl hav::tile_slsl
         cap_m3_r11_c11_k2 hav::tile_dec
+        pl_ldo hav::tile_ldo
     }
 }
 
@@ -64,19 +66,23 @@ proc hav::cellbox {cell} {
 
 # Ports of a generated cell from its .mag file, each {name layer x0 y0 x1
 # y1}. A label is grown to the largest rectangle of its layer drawn in the
-# cell itself that contains it, which is the bus or plate it sits on. A
-# tile's met4 port stays as it is, since only there does its own stub end.
+# cell itself that contains it, which is the bus or plate it sits on. Magic
+# saves a bus as pieces between its vias, so pieces of one strip are joined
+# first. A tile's met4 port stays as it is, since only there does its own
+# stub end.
 proc hav::cellpins {cell} {
     set path [file join $hav::build mag $cell.mag]
     set rects [magrects $path]
     set handle [open $path]
     set text [read $handle]
     close $handle
+    set scale [magscale $text]
     set pins {}
     foreach {- layer x0 y0 x1 y1 name} [regexp -all -inline -line {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        lassign [lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $scale}}] x0 y0 x1 y1
         set best [list $x0 $y0 $x1 $y1]
         set area 0
-        foreach rect [expr {[dict exists $rects $layer] && $layer ne "metal4" ? [dict get $rects $layer] : {}}] {
+        foreach rect [expr {$layer ne "metal4" ? [strips $rects $layer] : {}}] {
             lassign $rect rx0 ry0 rx1 ry1
             if {$rx0 <= $x0 && $ry0 <= $y0 && $rx1 >= $x1 && $ry1 >= $y1 && ($rx1 - $rx0) * ($ry1 - $ry0) > $area} {
                 set best $rect
@@ -88,43 +94,93 @@ proc hav::cellpins {cell} {
     return $pins
 }
 
+# a layer's rectangles with the vias that carry it, joined along each strip
+proc hav::strips {rects layer} {
+    set carriers {metal1 {metal1 viali via1} metal2 {metal2 via1 via2} metal3 {metal3 via2 via3}}
+    set pieces {}
+    foreach section [expr {[dict exists $carriers $layer] ? [dict get $carriers $layer] : [list $layer]}] {
+        if {[dict exists $rects $section]} {
+            lappend pieces {*}[dict get $rects $section]
+        }
+    }
+    # pieces sorted by their left edge, each joined to the open strip of
+    # its own height when they touch
+    set open {}
+    set joined {}
+    foreach rect [lsort -integer -index 0 $pieces] {
+        lassign $rect x0 y0 x1 y1
+        set key "$y0 $y1"
+        if {[dict exists $open $key] && [lindex [dict get $open $key] 2] >= $x0} {
+            lassign [dict get $open $key] sx0 - sx1
+            dict set open $key [list $sx0 $y0 [expr {max($sx1, $x1)}] $y1]
+            continue
+        }
+        if {[dict exists $open $key]} {
+            lappend joined [dict get $open $key]
+        }
+        dict set open $key $rect
+    }
+    return [concat $joined [dict values $open]]
+}
+
 # Draw a tile: the devices in a row, the capacitors in a row above, and
 # between them a channel with a met4 track for every net. Each entry is
-# {instance command {pin net ...}}, where command makes the cell. Ports are
-# labelled on their tracks in the order given. Returns the tile's name.
+# {instance command {pin net ...}}, where command makes the cell. The word
+# row among the devices starts another device row above the last, whose
+# cells the stubs of the rows below cross on met3. The row above the
+# channel takes resistor cells too. Ports are labelled on their tracks in
+# the order given. Returns the tile's name.
 proc hav::tile {name ports devices {capacitors {}}} {
     variable tilerules
     dict with tilerules {}
     setup
+    if {[done $name]} {
+        return $name
+    }
 
     # cells first, so that the tile is drawn in one go
     set entries {}
+    set level 0
     foreach group {devices capacitors} row {0 1} {
         foreach entry [set $group] {
+            if {$entry eq "row"} {
+                incr level
+                continue
+            }
             lassign $entry instance make connections
             set cell [uplevel #0 $make]
-            lappend entries [list $row $instance $cell $connections [cellbox $cell] [cellpins $cell]]
+            lappend entries [list $row $instance $cell $connections [cellbox $cell] [cellpins $cell] $level]
         }
     }
     fresh $name
 
-    # device row from y = 0 up, left to right
-    set x 0
+    # device rows from y = 0 up, each left to right
+    set y 0
     set top 0
-    set stubs {}
+    set right 0
     set placed {}
-    foreach entry $entries {
-        lassign $entry row instance cell connections bounds pins
-        if {$row} {
-            continue
+    set taken {}
+    for {set row 0} {$row <= $level} {incr row} {
+        set x 0
+        set height 0
+        foreach entry $entries {
+            lassign $entry device instance cell connections bounds pins at
+            if {$device || $at != $row} {
+                continue
+            }
+            lassign $bounds bx0 by0 bx1 by1
+            lassign [slots $name $x $bx0 $instance $connections $pins taken] x places
+            place $cell $x $y 0 $instance $bx0 $by0
+            lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$y - $by0}] $places]
+            set height [expr {max($height, $by1 - $by0)}]
+            set x [expr {$x + $bx1 - $bx0 + $gap}]
         }
-        lassign $bounds bx0 by0 bx1 by1
-        place $cell $x 0 0 $instance $bx0 $by0
-        lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {-$by0}]]
-        set top [expr {max($top, $by1 - $by0)}]
-        set x [expr {$x + $bx1 - $bx0 + $gap}]
+        if {$height} {
+            set top [expr {$y + $height}]
+            set right [expr {max($right, $x - $gap)}]
+            set y [expr {$top + $gap}]
+        }
     }
-    set right [expr {$x - $gap}]
 
     # channel above the devices, one track per net
     set nets {}
@@ -156,39 +212,23 @@ proc hav::tile {name ports devices {capacitors {}}} {
             continue
         }
         lassign $bounds bx0 by0 bx1 by1
+        lassign [slots $name $x $bx0 $instance $connections $pins taken] x places
         place $cell $x $base 0 $instance $bx0 $by0
-        lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$base - $by0}]]
+        lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$base - $by0}] $places]
         set x [expr {$x + $bx1 - $bx0 + $gap}]
     }
     set right [expr {max($right, $x - $gap)}]
 
-    # every pin's stub, as an x interval on its bus
-    set requests {}
+    # every pin's stub at its place
+    set stubs {}
     foreach entry $entries where $placed {
         lassign $entry row instance cell connections bounds pins
-        lassign $where - - dx dy
+        lassign $where - - dx dy places
         dict for {pin net} $connections {
-            if {![dict exists $pins $pin]} {
-                fail hav::tile "$name: $cell has no pin $pin"
-            }
             lassign [dict get $pins $pin] layer x0 y0 x1 y1
             set rect [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-            set half [expr {$wire / 2}]
-            lappend requests [list [expr {[lindex $rect 0] + $half}] [expr {[lindex $rect 2] - $half}] $row $layer $rect $net "$instance/$pin"]
+            lappend stubs [list [dict get $places $pin] $row $layer $rect $net]
         }
-    }
-
-    # Stubs all reach the channel, so no two may share an x. Earliest end
-    # first, and the lower start on a tie, places the stubs on the pitch.
-    set last -1000000000
-    foreach request [lsort -integer -index 1 [lsort -integer -index 0 $requests]] {
-        lassign $request low high row layer rect net what
-        set at [expr {max($low, $last + $pitch)}]
-        if {$at > $high} {
-            fail hav::tile "$name: no room for the stub of $what"
-        }
-        set last $at
-        lappend stubs [list $at $row $layer $rect $net]
     }
 
     # stubs, vias and tracks
@@ -199,32 +239,26 @@ proc hav::tile {name ports devices {capacitors {}}} {
         lassign $rect x0 y0 x1 y1
         set left [expr {$at - $wire / 2}]
         set right1 [expr {$at + $wire / 2}]
-        if {$row == 0} {
-            set middle [expr {($y0 + $y1) / 2}]
-            ::switch -- $layer {
-                metal1 {
-                    set from [expr {$middle + $jog}]
-                    rect metal1 [expr {$at - $wire / 2}] [expr {$middle - $wire / 2}] [expr {$at + $wire / 2}] [expr {$middle + $wire / 2}]
-                    rect via1 [expr {$at - $via1 / 2}] [expr {$middle - $via1 / 2}] [expr {$at + $via1 / 2}] [expr {$middle + $via1 / 2}]
-                    rect metal2 $left [expr {$middle - $wire / 2}] $right1 [expr {$from + $wire / 2}]
-                }
-                metal2 {
-                    set from $middle
-                }
-                metal4 {
-                    # a tile's port sits on its own track over a stub of the
-                    # same net, which now goes on up to this channel
-                    set from $middle
-                    rect via3 [expr {$at - $via / 2}] [expr {$from - $via / 2}] [expr {$at + $via / 2}] [expr {$from + $via / 2}]
-                }
-                default {
-                    fail hav::tile "$name: a device pin on $layer is not routed"
-                }
+        set middle [expr {($y0 + $y1) / 2}]
+        if {$layer in {metal1 metal2}} {
+            # toward the channel: up from a device row, down from the row above
+            set from $middle
+            if {$layer eq "metal1"} {
+                set from [expr {$row ? $middle - $jog : $middle + $jog}]
+                rect metal1 [expr {$at - $wire / 2}] [expr {$middle - $wire / 2}] [expr {$at + $wire / 2}] [expr {$middle + $wire / 2}]
+                rect via1 [expr {$at - $via1 / 2}] [expr {$middle - $via1 / 2}] [expr {$at + $via1 / 2}] [expr {$middle + $via1 / 2}]
+                rect metal2 $left [expr {min($middle, $from) - $wire / 2}] $right1 [expr {max($middle, $from) + $wire / 2}]
             }
-            rect metal3 $left [expr {$from - $wire / 2}] $right1 [expr {$track + $wire / 2}]
+            rect via2 [expr {$at - $via / 2}] [expr {$from - $via / 2}] [expr {$at + $via / 2}] [expr {$from + $via / 2}]
+            rect metal3 $left [expr {min($from, $track) - $wire / 2}] $right1 [expr {max($from, $track) + $wire / 2}]
+        } elseif {$row == 0} {
+            # a tile's port sits on its own track over a stub of the same
+            # net, which now goes on up to this channel
             if {$layer ne "metal4"} {
-                rect via2 [expr {$at - $via / 2}] [expr {$from - $via / 2}] [expr {$at + $via / 2}] [expr {$from + $via / 2}]
+                fail hav::tile "$name: a device pin on $layer is not routed"
             }
+            rect via3 [expr {$at - $via / 2}] [expr {$middle - $via / 2}] [expr {$at + $via / 2}] [expr {$middle + $via / 2}]
+            rect metal3 $left [expr {$middle - $wire / 2}] $right1 [expr {$track + $wire / 2}]
         } else {
             ::switch -- $layer {
                 metal3 {
@@ -268,6 +302,59 @@ proc hav::tile {name ports devices {capacitors {}}} {
     }
     store $name
     return $name
+}
+
+# Stubs all reach the channel, so no two may share an x. A cell goes to
+# the lowest x from x up at which each of its pins, earliest end first,
+# finds a place on the pitch from every place taken before. Returns that x
+# and the pins' places, which are added to the caller's list.
+proc hav::slots {name x bx0 instance connections pins listname} {
+    variable tilerules
+    upvar $listname taken
+    set pitch [dict get $tilerules pitch]
+    set half [expr {[dict get $tilerules wire] / 2}]
+    set ranges {}
+    dict for {pin net} $connections {
+        if {![dict exists $pins $pin]} {
+            fail hav::tile "$name: $instance has no pin $pin"
+        }
+        lassign [dict get $pins $pin] layer x0 y0 x1 y1
+        set low [expr {$x0 - $bx0 + $half}]
+        set high [expr {$x1 - $bx0 - $half}]
+        if {$low > $high} {
+            set low [expr {($low + $high) / 2}]
+            set high $low
+        }
+        lappend ranges [list $pin $low $high]
+    }
+    set ranges [lsort -integer -index 2 [lsort -integer -index 1 $ranges]]
+    while {1} {
+        set used $taken
+        set places {}
+        foreach range $ranges {
+            lassign $range pin low high
+            set at [expr {$x + $low}]
+            foreach other $used {
+                if {$other > $at - $pitch && $other < $at + $pitch} {
+                    set at [expr {$other + $pitch}]
+                }
+            }
+            if {$at > $x + $high} {
+                break
+            }
+            dict set places $pin $at
+            set used [lsort -integer [concat $used $at]]
+        }
+        if {[dict size $places] == [llength $ranges]} {
+            set taken $used
+            return [list $x $places]
+        }
+        # past every place taken before, only the cell's own pins are left
+        if {![llength $taken] || $x + [lindex $ranges 0 1] > [lindex $taken end] + $pitch} {
+            fail hav::tile "$name: the pins of $instance leave no room for the stub of $pin"
+        }
+        incr x [dict get $tilerules nudge]
+    }
 }
 
 # lowest met3 of the capacitor row under a point, the bottom plate's edge

@@ -32,6 +32,7 @@ namespace eval hav {
         hav::pair     {w 1750 fingers 4400 gates 3500}
         hav::mirror   {w 3500 fingers 4400 gates 3500}
         hav::r2r      {units 1600}
+        hav::rstring  {units 1600}
     }
 
     namespace export switch ringcheck

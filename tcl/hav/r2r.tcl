@@ -209,3 +209,101 @@ proc hav::writeladderspice {name ports info outnode} {
     }
     return [subckt $name $ports $devices]
 }
+
+# A string of N units in series on the ladder's pitch, turning at every end
+# so that neighbours share a met1 join. Tap k lies between units k-1 and k,
+# from t0 at the top of the first unit to tN. Dummies at each end have both
+# ends on the end tap beside them.
+proc hav::rstring {args} {
+    set command hav::rstring
+    set usage "-unit res_xhigh_po -units N \[-dummies D (default 0)\]"
+    set options [options $command $usage {-unit required -units required -dummies 0} $args]
+    if {$options eq ""} {
+        return
+    }
+
+    variable resunits
+    set info [choose $command unit $resunits [dict get $options -unit]]
+    set most [limit $command units]
+    set count [count $command "unit count" [dict get $options -units] 1 $most]
+    set dummies [count $command "dummy count" [dict get $options -dummies] 0 $most]
+    if {$count + 2 * $dummies > $most} {
+        fail $command "unit count $count with dummy count $dummies makes a row of [expr {$count + 2 * $dummies}] units, above the maximum of $most"
+    }
+    if {![file readable [file join $hav::root leaf [dict get $info leaf].mag]]} {
+        fail $command "leaf [dict get $info leaf].mag is missing"
+    }
+
+    setup
+    set name rs_u${count}_d$dummies
+    if {[done $name]} {
+        return $name
+    }
+    set segment [segment $command p]
+    load [dict get $info leaf] -silent
+    lassign [extent [dict get $info body]] rx0 ry0 rx1 ry1
+    lassign [extent [dict get $info contact]] cx0 cy0 cx1 cy1
+    set pitch [expr {$rx1 - $rx0 + [dict get $info spacing]}]
+    set top [list [expr {$cy1 - 200}] [expr {$cy1 - 40}]]
+    set bottom [list [expr {$cy0 + 40}] [expr {$cy0 + 200}]]
+
+    # columns {top bottom}: unit k runs between taps k and k+1
+    set columns [lrepeat $dummies {t0 t0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set ends [list t$k t[expr {$k + 1}]]
+        lappend columns [expr {$k % 2 ? [lreverse $ends] : $ends}]
+    }
+    lappend columns {*}[lrepeat $dummies [list t$count t$count]]
+
+    fresh $name
+    set index 0
+    foreach column $columns {
+        lassign $column high low
+        place [dict get $info leaf] [expr {$index * $pitch}] 0 0 R${index}_${high}_$low
+        incr index
+    }
+
+    # Joins: one met1 bar over the contacts of each run of columns that
+    # share a tap at the same end, the longer bar of a tap taking its pin.
+    # A dummy is shorted by met1 over its body.
+    set bars {}
+    foreach side {0 1} band [list $top $bottom] {
+        set runs {}
+        set index 0
+        foreach column $columns {
+            dict lappend runs [lindex $column $side] $index
+            incr index
+        }
+        dict for {tap indices} $runs {
+            set first [expr {[lindex $indices 0] * $pitch + $rx0}]
+            set end [expr {[lindex $indices end] * $pitch + $rx1}]
+            rect metal1 $first [lindex $band 0] $end [lindex $band 1]
+            if {![dict exists $bars $tap] || $end - $first > [lindex [dict get $bars $tap] 2] - [lindex [dict get $bars $tap] 0]} {
+                dict set bars $tap [list $first [lindex $band 0] $end [lindex $band 1]]
+            }
+        }
+    }
+    set index 0
+    foreach column $columns {
+        if {[lindex $column 0] eq [lindex $column 1]} {
+            rect metal1 [expr {$index * $pitch + $rx0}] $cy0 [expr {$index * $pitch + $rx1}] $cy1
+        }
+        incr index
+    }
+
+    set tie [ringtie [drawring p $segment [around 100]]]
+
+    set ports {}
+    for {set k 0} {$k <= $count} {incr k} {
+        pin t$k metal1 {*}[dict get $bars t$k]
+        lappend ports t$k
+    }
+    pin sub metal1 {*}$tie
+    lappend ports sub
+    store $name
+
+    set l [um [expr {$ry1 - $ry0 + round([dict get $info lextra] / $hav::grid)}]]
+    set devices [lmap column $columns {string cat "[join $column] sub [dict get $info model] l=$l"}]
+    subckt $name $ports $devices
+    return $name
+}
