@@ -128,9 +128,12 @@ proc hav::strips {rects layer} {
 # {instance command {pin net ...}}, where command makes the cell. The word
 # row among the devices starts another device row above the last, whose
 # cells the stubs of the rows below cross on met3. The row above the
-# channel takes resistor cells too. Ports are labelled on their tracks in
-# the order given. Returns the tile's name.
-proc hav::tile {name ports devices {capacitors {}}} {
+# channel takes resistor cells too. Rails names two nets whose met1 pins in
+# the device rows strap on met2 to rails beside their row instead, the
+# first's to a rail below and the second's to a rail above, and the rails
+# rise to the channel left of the rows. Ports are labelled on their tracks
+# in the order given. Returns the tile's name.
+proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     variable tilerules
     dict with tilerules {}
     setup
@@ -152,6 +155,24 @@ proc hav::tile {name ports devices {capacitors {}}} {
             lappend entries [list $row $instance $cell $connections [cellbox $cell] [cellpins $cell] $level]
         }
     }
+    lassign $rails sink source
+
+    # met1 pins that strap to a rail, only in cells with no met2 of their own
+    set straps {}
+    set strapnets {}
+    foreach entry $entries {
+        lassign $entry row instance cell connections bounds pins level
+        if {$row || [regexp {<< metal2 >>} [magtext $cell]]} {
+            continue
+        }
+        dict for {pin net} $connections {
+            if {[dict exists $pins $pin] && [lindex [dict get $pins $pin] 0] eq "metal1"
+                    && (($net eq $sink && $level > 0) || $net eq $source)} {
+                dict set straps $instance $pin [expr {$net eq $sink ? "below" : "above"}]
+                dict set strapnets $net 1
+            }
+        }
+    }
     fresh $name
 
     # device rows from y = 0 up, each left to right
@@ -160,16 +181,20 @@ proc hav::tile {name ports devices {capacitors {}}} {
     set right 0
     set placed {}
     set taken {}
+    set bases {}
     for {set row 0} {$row <= $level} {incr row} {
         set x 0
         set height 0
+        set rowtaken {}
+        lappend bases $y
         foreach entry $entries {
             lassign $entry device instance cell connections bounds pins at
             if {$device || $at != $row} {
                 continue
             }
             lassign $bounds bx0 by0 bx1 by1
-            lassign [slots $name $x $bx0 $instance $connections $pins taken] x places
+            set strapped [expr {[dict exists $straps $instance] ? [dict get $straps $instance] : {}}]
+            lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken $strapped] x places
             place $cell $x $y 0 $instance $bx0 $by0
             lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$y - $by0}] $places]
             set height [expr {max($height, $by1 - $by0)}]
@@ -182,7 +207,7 @@ proc hav::tile {name ports devices {capacitors {}}} {
         }
     }
 
-    # channel above the devices, one track per net
+    # every net and its pins
     set nets {}
     foreach entry $entries {
         dict for {pin net} [lindex $entry 3] {
@@ -196,43 +221,136 @@ proc hav::tile {name ports devices {capacitors {}}} {
             fail hav::tile "$name: port $port reaches no pin"
         }
     }
-    set bottom [expr {$top + $margin}]
-    set tracks {}
-    foreach net $nets {
-        dict set tracks $net [expr {$bottom + [dict size $tracks] * $pitch + $wire / 2}]
-    }
-    set ceiling [expr {$bottom + [llength $nets] * $pitch}]
 
-    # capacitor row above the channel
+    # places in the row above the channel, drawn once the channel is known
     set x 0
-    set base [expr {$ceiling + $margin}]
+    set rowtaken {}
+    set above {}
     foreach entry $entries {
         lassign $entry row instance cell connections bounds pins
         if {!$row} {
             continue
         }
         lassign $bounds bx0 by0 bx1 by1
-        lassign [slots $name $x $bx0 $instance $connections $pins taken] x places
-        place $cell $x $base 0 $instance $bx0 $by0
-        lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$base - $by0}] $places]
+        lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken {}] x places
+        lappend above [list $x $places]
         set x [expr {$x + $bx1 - $bx0 + $gap}]
     }
-    set right [expr {max($right, $x - $gap)}]
 
-    # every pin's stub at its place
-    set stubs {}
-    foreach entry $entries where $placed {
+    # a met3 riser left of the rows for each net with rails
+    set risers {}
+    foreach net [list $sink $source] {
+        if {[dict exists $strapnets $net]} {
+            dict set risers $net [expr {-($margin + [dict size $risers] * $pitch)}]
+        }
+    }
+
+    # Each net's track runs between its outermost stubs, at least as long
+    # as met4's minimum area asks. Nets share a track where their spans
+    # leave the pitch between them, lowest start first.
+    set spans {}
+    foreach entry $entries where [concat $placed $above] {
+        set places [lindex $where end]
+        dict for {pin net} [lindex $entry 3] {
+            if {[dict exists $straps [lindex $entry 1] $pin]} {
+                continue
+            }
+            set at [dict get $places $pin]
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low, $at)}] [expr {max($high, $at)}]]
+            } else {
+                dict set spans $net [list $at $at]
+            }
+        }
+    }
+    dict for {net riser} $risers {
+        lassign [expr {[dict exists $spans $net] ? [dict get $spans $net] : [list $riser $riser]}] low high
+        dict set spans $net [list [expr {min($low, $riser)}] [expr {max($high, $riser)}]]
+    }
+    dict for {net span} $spans {
+        lassign $span low high
+        dict set spans $net [list $low [expr {max($high, $low + $shortest - $wire)}]]
+    }
+    set ends {}
+    set assigned {}
+    set order [lsort -integer -index 1 [lmap net $nets {list $net [lindex [dict get $spans $net] 0]}]]
+    foreach pair $order {
+        set net [lindex $pair 0]
+        lassign [dict get $spans $net] low high
+        set index 0
+        while {$index < [llength $ends] && $low < [lindex $ends $index] + $pitch} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $index $high
+        }
+        dict set assigned $net $index
+    }
+    set bottom [expr {$top + $margin}]
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net [expr {$bottom + [dict get $assigned $net] * $pitch + $wire / 2}]
+    }
+    set ceiling [expr {$bottom + [llength $ends] * $pitch}]
+
+    # capacitor row above the channel
+    set base [expr {$ceiling + $margin}]
+    foreach entry [lmap entry $entries {expr {[lindex $entry 0] ? $entry : [continue]}}] where $above {
         lassign $entry row instance cell connections bounds pins
+        lassign $bounds bx0 by0 bx1 by1
+        lassign $where x places
+        place $cell $x $base 0 $instance $bx0 $by0
+        lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$base - $by0}] $places]
+    }
+
+    # every pin's stub or strap at its place
+    set stubs {}
+    set railspans {}
+    foreach entry $entries where $placed {
+        lassign $entry row instance cell connections bounds pins level
         lassign $where - - dx dy places
         dict for {pin net} $connections {
             lassign [dict get $pins $pin] layer x0 y0 x1 y1
             set rect [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-            lappend stubs [list [dict get $places $pin] $row $layer $rect $net]
+            set at [dict get $places $pin]
+            if {![dict exists $straps $instance $pin]} {
+                lappend stubs [list $at $row $layer $rect $net]
+                continue
+            }
+
+            # the rail in the gap below the row, or above it, where the
+            # top row's rail runs in the margin under the channel
+            set middle [expr {($y0 + $y1) / 2 + $dy}]
+            if {[dict get $straps $instance $pin] eq "below"} {
+                set rail [expr {[lindex $bases $level] - $gap / 2 + $pitch / 2}]
+            } elseif {$level < [llength $bases] - 1} {
+                set rail [expr {[lindex $bases [expr {$level + 1}]] - $gap / 2 - $pitch / 2}]
+            } else {
+                set rail [expr {$top + $margin / 2}]
+            }
+            rect metal1 [expr {$at - $wire / 2}] [expr {$middle - $wire / 2}] [expr {$at + $wire / 2}] [expr {$middle + $wire / 2}]
+            rect via1 [expr {$at - $via1 / 2}] [expr {$middle - $via1 / 2}] [expr {$at + $via1 / 2}] [expr {$middle + $via1 / 2}]
+            rect metal2 [expr {$at - $wire / 2}] [expr {min($middle, $rail) - $wire / 2}] [expr {$at + $wire / 2}] [expr {max($middle, $rail) + $wire / 2}]
+            dict lappend railspans [list $net $rail] $at
         }
     }
 
+    # rails from their riser to the last strap
+    dict for {key places} $railspans {
+        lassign $key net rail
+        set riser [dict get $risers $net]
+        rect metal2 [expr {$riser - $wire / 2}] [expr {$rail - $wire / 2}] [expr {[tcl::mathfunc::max {*}$places] + $wire / 2}] [expr {$rail + $wire / 2}]
+        rect via2 [expr {$riser - $via / 2}] [expr {$rail - $via / 2}] [expr {$riser + $via / 2}] [expr {$rail + $via / 2}]
+    }
+    dict for {net riser} $risers {
+        set lowest [tcl::mathfunc::min {*}[lmap key [dict keys $railspans] {expr {[lindex $key 0] eq $net ? [lindex $key 1] : [continue]}}]]
+        lappend stubs [list $riser riser metal2 [list $riser $lowest $riser $lowest] $net]
+    }
+
     # stubs, vias and tracks
-    set spans {}
     foreach stub $stubs {
         lassign $stub at row layer rect net
         set track [dict get $tracks $net]
@@ -269,7 +387,7 @@ proc hav::tile {name ports devices {capacitors {}}} {
                     # edge, then go down to met3 clear of the plate.
                     set plate [platebottom [lindex $stub 3] $base]
                     set down [expr {$plate - $platespace - $via / 2 - $wire / 2}]
-                    rect metal4 $left $down $right1 [expr {$y0 + $wire / 2}]
+                    rect metal4 $left [expr {$down - $wire / 2}] $right1 [expr {$y0 + $wire / 2}]
                     rect via3 [expr {$at - $via / 2}] [expr {$down - $via / 2}] [expr {$at + $via / 2}] [expr {$down + $via / 2}]
                     rect metal3 $left [expr {$track - $wire / 2}] $right1 [expr {$down + $wire / 2}]
                 }
@@ -279,17 +397,9 @@ proc hav::tile {name ports devices {capacitors {}}} {
             }
         }
         rect via3 [expr {$at - $via / 2}] [expr {$track - $via / 2}] [expr {$at + $via / 2}] [expr {$track + $via / 2}]
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $at)}] [expr {max($high, $at)}]]
-        } else {
-            dict set spans $net [list $at $at]
-        }
     }
-    # a track of one stub is still long enough for met4's minimum area
     dict for {net span} $spans {
         lassign $span low high
-        set high [expr {max($high, $low + $shortest - $wire)}]
         set track [dict get $tracks $net]
         rect metal4 [expr {$low - $wire / 2}] [expr {$track - $wire / 2}] [expr {$high + $wire / 2}] [expr {$track + $wire / 2}]
     }
@@ -304,13 +414,14 @@ proc hav::tile {name ports devices {capacitors {}}} {
     return $name
 }
 
-# Stubs all reach the channel, so no two may share an x. A cell goes to
-# the lowest x from x up at which each of its pins, earliest end first,
-# finds a place on the pitch from every place taken before. Returns that x
-# and the pins' places, which are added to the caller's list.
-proc hav::slots {name x bx0 instance connections pins listname} {
+# Stubs all reach the channel, so no two may share an x, and in a row no
+# two met2 jogs or straps may. A cell goes to the lowest x from x up at
+# which each of its pins, earliest end first, finds a place on the pitch
+# from every place taken before. Returns that x and the pins' places, which
+# are added to the caller's lists.
+proc hav::slots {name x bx0 instance connections pins listname rowlistname strapped} {
     variable tilerules
-    upvar $listname taken
+    upvar $listname taken $rowlistname rowtaken
     set pitch [dict get $tilerules pitch]
     set half [expr {[dict get $tilerules wire] / 2}]
     set ranges {}
@@ -325,16 +436,17 @@ proc hav::slots {name x bx0 instance connections pins listname} {
             set low [expr {($low + $high) / 2}]
             set high $low
         }
-        lappend ranges [list $pin $low $high]
+        set lists [expr {[dict exists $strapped $pin] ? {row} : $layer eq "metal1" ? {all row} : {all}}]
+        lappend ranges [list $pin $low $high $lists]
     }
     set ranges [lsort -integer -index 2 [lsort -integer -index 1 $ranges]]
     while {1} {
-        set used $taken
+        set used [dict create all $taken row $rowtaken]
         set places {}
         foreach range $ranges {
-            lassign $range pin low high
+            lassign $range pin low high lists
             set at [expr {$x + $low}]
-            foreach other $used {
+            foreach other [lsort -integer [concat {*}[lmap list $lists {dict get $used $list}]]] {
                 if {$other > $at - $pitch && $other < $at + $pitch} {
                     set at [expr {$other + $pitch}]
                 }
@@ -343,14 +455,19 @@ proc hav::slots {name x bx0 instance connections pins listname} {
                 break
             }
             dict set places $pin $at
-            set used [lsort -integer [concat $used $at]]
+            foreach list $lists {
+                dict lappend used $list $at
+            }
         }
         if {[dict size $places] == [llength $ranges]} {
-            set taken $used
+            set taken [dict get $used all]
+            set rowtaken [dict get $used row]
             return [list $x $places]
         }
+
         # past every place taken before, only the cell's own pins are left
-        if {![llength $taken] || $x + [lindex $ranges 0 1] > [lindex $taken end] + $pitch} {
+        set before [concat $taken $rowtaken]
+        if {![llength $before] || $x + [lindex $ranges 0 1] > [tcl::mathfunc::max {*}$before] + $pitch} {
             fail hav::tile "$name: the pins of $instance leave no room for the stub of $pin"
         }
         incr x [dict get $tilerules nudge]

@@ -30,6 +30,8 @@ proc hav::tile_ldo {} {
         [list xbmb "$n -w 2 -fingers 1 -l 2 -ring p" {d bb g ba s vss b vss}] \
         [list xbo "$n -w 8 -fingers 2 -l 1 -ring p" {d vrb g bb s vss b vss}] \
         [list xbl "$p -w 8 -fingers 4 -l 2 -ring n" {d vrb g pb s vddi b vddi}] \
+        [list xsma "$n -w 4 -fingers 2 -l 2 -ring p" {d sa g sa s vss b vss}] \
+        [list xsmb "$n -w 6 -fingers 3 -l 2 -ring p" {d sk g sa s vss b vss}] \
         row
 
     # error amplifier, output stage and sink amplifier
@@ -49,9 +51,7 @@ proc hav::tile_ldo {} {
         [list xsink "$n -w 20 -fingers 10 -ring p" {d vout g sk s vss b vss}] \
         [list xst "$p -w 2 -fingers 1 -l 2 -ring n" {d st g pb s vddi b vddi}] \
         [list xsa "$p -w 4 -fingers 1 -l 1 -ring n" {d sa g fb s st b vddi}] \
-        [list xsb "$p -w 4 -fingers 1 -l 1 -ring n" {d sk g vrb s st b vddi}] \
-        [list xsma "$n -w 4 -fingers 2 -l 2 -ring p" {d sa g sa s vss b vss}] \
-        [list xsmb "$n -w 6 -fingers 3 -l 2 -ring p" {d sk g sa s vss b vss}]
+        [list xsb "$p -w 4 -fingers 1 -l 1 -ring n" {d sk g vrb s st b vddi}]
 
     # resistors and MiM caps above the channel
     set above [list \
@@ -64,5 +64,5 @@ proc hav::tile_ldo {} {
         [list xladder "hav::r2r -unit res_xhigh_po -bits 5 -dummies 2" \
              {out fb b0 leg0 b1 leg1 b2 leg2 b3 leg3 b4 leg4 term vrb dum vss sub vss}]]
 
-    return [tile pl_ldo {vddi vddl vss vref vout sense fine0 fine1 fine2 fine3 fine4} $devices $above]
+    return [tile pl_ldo {vddi vddl vss vref vout sense fine0 fine1 fine2 fine3 fine4} $devices $above {vss vddi}]
 }
