@@ -143,8 +143,8 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
 
     # cells first, so that the tile is drawn in one go
     set entries {}
-    set level 0
     foreach group {devices capacitors} row {0 1} {
+        set level 0
         foreach entry [set $group] {
             if {$entry eq "row"} {
                 incr level
@@ -182,7 +182,8 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     set placed {}
     set taken {}
     set bases {}
-    for {set row 0} {$row <= $level} {incr row} {
+    set levels [tcl::mathfunc::max 0 {*}[lmap entry $entries {expr {[lindex $entry 0] ? [continue] : [lindex $entry 6]}}]]
+    for {set row 0} {$row <= $levels} {incr row} {
         set x 0
         set height 0
         set rowtaken {}
@@ -222,26 +223,41 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
         }
     }
 
-    # places in the row above the channel, drawn once the channel is known
-    set x 0
+    # Places above the channel, drawn once the channel is known. Each row
+    # there starts from the left again, and a cell rests on the highest
+    # cell below it, so short cells can stack beside a tall one.
     set rowtaken {}
     set above {}
+    set skyline {}
+    set current -1
     foreach entry $entries {
-        lassign $entry row instance cell connections bounds pins
+        lassign $entry row instance cell connections bounds pins level
         if {!$row} {
             continue
         }
+        if {$level != $current} {
+            set x 0
+            set current $level
+        }
         lassign $bounds bx0 by0 bx1 by1
         lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken {}] x places
-        lappend above [list $x $places]
-        set x [expr {$x + $bx1 - $bx0 + $gap}]
+        set width [expr {$bx1 - $bx0}]
+        set lift 0
+        foreach {x0 x1 y1} $skyline {
+            if {$x0 < $x + $width + $gap && $x < $x1 + $gap} {
+                set lift [expr {max($lift, $y1 + $gap)}]
+            }
+        }
+        lappend skyline $x [expr {$x + $width}] [expr {$lift + $by1 - $by0}]
+        lappend above [list $x $places $lift]
+        set x [expr {$x + $width + $gap}]
     }
 
     # a met3 riser left of the rows for each net with rails
     set risers {}
     foreach net [list $sink $source] {
         if {[dict exists $strapnets $net]} {
-            dict set risers $net [expr {-($margin + [dict size $risers] * $pitch)}]
+            dict set risers $net [expr {-([dict size $risers] + 1) * $pitch}]
         }
     }
 
@@ -249,8 +265,7 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     # as met4's minimum area asks. Nets share a track where their spans
     # leave the pitch between them, lowest start first.
     set spans {}
-    foreach entry $entries where [concat $placed $above] {
-        set places [lindex $where end]
+    foreach entry $entries places [concat [lmap where $placed {lindex $where 4}] [lmap where $above {lindex $where 1}]] {
         dict for {pin net} [lindex $entry 3] {
             if {[dict exists $straps [lindex $entry 1] $pin]} {
                 continue
@@ -301,9 +316,9 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     foreach entry [lmap entry $entries {expr {[lindex $entry 0] ? $entry : [continue]}}] where $above {
         lassign $entry row instance cell connections bounds pins
         lassign $bounds bx0 by0 bx1 by1
-        lassign $where x places
-        place $cell $x $base 0 $instance $bx0 $by0
-        lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$base - $by0}] $places]
+        lassign $where x places lift
+        place $cell $x [expr {$base + $lift}] 0 $instance $bx0 $by0
+        lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$base + $lift - $by0}] $places]
     }
 
     # every pin's stub or strap at its place
@@ -317,7 +332,7 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
             set rect [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
             set at [dict get $places $pin]
             if {![dict exists $straps $instance $pin]} {
-                lappend stubs [list $at $row $layer $rect $net]
+                lappend stubs [list $at $row $layer $rect $net [expr {$dy + [lindex $bounds 1]}]]
                 continue
             }
 
@@ -385,7 +400,7 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
                 metal4 {
                     # Leave the top plate on met4 past the bottom plate's
                     # edge, then go down to met3 clear of the plate.
-                    set plate [platebottom [lindex $stub 3] $base]
+                    set plate [platebottom [lindex $stub 3] [lindex $stub 5]]
                     set down [expr {$plate - $platespace - $via / 2 - $wire / 2}]
                     rect metal4 $left [expr {$down - $wire / 2}] $right1 [expr {$y0 + $wire / 2}]
                     rect via3 [expr {$at - $via / 2}] [expr {$down - $via / 2}] [expr {$at + $via / 2}] [expr {$down + $via / 2}]
@@ -474,9 +489,9 @@ proc hav::slots {name x bx0 instance connections pins listname rowlistname strap
     }
 }
 
-# lowest met3 of the capacitor row under a point, the bottom plate's edge
-proc hav::platebottom {rect base} {
-    return [expr {min([lindex $rect 1], $base)}]
+# lowest met3 of a capacitor cell under a point, the bottom plate's edge
+proc hav::platebottom {rect floor} {
+    return [expr {min([lindex $rect 1], $floor)}]
 }
 
 # tiles of the pulser, each against its subcircuit in cells/

@@ -13,7 +13,7 @@ proc hav::tile_ldo {} {
     }
     lappend devices row
 
-    # ladder switches, bias and reference buffer
+    # ladder switches, bias, reference buffer and sink amplifier
     for {set k 0} {$k < 5} {incr k} {
         lappend devices \
             [list xset$k "$n -w 4 -fingers 1 -ring p" [list d leg$k g set$k s vss b vss]] \
@@ -30,12 +30,14 @@ proc hav::tile_ldo {} {
         [list xbmb "$n -w 2 -fingers 1 -l 2 -ring p" {d bb g ba s vss b vss}] \
         [list xbo "$n -w 8 -fingers 2 -l 1 -ring p" {d vrb g bb s vss b vss}] \
         [list xbl "$p -w 8 -fingers 4 -l 2 -ring n" {d vrb g pb s vddi b vddi}] \
+        [list xsa "$p -w 4 -fingers 1 -l 1 -ring n" {d sa g fb s st b vddi}] \
+        [list xsb "$p -w 4 -fingers 1 -l 1 -ring n" {d sk g vrb s st b vddi}] \
         [list xsma "$n -w 4 -fingers 2 -l 2 -ring p" {d sa g sa s vss b vss}] \
-        [list xsmb "$n -w 6 -fingers 3 -l 2 -ring p" {d sk g sa s vss b vss}] \
-        row
+        [list xsmb "$n -w 6 -fingers 3 -l 2 -ring p" {d sk g sa s vss b vss}]
 
-    # error amplifier, output stage and sink amplifier
-    lappend devices \
+    # Above the channel the error amplifier and the output stage stack
+    # under the MiM caps, beside the resistors.
+    set above [list \
         [list xet "$p -w 4 -fingers 2 -l 2 -ring n" {d et g pb s vddi b vddi}] \
         [list xepair "hav::pair -dev pfet_g5v0d10v5 -w 2 -l 1 -m 4 -pattern ABBA -dummies 1 -ring n" \
              {da ea db n1 ga vrb gb fb s et b vddi}] \
@@ -43,26 +45,23 @@ proc hav::tile_ldo {} {
              {din ea dout n1 s vss b vss}] \
         [list xrl "$n -w 0.42 -fingers 1 -l 20 -ring p" {d n1 g vddi s nrep b vss}] \
         [list xrep "$n -w 1 -fingers 1 -l 1 -ring p" {d nrep g nrep s vss b vss}] \
-        [list xrepb "$p -w 0.5 -fingers 1 -l 6 -ring n" {d nrep g pb s vddi b vddi}] \
-        [list xm2 "$n -w 1 -fingers 1 -l 1 -ring p" {d na g n1 s vss b vss}] \
-        [list xmd "$p -w 2 -fingers 1 -ring n" {d na g na s vddi b vddi}] \
-        [list xpass "$p -w 40 -fingers 20 -ring n" {d vout g na s vddi b vddi}] \
-        [list xbleed "$n -w 4 -fingers 2 -l 2 -ring p" {d vout g nb s vss b vss}] \
-        [list xsink "$n -w 20 -fingers 10 -ring p" {d vout g sk s vss b vss}] \
-        [list xst "$p -w 2 -fingers 1 -l 2 -ring n" {d st g pb s vddi b vddi}] \
-        [list xsa "$p -w 4 -fingers 1 -l 1 -ring n" {d sa g fb s st b vddi}] \
-        [list xsb "$p -w 4 -fingers 1 -l 1 -ring n" {d sk g vrb s st b vddi}]
-
-    # resistors and MiM caps above the channel
-    set above [list \
-        [list xcss "hav::caparray -unit cap_mim_m3_1 -rows 2 -cols 3" {top soft bot vss}] \
-        [list xbc "hav::caparray -unit cap_mim_m3_1 -rows 1 -cols 1" {top vrb bot bb}] \
         [list xrs "$string 2" {t0 vref t2 soft sub vss}] \
         [list xrb "$string 4" {t0 vddi t4 nb sub vss}] \
         [list xr1 "$string 1" {t0 sense t1 fb sub vss}] \
         [list xr2 "$string 11" {t0 fb t11 vss sub vss}] \
         [list xladder "hav::r2r -unit res_xhigh_po -bits 5 -dummies 2" \
-             {out fb b0 leg0 b1 leg1 b2 leg2 b3 leg3 b4 leg4 term vrb dum vss sub vss}]]
+             {out fb b0 leg0 b1 leg1 b2 leg2 b3 leg3 b4 leg4 term vrb dum vss sub vss}] \
+        row \
+        [list xm2 "$n -w 1 -fingers 1 -l 1 -ring p" {d na g n1 s vss b vss}] \
+        [list xmd "$p -w 2 -fingers 1 -ring n" {d na g na s vddi b vddi}] \
+        [list xpass "$p -w 40 -fingers 20 -ring n" {d vout g na s vddi b vddi}] \
+        [list xbleed "$n -w 4 -fingers 2 -l 2 -ring p" {d vout g nb s vss b vss}] \
+        [list xsink "$n -w 20 -fingers 10 -ring p" {d vout g sk s vss b vss}] \
+        [list xrepb "$p -w 0.5 -fingers 1 -l 6 -ring n" {d nrep g pb s vddi b vddi}] \
+        [list xst "$p -w 2 -fingers 1 -l 2 -ring n" {d st g pb s vddi b vddi}] \
+        row \
+        [list xcss "hav::caparray -unit cap_mim_m3_1 -rows 2 -cols 3" {top soft bot vss}] \
+        [list xbc "hav::caparray -unit cap_mim_m3_1 -rows 1 -cols 1" {top vrb bot bb}]]
 
     return [tile pl_ldo {vddi vddl vss vref vout sense fine0 fine1 fine2 fine3 fine4} $devices $above {vss vddi}]
 }
