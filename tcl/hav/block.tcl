@@ -154,6 +154,9 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
             set cell [uplevel #0 $make]
             lappend entries [list $row $instance $cell $connections [cellbox $cell] [cellpins $cell] $level]
         }
+        if {!$row} {
+            set levels $level
+        }
     }
     lassign $rails sink source
 
@@ -178,11 +181,9 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     # device rows from y = 0 up, each left to right
     set y 0
     set top 0
-    set right 0
     set placed {}
     set taken {}
     set bases {}
-    set levels [tcl::mathfunc::max 0 {*}[lmap entry $entries {expr {[lindex $entry 0] ? [continue] : [lindex $entry 6]}}]]
     for {set row 0} {$row <= $levels} {incr row} {
         set x 0
         set height 0
@@ -203,7 +204,6 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
         }
         if {$height} {
             set top [expr {$y + $height}]
-            set right [expr {max($right, $x - $gap)}]
             set y [expr {$top + $gap}]
         }
     }
@@ -362,7 +362,7 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     }
     dict for {net riser} $risers {
         set lowest [tcl::mathfunc::min {*}[lmap key [dict keys $railspans] {expr {[lindex $key 0] eq $net ? [lindex $key 1] : [continue]}}]]
-        lappend stubs [list $riser riser metal2 [list $riser $lowest $riser $lowest] $net]
+        lappend stubs [list $riser 0 metal2 [list $riser $lowest $riser $lowest] $net]
     }
 
     # stubs, vias and tracks
