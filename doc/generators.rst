@@ -370,6 +370,27 @@ names of the saved cell and its length measured on the leaf::
    * - ``-dummies -1``
      - dummy count -1 must be a whole number of at least 0
 
+hav::rstring
+------------
+
+::
+
+    hav::rstring -unit res_xhigh_po -units N [-dummies D]
+
+A string is N units of the ladder's own leaf in series, on the ladder's
+pitch, so that a divider drawn with it matches the ladder. The units turn at
+every end, and the two neighbours at each turn share one met1 bar over their
+contacts. Tap k lies between units k-1 and k, from ``t0`` at the top of the
+first unit to ``t<N>``, and every tap is a met1 pin on its bar. D dummy
+units at each end carry met1 over their whole length and join the end tap
+beside them, so LVS drops them as shorted. The p-tap ring is the pin
+``sub``, as in the ladder. The cell is ``rs_u<N>_d<D>``.
+
+The LDO draws R1, R2, its bias string and its soft-start resistor with it,
+each with one dummy at each end. Only the end taps are wired in the tile,
+and LVS merges the units in between, so R2's eleven units are compared as
+one resistor of l = 550 um.
+
 Size bounds
 -----------
 
@@ -427,6 +448,10 @@ along a row. The bounds are kept in the dict ``hav::limits`` in
      - ``-bits``, ``-dummies``
      - 1600 units in a row, 3B + 1 plus two per dummy
      - 533 bits make a ladder 3.46 mm long.
+   * - ``hav::rstring``
+     - ``-units``, ``-dummies``
+     - 1600 units in a row, N plus two per dummy
+     - The string is as long as the ladder at its bound.
 
 A mirror unit is two fingers, or four when both ratio numbers are odd. Each
 number of a ratio, M and every dummy count is also refused on its own when it
@@ -563,6 +588,52 @@ project has this check. The planted faults ``ring_removed`` and
 ``ring_removed_pair`` in ``signoff/prims.toml`` leave the ring out of
 ``hav::switch`` and out of the pair and mirror, and each must make
 ``make ringcheck`` fail.
+
+Tiles
+-----
+
+``hav::block pulser`` draws the pulser's tiles with ``hav::tile``, each a
+layout cell named exactly like its subcircuit in cells/, so that signoff
+compares them port for port (``signoff/tiles.toml``). A tile places hav
+cells in rows from y = 0 up, a routing channel above them and more rows
+above the channel. Every pin gets a vertical met3 stub to its net's met4
+track in the channel. A met1 pin reaches its stub through a via1 and a short
+met2 jog, and a MiM cap's top plate leaves on met4 past its bottom plate
+before it drops to met3. The layout values are kept once, in the dict
+``hav::tilerules``.
+
+Stubs all run through the channel, so no two of them may share an x. Each
+cell is placed at the lowest x from the left at which all of its pins find
+a place on the stub pitch, and the places are kept. A stub from a lower
+device row crosses the rows above it on met3, so only cells without met3
+(switches, pairs, mirrors and resistor strings) may stand there. Level
+converters and other tiles go in the bottom row, and MiM caps at the top.
+Nets share a channel track where their spans leave the pitch between them.
+
+The rows above the channel start from the left each time, and a cell rests
+on the highest cell under it, so a stack of short cells can stand beside a
+tall one. The LDO tile uses this to put its error amplifier, its output
+stage and its two MiM caps beside the ladder and the resistor strings.
+
+A tile can name two rail nets, ``vss`` and ``vddi`` in the LDO. Their met1
+pins in the device rows do not take a stub. They strap down on met2 (the
+first net) or up (the second) to a met2 rail in the gap beside their row, and
+each net's rails meet a met3 riser left of the rows that rises to its
+track. Only cells without met2 of their own take straps. In the LDO 39
+pins strap to rails instead of taking a stub.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Rows
+     - Area
+   * - ``pl_ldo``
+     - five ``pl_lcs`` at the bottom, the ladder switches, bias, reference
+       buffer and sink amplifier above them, then the channel, then the
+       error amplifier, output stage and MiM caps beside the four strings
+       and the ladder
+     - 243.3 x 114.3 um, 27,919 um² (signoff)
 
 Example instances
 -----------------

@@ -110,3 +110,32 @@ test r2r-spice-nets {every ladder node and pin in the 5-bit netlist} -body {
 test r2r-ring {the ladder passes the ring check with no MOS device} -body {
     hav::ringcheck [hav::r2r -unit res_xhigh_po -bits 3 -dummies 0]
 } -result 0
+
+# hav::rstring
+
+test rstring-args-1 {no units} -body {
+    set before [built]
+    set status [catch {hav::rstring -unit res_xhigh_po -units 0} message]
+    list $status [expr {[built] eq $before}] $message
+} -result {1 1 {hav::rstring: unit count 0 must be a whole number of at least 1}}
+
+test rstring-args-2 {help} -body {
+    hav::rstring -help
+} -output "usage: hav::rstring -unit res_xhigh_po -units N \[-dummies D (default 0)\]\n"
+
+test rstring-spice {four units turn at every end, each dummy shorted to the end beside it} -body {
+    set cell [hav::rstring -unit res_xhigh_po -units 4 -dummies 1]
+    set handle [open [file join $hav::build spice $cell.spice]]
+    set text [read $handle]
+    close $handle
+    list [lindex [regexp -inline -line {^\.subckt.*$} $text] 0] [lmap {- a b} [regexp -all -inline -line {^X\d+ (\S+) (\S+) sub } $text] {list $a $b}]
+} -result {{.subckt rs_u4_d1 t0 t1 t2 t3 t4 sub} {{t0 t0} {t0 t1} {t2 t1} {t2 t3} {t4 t3} {t4 t4}}}
+
+test rstring-columns {units on the ladder's pitch, named as the netlist} -body {
+    set list [columns [hav::rstring -unit res_xhigh_po -units 3 -dummies 1]]
+    list [lmap column $list {lindex $column 0}] [lmap column $list {lrange $column 1 2}]
+} -result {{0 382 764 1146 1528} {{t0 t0} {t0 t1} {t2 t1} {t2 t3} {t3 t3}}}
+
+test rstring-pins {every tap a met1 pin on its join, and the ring tie} -body {
+    dict keys [hav::cellpins [hav::rstring -unit res_xhigh_po -units 2 -dummies 0]]
+} -result {t0 t1 t2 sub}

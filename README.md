@@ -26,6 +26,7 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 | `hav::pair -dev nfet_g5v0d10v5 -w 4 -l 0.6 -m 4 -pattern ABBA -dummies 1 -ring p` | a differential pair, interdigitated or in two common-centroid rows, with dummies and one shared ring | written |
 | `hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -pattern centroid -ring n` | a ratioed current mirror in a centroid placement, input diode-connected | written |
 | `hav::r2r -unit res_xhigh_po -bits 5 -dummies 2` | an R-2R ladder of identical xhigh_po units with the MSB leg in the middle, dummies and a p-tap ring | written |
+| `hav::rstring -unit res_xhigh_po -units 11 -dummies 1` | a string of the ladder's units in series with every tap on a pin, dummies and a p-tap ring | written |
 | `hav::block pulser -coarse 3` | the pulse driver | not written yet |
 
 ![hav::pair example](doc/pictures/pr_n_w4_l0p6_m4_abba_d1_rp.png)
