@@ -633,7 +633,7 @@ pins strap to rails instead of taking a stub.
        buffer and sink amplifier above them, then the channel, then the
        error amplifier, output stage and MiM caps beside the four strings
        and the ladder
-     - 243.3 x 114.3 um, 27,919 um² (signoff)
+     - 243.3 x 108.7 um, 26,556 um² (signoff)
 
 Example instances
 -----------------

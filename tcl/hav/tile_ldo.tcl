@@ -13,27 +13,35 @@ proc hav::tile_ldo {} {
     }
     lappend devices row
 
-    # ladder switches, bias, reference buffer and sink amplifier
+    # Ladder switches over their level converters, so that each bit's set
+    # and clear nets stay short, with the bias, reference buffer and sink
+    # amplifier between them.
+    set between [list \
+        [list \
+            [list xbn "$n -w 4 -fingers 2 -l 2 -ring p" {d nb g nb s vss b vss}] \
+            [list xbn2 "$n -w 2 -fingers 1 -l 2 -ring p" {d pb g nb s vss b vss}] \
+            [list xbp "$p -w 2 -fingers 1 -l 2 -ring n" {d pb g pb s vddi b vddi}]] \
+        [list \
+            [list xbt "$p -w 4 -fingers 2 -l 2 -ring n" {d bt g pb s vddi b vddi}] \
+            [list xba "$p -w 8 -fingers 2 -l 1 -ring n" {d ba g vrb s bt b vddi}] \
+            [list xbb "$p -w 8 -fingers 2 -l 1 -ring n" {d bb g soft s bt b vddi}]] \
+        [list \
+            [list xbma "$n -w 2 -fingers 1 -l 2 -ring p" {d ba g ba s vss b vss}] \
+            [list xbmb "$n -w 2 -fingers 1 -l 2 -ring p" {d bb g ba s vss b vss}] \
+            [list xbo "$n -w 8 -fingers 2 -l 1 -ring p" {d vrb g bb s vss b vss}]] \
+        [list \
+            [list xbl "$p -w 8 -fingers 4 -l 2 -ring n" {d vrb g pb s vddi b vddi}] \
+            [list xsa "$p -w 4 -fingers 1 -l 1 -ring n" {d sa g fb s st b vddi}] \
+            [list xsb "$p -w 4 -fingers 1 -l 1 -ring n" {d sk g vrb s st b vddi}]] \
+        [list \
+            [list xsma "$n -w 4 -fingers 2 -l 2 -ring p" {d sa g sa s vss b vss}] \
+            [list xsmb "$n -w 6 -fingers 3 -l 2 -ring p" {d sk g sa s vss b vss}]]]
     for {set k 0} {$k < 5} {incr k} {
         lappend devices \
             [list xset$k "$n -w 4 -fingers 1 -ring p" [list d leg$k g set$k s vss b vss]] \
-            [list xclr$k "$n -w 4 -fingers 1 -ring p" [list d leg$k g clear$k s vrb b vss]]
+            [list xclr$k "$n -w 4 -fingers 1 -ring p" [list d leg$k g clear$k s vrb b vss]] \
+            {*}[lindex $between $k]
     }
-    lappend devices \
-        [list xbn "$n -w 4 -fingers 2 -l 2 -ring p" {d nb g nb s vss b vss}] \
-        [list xbn2 "$n -w 2 -fingers 1 -l 2 -ring p" {d pb g nb s vss b vss}] \
-        [list xbp "$p -w 2 -fingers 1 -l 2 -ring n" {d pb g pb s vddi b vddi}] \
-        [list xbt "$p -w 4 -fingers 2 -l 2 -ring n" {d bt g pb s vddi b vddi}] \
-        [list xba "$p -w 8 -fingers 2 -l 1 -ring n" {d ba g vrb s bt b vddi}] \
-        [list xbb "$p -w 8 -fingers 2 -l 1 -ring n" {d bb g soft s bt b vddi}] \
-        [list xbma "$n -w 2 -fingers 1 -l 2 -ring p" {d ba g ba s vss b vss}] \
-        [list xbmb "$n -w 2 -fingers 1 -l 2 -ring p" {d bb g ba s vss b vss}] \
-        [list xbo "$n -w 8 -fingers 2 -l 1 -ring p" {d vrb g bb s vss b vss}] \
-        [list xbl "$p -w 8 -fingers 4 -l 2 -ring n" {d vrb g pb s vddi b vddi}] \
-        [list xsa "$p -w 4 -fingers 1 -l 1 -ring n" {d sa g fb s st b vddi}] \
-        [list xsb "$p -w 4 -fingers 1 -l 1 -ring n" {d sk g vrb s st b vddi}] \
-        [list xsma "$n -w 4 -fingers 2 -l 2 -ring p" {d sa g sa s vss b vss}] \
-        [list xsmb "$n -w 6 -fingers 3 -l 2 -ring p" {d sk g sa s vss b vss}]
 
     # Above the channel the error amplifier and the output stage stack
     # under the MiM caps, beside the resistors.
