@@ -124,15 +124,16 @@ proc hav::strips {rects layer} {
 }
 
 # Draw a tile: the devices in a row, the capacitors in a row above, and
-# between them a channel with a met4 track for every net. Each entry is
-# {instance command {pin net ...}}, where command makes the cell. The word
-# row among the devices starts another device row above the last, whose
-# cells the stubs of the rows below cross on met3. The row above the
-# channel takes resistor cells too. Rails names two nets whose met1 pins in
-# the device rows strap on met2 to rails beside their row instead, the
-# first's to a rail below and the second's to a rail above, and the rails
-# rise to the channel left of the rows. Ports are labelled on their tracks
-# in the order given. Returns the tile's name.
+# between them a channel of met4 tracks, one per net or shared where the
+# nets' spans allow. Each entry is {instance command {pin net ...}}, where
+# command makes the cell. The word row among the devices starts another
+# device row above the last, whose cells the stubs of the rows below cross
+# on met3. Above the channel the word row starts a row whose cells rest on
+# those below them, and any cell may stand there. Rails names two nets
+# whose met1 pins in the device rows strap on met2 to rails beside their
+# row instead, the first's to a rail below and the second's to a rail
+# above, and the rails rise to the channel left of the rows. Ports are
+# labelled on their tracks in the order given. Returns the tile's name.
 proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     variable tilerules
     dict with tilerules {}

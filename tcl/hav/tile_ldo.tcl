@@ -44,7 +44,8 @@ proc hav::tile_ldo {} {
     }
 
     # Above the channel the error amplifier and the output stage stack
-    # under the MiM caps, beside the resistors.
+    # under the MiM caps beside the resistors, and xrepb and xst rest on
+    # the strings.
     set above [list \
         [list xet "$p -w 4 -fingers 2 -l 2 -ring n" {d et g pb s vddi b vddi}] \
         [list xepair "hav::pair -dev pfet_g5v0d10v5 -w 2 -l 1 -m 4 -pattern ABBA -dummies 1 -ring n" \
