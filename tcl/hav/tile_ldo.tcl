@@ -61,9 +61,9 @@ proc hav::tile_ldo {} {
         [list xladder "hav::r2r -unit res_xhigh_po -bits 5 -dummies 2" \
              {out fb b0 leg0 b1 leg1 b2 leg2 b3 leg3 b4 leg4 term vrb dum vss sub vss}] \
         row \
-        [list xm2 "$n -w 1 -fingers 1 -l 1 -ring p" {d na g n1 s vss b vss}] \
-        [list xmd "$p -w 2 -fingers 1 -ring n" {d na g na s vddi b vddi}] \
         [list xpass "$p -w 40 -fingers 20 -ring n" {d vout g na s vddi b vddi}] \
+        [list xmd "$p -w 2 -fingers 1 -ring n" {d na g na s vddi b vddi}] \
+        [list xm2 "$n -w 1 -fingers 1 -l 1 -ring p" {d na g n1 s vss b vss}] \
         [list xbleed "$n -w 4 -fingers 2 -l 2 -ring p" {d vout g nb s vss b vss}] \
         [list xsink "$n -w 20 -fingers 10 -ring p" {d vout g sk s vss b vss}] \
         [list xrepb "$p -w 0.5 -fingers 1 -l 6 -ring n" {d nrep g pb s vddi b vddi}] \
