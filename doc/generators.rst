@@ -639,9 +639,9 @@ The ``ldo`` bench runs on the extracted tile too (row ``ldo_pm`` in
 ``signoff/tiles.toml``). The least phase margin is 59.9 degrees, at ff and
 125 C with C_DEC alone at code 31, where the schematic has 77.8. Most of the
 loss is the 39 fF of wiring on n1, the first stage's output, which we found
-by dropping the extracted capacitance one net at a time. Keeping the pair,
-the mirror, the triode load and the second stage's gate close together on
-the channel is what holds it there.
+by dropping the extracted capacitance one net at a time. Moving xm2, whose
+gate is on n1, from the left end of its row to beside the pass device, over
+the pair and mirror, raised the margin from 58.0 degrees.
 
 Example instances
 -----------------
