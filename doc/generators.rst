@@ -633,10 +633,10 @@ pins strap to rails instead of taking a stub.
        buffer and sink amplifier above them, then the channel, then the
        error amplifier, output stage and MiM caps beside the four strings
        and the ladder
-     - 243.3 x 108.7 um, 26,556 um² (signoff)
+     - 243.3 x 105.7 um, 25,826 um² (signoff)
 
 The ``ldo`` bench runs on the extracted tile too (row ``ldo_pm`` in
-``signoff/tiles.toml``). The least phase margin is 59.9 degrees, at ff and
+``signoff/tiles.toml``). The least phase margin is 60.2 degrees, at ff and
 125 C with C_DEC alone at code 31, where the schematic has 77.8. Most of the
 loss is the 39 fF of wiring on n1, the first stage's output, which we found
 by dropping the extracted capacitance one net at a time. Moving xm2, whose

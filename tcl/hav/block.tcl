@@ -6,7 +6,7 @@ namespace eval hav {
     # n-wells at different potentials. Stubs run on met3 and tracks on met4.
     variable tilerules {
         gap 600
-        margin 400
+        margin 200
         pitch 160
         wire 80
         via1 52
