@@ -1,4 +1,4 @@
-# hav::block: the pulser's tiles, each a row of hav cells under a routing channel
+# hav::block: the pulser's tiles, each rows of hav cells about a routing channel
 
 namespace eval hav {
     # Tile layout values in internal units (5 nm). The gap keeps the 5 V
@@ -312,7 +312,7 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     }
     set ceiling [expr {$bottom + [llength $ends] * $pitch}]
 
-    # capacitor row above the channel
+    # cells above the channel
     set base [expr {$ceiling + $margin}]
     foreach entry [lmap entry $entries {expr {[lindex $entry 0] ? $entry : [continue]}}] where $above {
         lassign $entry row instance cell connections bounds pins
