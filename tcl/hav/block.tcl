@@ -1,4 +1,4 @@
-# hav::block: the pulser's tiles, each a row of hav cells under a routing channel
+# hav::block: the pulser's tiles, each rows of hav cells about a routing channel
 
 namespace eval hav {
     # Tile layout values in internal units (5 nm). The gap keeps the 5 V
@@ -6,7 +6,7 @@ namespace eval hav {
     # n-wells at different potentials. Stubs run on met3 and tracks on met4.
     variable tilerules {
         gap 600
-        margin 400
+        margin 200
         pitch 160
         wire 80
         via1 52
@@ -14,6 +14,7 @@ namespace eval hav {
         jog 140
         platespace 60
         shortest 160
+        nudge 10
     }
 
     # tile -> procedure that draws it, in the order hav::block builds them
@@ -24,6 +25,7 @@ namespace eval hav {
         pl_omt hav::tile_omt
         pl_samt hav::tile_samt
         cap_m3_r11_c11_k2 hav::tile_dec
+        pl_ldo hav::tile_ldo
     }
 }
 
@@ -66,20 +68,24 @@ proc hav::cellbox {cell} {
 
 # Ports of a generated cell from its .mag file, each {name layer x0 y0 x1
 # y1}. A label is grown to the largest rectangle of its layer drawn in the
-# cell itself that contains it, which is the bus or plate it sits on. A
-# label on a layer in kept stays as it is. That is met4 for a sub-tile,
-# whose port is the one place on its track where its own stub ends.
+# cell itself that contains it, which is the bus or plate it sits on. Magic
+# saves a bus as pieces between its vias, so pieces of one strip are joined
+# first. A label on a layer in kept stays as it is. That is met4 for a
+# sub-tile, whose port is the one place on its track where its own stub
+# ends.
 proc hav::cellpins {cell {kept metal4}} {
     set path [file join $hav::build mag $cell.mag]
     set rects [magrects $path]
     set handle [open $path]
     set text [read $handle]
     close $handle
+    set scale [magscale $text]
     set pins {}
     foreach {- layer x0 y0 x1 y1 name} [regexp -all -inline -line {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        lassign [lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $scale}}] x0 y0 x1 y1
         set best [list $x0 $y0 $x1 $y1]
         set area 0
-        foreach rect [expr {[dict exists $rects $layer] && $layer ni $kept ? [dict get $rects $layer] : {}}] {
+        foreach rect [expr {$layer ni $kept ? [strips $rects $layer] : {}}] {
             lassign $rect rx0 ry0 rx1 ry1
             if {$rx0 <= $x0 && $ry0 <= $y0 && $rx1 >= $x1 && $ry1 >= $y1 && ($rx1 - $rx0) * ($ry1 - $ry0) > $area} {
                 set best $rect
@@ -91,16 +97,50 @@ proc hav::cellpins {cell {kept metal4}} {
     return $pins
 }
 
+# a layer's rectangles with the vias that carry it, joined along each strip
+proc hav::strips {rects layer} {
+    set carriers {metal1 {metal1 viali via1} metal2 {metal2 via1 via2} metal3 {metal3 via2 via3}}
+    set pieces {}
+    foreach section [expr {[dict exists $carriers $layer] ? [dict get $carriers $layer] : [list $layer]}] {
+        if {[dict exists $rects $section]} {
+            lappend pieces {*}[dict get $rects $section]
+        }
+    }
+    # pieces sorted by their left edge, each joined to the open strip of
+    # its own height when they touch
+    set open {}
+    set joined {}
+    foreach rect [lsort -integer -index 0 $pieces] {
+        lassign $rect x0 y0 x1 y1
+        set key "$y0 $y1"
+        if {[dict exists $open $key] && [lindex [dict get $open $key] 2] >= $x0} {
+            lassign [dict get $open $key] sx0 - sx1
+            dict set open $key [list $sx0 $y0 [expr {max($sx1, $x1)}] $y1]
+            continue
+        }
+        if {[dict exists $open $key]} {
+            lappend joined [dict get $open $key]
+        }
+        dict set open $key $rect
+    }
+    return [concat $joined [dict values $open]]
+}
+
 # Draw a tile: the devices in a row, the capacitors in a row above, and
-# between them a channel with a met4 track for every net. Each entry is
-# {instance command {pin net ...}}, where command makes the cell. Ports are
+# between them a channel of met4 tracks, one per net or shared where the
+# nets' spans allow. Each entry is {instance command {pin net ...}}, where
+# command makes the cell. The word row among the devices starts another
+# device row above the last, whose cells the stubs of the rows below cross
+# on met3. Above the channel the word row starts a row whose cells rest on
+# those below them, and any cell may stand there. Rails names two nets
+# whose met1 pins in the device rows strap on met2 to rails beside their
+# row instead, the first's to a rail below and the second's to a rail
+# above, and the rails rise to the channel left of the rows. Ports are
 # labelled on their tracks in the order given. Returns the tile's name.
-proc hav::tile {name ports devices {capacitors {}}} {
+proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     variable tilerules
     dict with tilerules {}
     setup
-
-    # a tile drawn in this session is placed in a module as it is
     if {[done $name]} {
         return $name
     }
@@ -108,35 +148,73 @@ proc hav::tile {name ports devices {capacitors {}}} {
     # cells first, so that the tile is drawn in one go
     set entries {}
     foreach group {devices capacitors} row {0 1} {
+        set level 0
         foreach entry [set $group] {
+            if {$entry eq "row"} {
+                incr level
+                continue
+            }
             lassign $entry instance make connections
             set cell [uplevel #0 $make]
             # a capacitor's top plate can be met anywhere along its edge
             set pins [expr {$row ? [cellpins $cell {}] : [cellpins $cell]}]
-            lappend entries [list $row $instance $cell $connections [cellbox $cell] $pins]
+            lappend entries [list $row $instance $cell $connections [cellbox $cell] $pins $level]
+        }
+        if {!$row} {
+            set levels $level
+        }
+    }
+    lassign $rails sink source
+
+    # met1 pins that strap to a rail, only in cells with no met2 of their own
+    set straps {}
+    set strapnets {}
+    foreach entry $entries {
+        lassign $entry row instance cell connections bounds pins level
+        if {$row || [regexp {<< metal2 >>} [magtext $cell]]} {
+            continue
+        }
+        dict for {pin net} $connections {
+            if {[dict exists $pins $pin] && [lindex [dict get $pins $pin] 0] eq "metal1"
+                    && (($net eq $sink && $level > 0) || $net eq $source)} {
+                dict set straps $instance $pin [expr {$net eq $sink ? "below" : "above"}]
+                dict set strapnets $net 1
+            }
         }
     }
     fresh $name
 
-    # device row from y = 0 up, left to right
-    set x 0
+    # device rows from y = 0 up, each left to right
+    set y 0
     set top 0
-    set stubs {}
     set placed {}
-    foreach entry $entries {
-        lassign $entry row instance cell connections bounds pins
-        if {$row} {
-            continue
+    set taken {}
+    set bases {}
+    for {set row 0} {$row <= $levels} {incr row} {
+        set x 0
+        set height 0
+        set rowtaken {}
+        lappend bases $y
+        foreach entry $entries {
+            lassign $entry device instance cell connections bounds pins at
+            if {$device || $at != $row} {
+                continue
+            }
+            lassign $bounds bx0 by0 bx1 by1
+            set strapped [expr {[dict exists $straps $instance] ? [dict get $straps $instance] : {}}]
+            lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken $strapped] x places
+            place $cell $x $y 0 $instance $bx0 $by0
+            lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$y - $by0}] $places]
+            set height [expr {max($height, $by1 - $by0)}]
+            set x [expr {$x + $bx1 - $bx0 + $gap}]
         }
-        lassign $bounds bx0 by0 bx1 by1
-        place $cell $x 0 0 $instance $bx0 $by0
-        lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {-$by0}]]
-        set top [expr {max($top, $by1 - $by0)}]
-        set x [expr {$x + $bx1 - $bx0 + $gap}]
+        if {$height} {
+            set top [expr {$y + $height}]
+            set y [expr {$top + $gap}]
+        }
     }
-    set right [expr {$x - $gap}]
 
-    # channel above the devices, one track per net
+    # every net and its pins
     set nets {}
     foreach entry $entries {
         dict for {pin net} [lindex $entry 3] {
@@ -150,91 +228,176 @@ proc hav::tile {name ports devices {capacitors {}}} {
             fail hav::tile "$name: port $port reaches no pin"
         }
     }
-    set bottom [expr {$top + $margin}]
-    set tracks {}
-    foreach net $nets {
-        dict set tracks $net [expr {$bottom + [dict size $tracks] * $pitch + $wire / 2}]
-    }
-    set ceiling [expr {$bottom + [llength $nets] * $pitch}]
 
-    # capacitor row above the channel
-    set x 0
-    set base [expr {$ceiling + $margin}]
+    # Places above the channel, drawn once the channel is known. Each row
+    # there starts from the left again, and a cell rests on the highest
+    # cell below it, so short cells can stack beside a tall one.
+    set rowtaken {}
+    set above {}
+    set skyline {}
+    set current -1
     foreach entry $entries {
-        lassign $entry row instance cell connections bounds pins
+        lassign $entry row instance cell connections bounds pins level
         if {!$row} {
             continue
         }
+        if {$level != $current} {
+            set x 0
+            set current $level
+        }
         lassign $bounds bx0 by0 bx1 by1
-        place $cell $x $base 0 $instance $bx0 $by0
-        lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$base - $by0}]]
-        set x [expr {$x + $bx1 - $bx0 + $gap}]
-    }
-    set right [expr {max($right, $x - $gap)}]
-
-    # every pin's stub, as an x interval on its bus
-    set requests {}
-    foreach entry $entries where $placed {
-        lassign $entry row instance cell connections bounds pins
-        lassign $where - - dx dy
-        dict for {pin net} $connections {
-            if {![dict exists $pins $pin]} {
-                fail hav::tile "$name: $cell has no pin $pin"
+        lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken {}] x places
+        set width [expr {$bx1 - $bx0}]
+        set lift 0
+        foreach {x0 x1 y1} $skyline {
+            if {$x0 < $x + $width + $gap && $x < $x1 + $gap} {
+                set lift [expr {max($lift, $y1 + $gap)}]
             }
+        }
+        lappend skyline $x [expr {$x + $width}] [expr {$lift + $by1 - $by0}]
+        lappend above [list $x $places $lift]
+        set x [expr {$x + $width + $gap}]
+    }
+
+    # a met3 riser left of the rows for each net with rails
+    set risers {}
+    foreach net [list $sink $source] {
+        if {[dict exists $strapnets $net]} {
+            dict set risers $net [expr {-([dict size $risers] + 1) * $pitch}]
+        }
+    }
+
+    # Each net's track runs between its outermost stubs, at least as long
+    # as met4's minimum area asks. Nets share a track where their spans
+    # leave the pitch between them, lowest start first.
+    set spans {}
+    foreach entry $entries places [concat [lmap where $placed {lindex $where 4}] [lmap where $above {lindex $where 1}]] {
+        dict for {pin net} [lindex $entry 3] {
+            if {[dict exists $straps [lindex $entry 1] $pin]} {
+                continue
+            }
+            set at [dict get $places $pin]
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low, $at)}] [expr {max($high, $at)}]]
+            } else {
+                dict set spans $net [list $at $at]
+            }
+        }
+    }
+    dict for {net riser} $risers {
+        lassign [expr {[dict exists $spans $net] ? [dict get $spans $net] : [list $riser $riser]}] low high
+        dict set spans $net [list [expr {min($low, $riser)}] [expr {max($high, $riser)}]]
+    }
+    dict for {net span} $spans {
+        lassign $span low high
+        dict set spans $net [list $low [expr {max($high, $low + $shortest - $wire)}]]
+    }
+    set ends {}
+    set assigned {}
+    set order [lsort -integer -index 1 [lmap net $nets {list $net [lindex [dict get $spans $net] 0]}]]
+    foreach pair $order {
+        set net [lindex $pair 0]
+        lassign [dict get $spans $net] low high
+        set index 0
+        while {$index < [llength $ends] && $low < [lindex $ends $index] + $pitch} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $index $high
+        }
+        dict set assigned $net $index
+    }
+    set bottom [expr {$top + $margin}]
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net [expr {$bottom + [dict get $assigned $net] * $pitch + $wire / 2}]
+    }
+    set ceiling [expr {$bottom + [llength $ends] * $pitch}]
+
+    # cells above the channel
+    set base [expr {$ceiling + $margin}]
+    foreach entry [lmap entry $entries {expr {[lindex $entry 0] ? $entry : [continue]}}] where $above {
+        lassign $entry row instance cell connections bounds pins
+        lassign $bounds bx0 by0 bx1 by1
+        lassign $where x places lift
+        place $cell $x [expr {$base + $lift}] 0 $instance $bx0 $by0
+        lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$base + $lift - $by0}] $places]
+    }
+
+    # every pin's stub or strap at its place
+    set stubs {}
+    set railspans {}
+    foreach entry $entries where $placed {
+        lassign $entry row instance cell connections bounds pins level
+        lassign $where - - dx dy places
+        dict for {pin net} $connections {
             lassign [dict get $pins $pin] layer x0 y0 x1 y1
             set rect [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-            set half [expr {$wire / 2}]
-            lappend requests [list [expr {[lindex $rect 0] + $half}] [expr {[lindex $rect 2] - $half}] $row $layer $rect $net "$instance/$pin"]
+            set at [dict get $places $pin]
+            if {![dict exists $straps $instance $pin]} {
+                lappend stubs [list $at $row $layer $rect $net [expr {$dy + [lindex $bounds 1]}]]
+                continue
+            }
+
+            # the rail in the gap below the row, or above it, where the
+            # top row's rail runs in the margin under the channel
+            set middle [expr {($y0 + $y1) / 2 + $dy}]
+            if {[dict get $straps $instance $pin] eq "below"} {
+                set rail [expr {[lindex $bases $level] - $gap / 2 + $pitch / 2}]
+            } elseif {$level < [llength $bases] - 1} {
+                set rail [expr {[lindex $bases [expr {$level + 1}]] - $gap / 2 - $pitch / 2}]
+            } else {
+                set rail [expr {$top + $margin / 2}]
+            }
+            rect metal1 [expr {$at - $wire / 2}] [expr {$middle - $wire / 2}] [expr {$at + $wire / 2}] [expr {$middle + $wire / 2}]
+            rect via1 [expr {$at - $via1 / 2}] [expr {$middle - $via1 / 2}] [expr {$at + $via1 / 2}] [expr {$middle + $via1 / 2}]
+            rect metal2 [expr {$at - $wire / 2}] [expr {min($middle, $rail) - $wire / 2}] [expr {$at + $wire / 2}] [expr {max($middle, $rail) + $wire / 2}]
+            dict lappend railspans [list $net $rail] $at
         }
     }
 
-    # Stubs all reach the channel, so no two may share an x. Earliest end
-    # first, and the lower start on a tie, places the stubs on the pitch.
-    set last -1000000000
-    foreach request [lsort -integer -index 1 [lsort -integer -index 0 $requests]] {
-        lassign $request low high row layer rect net what
-        set at [expr {max($low, $last + $pitch)}]
-        if {$at > $high} {
-            fail hav::tile "$name: no room for the stub of $what"
-        }
-        set last $at
-        lappend stubs [list $at $row $layer $rect $net]
+    # rails from their riser to the last strap
+    dict for {key places} $railspans {
+        lassign $key net rail
+        set riser [dict get $risers $net]
+        rect metal2 [expr {$riser - $wire / 2}] [expr {$rail - $wire / 2}] [expr {[tcl::mathfunc::max {*}$places] + $wire / 2}] [expr {$rail + $wire / 2}]
+        rect via2 [expr {$riser - $via / 2}] [expr {$rail - $via / 2}] [expr {$riser + $via / 2}] [expr {$rail + $via / 2}]
+    }
+    dict for {net riser} $risers {
+        set lowest [tcl::mathfunc::min {*}[lmap key [dict keys $railspans] {expr {[lindex $key 0] eq $net ? [lindex $key 1] : [continue]}}]]
+        lappend stubs [list $riser 0 metal2 [list $riser $lowest $riser $lowest] $net]
     }
 
     # stubs, vias and tracks
-    set spans {}
     foreach stub $stubs {
         lassign $stub at row layer rect net
         set track [dict get $tracks $net]
         lassign $rect x0 y0 x1 y1
         set left [expr {$at - $wire / 2}]
         set right1 [expr {$at + $wire / 2}]
-        if {$row == 0} {
-            set middle [expr {($y0 + $y1) / 2}]
-            ::switch -- $layer {
-                metal1 {
-                    set from [expr {$middle + $jog}]
-                    rect metal1 [expr {$at - $wire / 2}] [expr {$middle - $wire / 2}] [expr {$at + $wire / 2}] [expr {$middle + $wire / 2}]
-                    rect via1 [expr {$at - $via1 / 2}] [expr {$middle - $via1 / 2}] [expr {$at + $via1 / 2}] [expr {$middle + $via1 / 2}]
-                    rect metal2 $left [expr {$middle - $wire / 2}] $right1 [expr {$from + $wire / 2}]
-                }
-                metal2 {
-                    set from $middle
-                }
-                metal4 {
-                    # a tile's port sits on its own track over a stub of the
-                    # same net, which now goes on up to this channel
-                    set from $middle
-                    rect via3 [expr {$at - $via / 2}] [expr {$from - $via / 2}] [expr {$at + $via / 2}] [expr {$from + $via / 2}]
-                }
-                default {
-                    fail hav::tile "$name: a device pin on $layer is not routed"
-                }
+        set middle [expr {($y0 + $y1) / 2}]
+        if {$layer in {metal1 metal2}} {
+            # toward the channel: up from a device row, down from the row above
+            set from $middle
+            if {$layer eq "metal1"} {
+                set from [expr {$row ? $middle - $jog : $middle + $jog}]
+                rect metal1 [expr {$at - $wire / 2}] [expr {$middle - $wire / 2}] [expr {$at + $wire / 2}] [expr {$middle + $wire / 2}]
+                rect via1 [expr {$at - $via1 / 2}] [expr {$middle - $via1 / 2}] [expr {$at + $via1 / 2}] [expr {$middle + $via1 / 2}]
+                rect metal2 $left [expr {min($middle, $from) - $wire / 2}] $right1 [expr {max($middle, $from) + $wire / 2}]
             }
-            rect metal3 $left [expr {$from - $wire / 2}] $right1 [expr {$track + $wire / 2}]
+            rect via2 [expr {$at - $via / 2}] [expr {$from - $via / 2}] [expr {$at + $via / 2}] [expr {$from + $via / 2}]
+            rect metal3 $left [expr {min($from, $track) - $wire / 2}] $right1 [expr {max($from, $track) + $wire / 2}]
+        } elseif {$row == 0} {
+            # a tile's port sits on its own track over a stub of the same
+            # net, which now goes on up to this channel
             if {$layer ne "metal4"} {
-                rect via2 [expr {$at - $via / 2}] [expr {$from - $via / 2}] [expr {$at + $via / 2}] [expr {$from + $via / 2}]
+                fail hav::tile "$name: a device pin on $layer is not routed"
             }
+            rect via3 [expr {$at - $via / 2}] [expr {$middle - $via / 2}] [expr {$at + $via / 2}] [expr {$middle + $via / 2}]
+            rect metal3 $left [expr {$middle - $wire / 2}] $right1 [expr {$track + $wire / 2}]
         } else {
             ::switch -- $layer {
                 metal3 {
@@ -243,7 +406,7 @@ proc hav::tile {name ports devices {capacitors {}}} {
                 metal4 {
                     # Leave the top plate on met4 past the bottom plate's
                     # edge, then go down to met3 clear of the plate.
-                    set plate [platebottom [lindex $stub 3] $base]
+                    set plate [platebottom [lindex $stub 3] [lindex $stub 5]]
                     set down [expr {$plate - $platespace - $via / 2 - $wire / 2}]
                     rect metal4 $left [expr {$down - $wire / 2}] $right1 [expr {$y0 + $wire / 2}]
                     rect via3 [expr {$at - $via / 2}] [expr {$down - $via / 2}] [expr {$at + $via / 2}] [expr {$down + $via / 2}]
@@ -255,17 +418,9 @@ proc hav::tile {name ports devices {capacitors {}}} {
             }
         }
         rect via3 [expr {$at - $via / 2}] [expr {$track - $via / 2}] [expr {$at + $via / 2}] [expr {$track + $via / 2}]
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $at)}] [expr {max($high, $at)}]]
-        } else {
-            dict set spans $net [list $at $at]
-        }
     }
-    # a track of one stub is still long enough for met4's minimum area
     dict for {net span} $spans {
         lassign $span low high
-        set high [expr {max($high, $low + $shortest - $wire)}]
         set track [dict get $tracks $net]
         rect metal4 [expr {$low - $wire / 2}] [expr {$track - $wire / 2}] [expr {$high + $wire / 2}] [expr {$track + $wire / 2}]
     }
@@ -280,9 +435,69 @@ proc hav::tile {name ports devices {capacitors {}}} {
     return $name
 }
 
-# lowest met3 of the capacitor row under a point, the bottom plate's edge
-proc hav::platebottom {rect base} {
-    return [expr {min([lindex $rect 1], $base)}]
+# Stubs all reach the channel, so no two may share an x, and in a row no
+# two met2 jogs or straps may. A cell goes to the lowest x from x up at
+# which each of its pins, earliest end first, finds a place on the pitch
+# from every place taken before. Returns that x and the pins' places, which
+# are added to the caller's lists.
+proc hav::slots {name x bx0 instance connections pins listname rowlistname strapped} {
+    variable tilerules
+    upvar $listname taken $rowlistname rowtaken
+    set pitch [dict get $tilerules pitch]
+    set half [expr {[dict get $tilerules wire] / 2}]
+    set ranges {}
+    dict for {pin net} $connections {
+        if {![dict exists $pins $pin]} {
+            fail hav::tile "$name: $instance has no pin $pin"
+        }
+        lassign [dict get $pins $pin] layer x0 y0 x1 y1
+        set low [expr {$x0 - $bx0 + $half}]
+        set high [expr {$x1 - $bx0 - $half}]
+        if {$low > $high} {
+            set low [expr {($low + $high) / 2}]
+            set high $low
+        }
+        set lists [expr {[dict exists $strapped $pin] ? {row} : $layer eq "metal1" ? {all row} : {all}}]
+        lappend ranges [list $pin $low $high $lists]
+    }
+    set ranges [lsort -integer -index 2 [lsort -integer -index 1 $ranges]]
+    while {1} {
+        set used [dict create all $taken row $rowtaken]
+        set places {}
+        foreach range $ranges {
+            lassign $range pin low high lists
+            set at [expr {$x + $low}]
+            foreach other [lsort -integer [concat {*}[lmap list $lists {dict get $used $list}]]] {
+                if {$other > $at - $pitch && $other < $at + $pitch} {
+                    set at [expr {$other + $pitch}]
+                }
+            }
+            if {$at > $x + $high} {
+                break
+            }
+            dict set places $pin $at
+            foreach list $lists {
+                dict lappend used $list $at
+            }
+        }
+        if {[dict size $places] == [llength $ranges]} {
+            set taken [dict get $used all]
+            set rowtaken [dict get $used row]
+            return [list $x $places]
+        }
+
+        # past every place taken before, only the cell's own pins are left
+        set before [concat $taken $rowtaken]
+        if {![llength $before] || $x + [lindex $ranges 0 1] > [tcl::mathfunc::max {*}$before] + $pitch} {
+            fail hav::tile "$name: the pins of $instance leave no room for the stub of $pin"
+        }
+        incr x [dict get $tilerules nudge]
+    }
+}
+
+# lowest met3 of a capacitor cell under a point, the bottom plate's edge
+proc hav::platebottom {rect floor} {
+    return [expr {min([lindex $rect 1], $floor)}]
 }
 
 # tiles of the pulser, each against its subcircuit in cells/
