@@ -7,7 +7,7 @@ CONFIGS := prims pulser tiles
 CELL ?= sw_p_w40_f8_l0p5_rn
 CORNER ?= tt
 BENCH ?=
-CONFIG := $(if $(filter pulser,$(CELL)),pulser,prims)
+CONFIG := $(if $(filter pulser,$(CELL)),pulser,$(if $(filter pl_%,$(CELL)),tiles,prims))
 
 # names listed under a TOML table header in a file
 tables = $(shell awk '/^\[\[/{inside = ($$0 == "[[$(1)]]")} inside && /^name = /{gsub(/"/, "", $$3); print $$3}' $(2))
@@ -77,17 +77,17 @@ check: prims tiles
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-drc lvs: build/prims.cells
+drc lvs: build/prims.cells $(if $(filter tiles,$(CONFIG)),build/tiles.cells)
 	signoff run signoff/$(CONFIG).toml --only $@ -v
 
-pex: build/prims.cells
+pex: build/prims.cells $(if $(filter tiles,$(CONFIG)),build/tiles.cells)
 	signoff extract signoff/$(CONFIG).toml $(CELL)
 
 # CORNER is a corner's name, or a process that stands for each of its corners
-sim: build/prims.cells
-	@corners="$(filter $(CORNER) $(CORNER)_%,$(call tables,corner,signoff/$(CONFIG).limits.toml))"; \
+sim: build/prims.cells $(if $(filter tiles,$(CONFIG)),build/tiles.cells)
+	@corners="$(filter $(CORNER) $(CORNER)_%,$(call tables,corner,$(wildcard signoff/$(CONFIG).limits.toml signoff/$(CONFIG).toml)))"; \
 	benches="$(or $(BENCH),$(call tables,bench,signoff/$(CONFIG).toml))"; \
-	[ -n "$$corners" ] || { echo "no corner $(CORNER) in signoff/$(CONFIG).limits.toml"; exit 1; }; \
+	[ -n "$$corners" ] || { echo "no corner $(CORNER) for signoff/$(CONFIG).toml"; exit 1; }; \
 	[ -n "$$benches" ] || { echo "no bench in signoff/$(CONFIG).toml"; exit 1; }; \
 	for bench in $$benches; do for corner in $$corners; do \
 		signoff sim signoff/$(CONFIG).toml $$bench --corner $$corner || exit 1; \

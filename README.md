@@ -27,7 +27,7 @@ Each command returns the name of the cell it made. Layouts go to build/mag and s
 | `hav::mirror -dev pfet_g5v0d10v5 -ratio 1:4 -pattern centroid -ring n` | a ratioed current mirror in a centroid placement, input diode-connected | written |
 | `hav::r2r -unit res_xhigh_po -bits 5 -dummies 2` | an R-2R ladder of identical xhigh_po units with the MSB leg in the middle, dummies and a p-tap ring | written |
 | `hav::rstring -unit res_xhigh_po -units 11 -dummies 1` | a string of the ladder's units in series with every tap on a pin, dummies and a p-tap ring | written |
-| `hav::block pulser -coarse 3` | the pulse driver's tiles, each a row of hav cells under a routing channel and named after its subcircuit in cells/; the assembled block is not written yet | tiles written |
+| `hav::block pulser -coarse 3` | the pulse driver's tiles, each rows of hav cells around a met4 routing channel and named after its subcircuit in cells/; the assembled block is not written yet | tiles written |
 
 ![hav::pair example](doc/pictures/pr_n_w4_l0p6_m4_abba_d1_rp.png)
 
@@ -37,7 +37,7 @@ The pulse driver is drawn as a transistor-level schematic in cells/: the switchi
 
 The amplitude model, its proof against an ideal-switch run at the first reference paper's values (`ngspice -b benches/proof.sp`) and the fit are in doc/model.rst. The `codes` bench fits C_S and C_P at its corner and writes the calibration table, request intervals with their coarse and fine codes, to calibration.txt in its run folder.
 
-`make tiles` draws the pulser's tiles with `hav::block pulser -coarse 3` (cells/tiles.tcl), and `signoff run signoff/tiles.toml` signs each one off against its own subcircuit: DRC, LVS, extraction, the level converter's delay and the removed-ring fault.
+`make tiles` draws the pulser's tiles with `hav::block pulser -coarse 3` (cells/tiles.tcl), and `signoff run signoff/tiles.toml` signs each one off against its own subcircuit: DRC, LVS, extraction, the level converter's delay and the LDO's phase margin on their extracted netlists, and the removed-ring fault.
 
 `hav::ringcheck CELL` tests that every MOS device of a cell lies inside a closed tap ring of its type (`make ringcheck` runs it on every example instance and every tile). The generator reference is doc/generators.rst.
 
@@ -51,7 +51,7 @@ The amplitude model, its proof against an ideal-switch run at the first referenc
 | `make ringcheck` | the guard-ring check on every example instance and every tile |
 | `make pictures` | redraws the PNGs of the examples and the tiles in doc/pictures from Magic's GDS |
 | `make check` | `make prims`, `make tiles`, `make test` and `make ringcheck`, then `signoff run` on every configuration, the hand calculations of every primitive row (`make hand`) and those of the pulser's figures (`tests/pulserhand.tcl`) |
-| `make drc lvs pex sim CELL=... CORNER=...` | thin calls of `signoff` for one check, extraction or bench; `sim` runs every bench of the cell's configuration, or `BENCH=...`, at the corner or at every corner of a process (`CORNER=ss`) |
+| `make drc lvs pex sim CELL=... CORNER=...` | thin calls of `signoff` for one check, extraction or bench, on the configuration of the cell (pulser, a tile named pl_..., or a primitive); `sim` runs every bench of the cell's configuration, or `BENCH=...`, at the corner or at every corner of a process (`CORNER=ss`) |
 
 ## Tools
 
