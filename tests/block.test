@@ -76,7 +76,7 @@ test block-port-unused {a port that reaches no pin is refused} -body {
 test block-pin-unknown {a pin that the cell does not have is refused} -body {
     catch {hav::tile test_tile_pin {a} {{x1 {hav::switch -dev nfet_g5v0d10v5 -w 1 -fingers 1 -ring p} {d a q a}}}} message
     set message
-} -result {hav::tile: test_tile_pin: sw_n_w1_f1_l0p5_rp has no pin q}
+} -result {hav::tile: test_tile_pin: x1 has no pin q}
 
 # A pitch wider than a small switch leaves no room for the stubs of both
 # its source and its drain.
@@ -88,4 +88,4 @@ test block-no-room {stubs closer than the pitch are refused} -body {
     }} message]
     set hav::tilerules $rules
     list $status $message
-} -result {1 {hav::tile: test_tile_room: no room for the stub of x1/d}}
+} -result {1 {hav::tile: test_tile_room: the pins of x1 leave no room for the stub of d}}

@@ -21,6 +21,7 @@ proc hav::tile_samt {} {
     return [tile pl_samt {o x up vddr ph1 ph2 vddl vddi vss} [list \
         [list xc1 hav::tile_lc {in ph1 out p1 outb p1b vddl vddl vddi vddi vss vss}] \
         [list xc2 hav::tile_lc {in ph2 out p2 vddl vddl vddi vddi vss vss}] \
+        row \
         [list xl hav::tile_slsl {q g rail up set p1 reset p1b vss vss}] \
         [list xm3 "$n -w 400 -fingers 40 -ring p" {d o g p2 s vddr b vss}] \
         [list xpd "$n -w 100 -fingers 10 -ring p" {d x g p2 s vss b vss}] \
