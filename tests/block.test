@@ -89,3 +89,21 @@ test block-no-room {stubs closer than the pitch are refused} -body {
     set hav::tilerules $rules
     list $status $message
 } -result {1 {hav::tile: test_tile_room: the pins of x1 leave no room for the stub of d}}
+
+# The drain bus of a four-finger switch has room for a wide stub, and the
+# ring pin on the same net has room for one place only.
+test block-wide {a wide net takes a wide track and stub} -body {
+    hav::tile test_tile_wide {a c} {
+        {x1 {hav::switch -dev nfet_g5v0d10v5 -w 10 -fingers 4 -ring p} {d a g c s c b a}}
+    } {} {} {a}
+    set pitch [dict get $hav::tilerules pitch]
+    set wire [dict get $hav::tilerules wire]
+    set heights [lmap port {a c} {
+        lassign [dict get [hav::cellpins test_tile_wide] $port] - x0 y0 x1 y1
+        expr {$y1 - $y0}
+    }]
+    set vias [lmap rect [dict get [hav::magrects [file join $hav::build mag test_tile_wide.mag]] via3] {
+        expr {[lindex $rect 2] - [lindex $rect 0]}
+    }]
+    list $heights [lsort -integer $vias]
+} -result [list [list 240 80] [list 64 64 64 224]]

@@ -4,6 +4,8 @@ namespace eval hav {
     # Tile layout values in internal units (5 nm). The gap keeps the 5 V
     # n-wells of neighbouring rings 2.3 um apart, above the kit's spacing for
     # n-wells at different potentials. Stubs run on met3 and tracks on met4.
+    # A wide net's stubs and track take lanes places on the pitch, drawn as
+    # one wire with an array of vias.
     variable tilerules {
         gap 600
         margin 200
@@ -15,6 +17,7 @@ namespace eval hav {
         platespace 60
         shortest 160
         nudge 10
+        lanes 2
     }
 
     # tile -> procedure that draws it, in the order hav::block builds them
@@ -135,9 +138,10 @@ proc hav::strips {rects layer} {
 # those below them, and any cell may stand there. Rails names two nets
 # whose met1 pins in the device rows strap on met2 to rails beside their
 # row instead, the first's to a rail below and the second's to a rail
-# above, and the rails rise to the channel left of the rows. Ports are
+# above, and the rails rise to the channel left of the rows. Nets named in
+# wide get wide tracks, and wide stubs where their pins have room. Ports are
 # labelled on their tracks in the order given. Returns the tile's name.
-proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
+proc hav::tile {name ports devices {capacitors {}} {rails {}} {wide {}}} {
     variable tilerules
     dict with tilerules {}
     setup
@@ -190,6 +194,7 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     set placed {}
     set taken {}
     set bases {}
+    set broad {}
     for {set row 0} {$row <= $levels} {incr row} {
         set x 0
         set height 0
@@ -202,7 +207,8 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
             }
             lassign $bounds bx0 by0 bx1 by1
             set strapped [expr {[dict exists $straps $instance] ? [dict get $straps $instance] : {}}]
-            lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken $strapped] x places
+            lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken $strapped [widepins $connections $pins $wide $strapped]] x places widened
+            dict set broad $instance $widened
             place $cell $x $y 0 $instance $bx0 $by0
             lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$y - $by0}] $places]
             set height [expr {max($height, $by1 - $by0)}]
@@ -246,7 +252,8 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
             set current $level
         }
         lassign $bounds bx0 by0 bx1 by1
-        lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken {}] x places
+        lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken {} [widepins $connections $pins $wide {} 1]] x places widened
+        dict set broad $instance $widened
         set width [expr {$bx1 - $bx0}]
         set lift 0
         foreach {x0 x1 y1} $skyline {
@@ -277,11 +284,12 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
                 continue
             }
             set at [dict get $places $pin]
+            set end [expr {$at + [reach $broad [lindex $entry 1] $pin]}]
             if {[dict exists $spans $net]} {
                 lassign [dict get $spans $net] low high
-                dict set spans $net [list [expr {min($low, $at)}] [expr {max($high, $at)}]]
+                dict set spans $net [list [expr {min($low, $at)}] [expr {max($high, $end)}]]
             } else {
-                dict set spans $net [list $at $at]
+                dict set spans $net [list $at $end]
             }
         }
     }
@@ -295,25 +303,30 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     }
     set ends {}
     set assigned {}
+    set thickness {}
     set order [lsort -integer -index 1 [lmap net $nets {list $net [lindex [dict get $spans $net] 0]}]]
     foreach pair $order {
         set net [lindex $pair 0]
         lassign [dict get $spans $net] low high
+        set count [expr {$net in $wide ? $lanes : 1}]
         set index 0
-        while {$index < [llength $ends] && $low < [lindex $ends $index] + $pitch} {
+        while {[lsearch -exact [lmap end [lrange $ends $index [expr {$index + $count - 1}]] {expr {$low < $end + $pitch}}] 1] >= 0} {
             incr index
         }
-        if {$index == [llength $ends]} {
-            lappend ends $high
-        } else {
-            lset ends $index $high
+        for {set lane $index} {$lane < $index + $count} {incr lane} {
+            if {$lane == [llength $ends]} {
+                lappend ends $high
+            } else {
+                lset ends $lane $high
+            }
         }
         dict set assigned $net $index
+        dict set thickness $net [expr {($count - 1) * $pitch + $wire}]
     }
     set bottom [expr {$top + $margin}]
     set tracks {}
     foreach net $nets {
-        dict set tracks $net [expr {$bottom + [dict get $assigned $net] * $pitch + $wire / 2}]
+        dict set tracks $net [expr {$bottom + [dict get $assigned $net] * $pitch + [dict get $thickness $net] / 2}]
     }
     set ceiling [expr {$bottom + [llength $ends] * $pitch}]
 
@@ -338,7 +351,7 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
             set rect [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
             set at [dict get $places $pin]
             if {![dict exists $straps $instance $pin]} {
-                lappend stubs [list $at $row $layer $rect $net [expr {$dy + [lindex $bounds 1]}]]
+                lappend stubs [list $at $row $layer $rect $net [expr {$dy + [lindex $bounds 1]}] [reach $broad $instance $pin]]
                 continue
             }
 
@@ -368,68 +381,73 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
     }
     dict for {net riser} $risers {
         set lowest [tcl::mathfunc::min {*}[lmap key [dict keys $railspans] {expr {[lindex $key 0] eq $net ? [lindex $key 1] : [continue]}}]]
-        lappend stubs [list $riser 0 metal2 [list $riser $lowest $riser $lowest] $net]
+        lappend stubs [list $riser 0 metal2 [list $riser $lowest $riser $lowest] $net {} 0]
     }
 
-    # stubs, vias and tracks
+    # stubs, vias and tracks, a wide stub reaching right of its place
     foreach stub $stubs {
-        lassign $stub at row layer rect net
+        lassign $stub at row layer rect net floor reach
         set track [dict get $tracks $net]
+        set half [expr {[dict get $thickness $net] / 2}]
         lassign $rect x0 y0 x1 y1
         set left [expr {$at - $wire / 2}]
-        set right1 [expr {$at + $wire / 2}]
+        set right1 [expr {$at + $reach + $wire / 2}]
+        set viaright [expr {$at + $reach + $via / 2}]
         set middle [expr {($y0 + $y1) / 2}]
         if {$layer in {metal1 metal2}} {
             # toward the channel: up from a device row, down from the row above
             set from $middle
             if {$layer eq "metal1"} {
                 set from [expr {$row ? $middle - $jog : $middle + $jog}]
-                rect metal1 [expr {$at - $wire / 2}] [expr {$middle - $wire / 2}] [expr {$at + $wire / 2}] [expr {$middle + $wire / 2}]
-                rect via1 [expr {$at - $via1 / 2}] [expr {$middle - $via1 / 2}] [expr {$at + $via1 / 2}] [expr {$middle + $via1 / 2}]
+                rect metal1 $left [expr {$middle - $wire / 2}] $right1 [expr {$middle + $wire / 2}]
+                rect via1 [expr {$at - $via1 / 2}] [expr {$middle - $via1 / 2}] [expr {$at + $reach + $via1 / 2}] [expr {$middle + $via1 / 2}]
                 rect metal2 $left [expr {min($middle, $from) - $wire / 2}] $right1 [expr {max($middle, $from) + $wire / 2}]
             }
-            rect via2 [expr {$at - $via / 2}] [expr {$from - $via / 2}] [expr {$at + $via / 2}] [expr {$from + $via / 2}]
-            rect metal3 $left [expr {min($from, $track) - $wire / 2}] $right1 [expr {max($from, $track) + $wire / 2}]
+            rect via2 [expr {$at - $via / 2}] [expr {$from - $via / 2}] $viaright [expr {$from + $via / 2}]
+            rect metal3 $left [expr {min($from - $wire / 2, $track - $half)}] $right1 [expr {max($from + $wire / 2, $track + $half)}]
         } elseif {$row == 0} {
             # a tile's port sits on its own track over a stub of the same
             # net, which now goes on up to this channel
             if {$layer ne "metal4"} {
                 fail hav::tile "$name: a device pin on $layer is not routed"
             }
-            rect via3 [expr {$at - $via / 2}] [expr {$middle - $via / 2}] [expr {$at + $via / 2}] [expr {$middle + $via / 2}]
-            rect metal3 $left [expr {$middle - $wire / 2}] $right1 [expr {$track + $wire / 2}]
+            rect via3 [expr {$at - $via / 2}] [expr {$middle - $via / 2}] $viaright [expr {$middle + $via / 2}]
+            rect metal3 $left [expr {$middle - $wire / 2}] $right1 [expr {$track + $half}]
         } else {
             ::switch -- $layer {
                 metal3 {
-                    rect metal3 $left [expr {$track - $wire / 2}] $right1 [expr {$y0 + $wire / 2}]
+                    rect metal3 $left [expr {$track - $half}] $right1 [expr {$y0 + $wire / 2}]
                 }
                 metal4 {
                     # Leave the top plate on met4 past the bottom plate's
                     # edge, then go down to met3 clear of the plate.
-                    set plate [platebottom [lindex $stub 3] [lindex $stub 5]]
+                    set plate [platebottom $rect $floor]
                     set down [expr {$plate - $platespace - $via / 2 - $wire / 2}]
                     rect metal4 $left [expr {$down - $wire / 2}] $right1 [expr {$y0 + $wire / 2}]
-                    rect via3 [expr {$at - $via / 2}] [expr {$down - $via / 2}] [expr {$at + $via / 2}] [expr {$down + $via / 2}]
-                    rect metal3 $left [expr {$track - $wire / 2}] $right1 [expr {$down + $wire / 2}]
+                    rect via3 [expr {$at - $via / 2}] [expr {$down - $via / 2}] $viaright [expr {$down + $via / 2}]
+                    rect metal3 $left [expr {$track - $half}] $right1 [expr {$down + $wire / 2}]
                 }
                 default {
                     fail hav::tile "$name: a capacitor pin on $layer is not routed"
                 }
             }
         }
-        rect via3 [expr {$at - $via / 2}] [expr {$track - $via / 2}] [expr {$at + $via / 2}] [expr {$track + $via / 2}]
+        set cover [expr {$half - $wire / 2 + $via / 2}]
+        rect via3 [expr {$at - $via / 2}] [expr {$track - $cover}] $viaright [expr {$track + $cover}]
     }
     dict for {net span} $spans {
         lassign $span low high
         set track [dict get $tracks $net]
-        rect metal4 [expr {$low - $wire / 2}] [expr {$track - $wire / 2}] [expr {$high + $wire / 2}] [expr {$track + $wire / 2}]
+        set half [expr {[dict get $thickness $net] / 2}]
+        rect metal4 [expr {$low - $wire / 2}] [expr {$track - $half}] [expr {$high + $wire / 2}] [expr {$track + $half}]
     }
 
     # ports at the left end of their tracks
     foreach port $ports {
         set track [dict get $tracks $port]
         set low [lindex [dict get $spans $port] 0]
-        pin $port metal4 [expr {$low - $wire / 2}] [expr {$track - $wire / 2}] [expr {$low + $wire / 2}] [expr {$track + $wire / 2}]
+        set half [expr {[dict get $thickness $port] / 2}]
+        pin $port metal4 [expr {$low - $wire / 2}] [expr {$track - $half}] [expr {$low + $wire / 2}] [expr {$track + $half}]
     }
     store $name
     return $name
@@ -438,9 +456,11 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}}} {
 # Stubs all reach the channel, so no two may share an x, and in a row no
 # two met2 jogs or straps may. A cell goes to the lowest x from x up at
 # which each of its pins, earliest end first, finds a place on the pitch
-# from every place taken before. Returns that x and the pins' places, which
-# are added to the caller's lists.
-proc hav::slots {name x bx0 instance connections pins listname rowlistname strapped} {
+# from every place taken before. A pin in wide takes lanes places in a row
+# where its pin has room for them, and one place where it has not. Returns
+# that x, the pins' places and the pins placed wide, and adds the places to
+# the caller's lists.
+proc hav::slots {name x bx0 instance connections pins listname rowlistname strapped {wide {}}} {
     variable tilerules
     upvar $listname taken $rowlistname rowtaken
     set pitch [dict get $tilerules pitch]
@@ -458,32 +478,44 @@ proc hav::slots {name x bx0 instance connections pins listname rowlistname strap
             set high $low
         }
         set lists [expr {[dict exists $strapped $pin] ? {row} : $layer eq "metal1" ? {all row} : {all}}]
-        lappend ranges [list $pin $low $high $lists]
+        set reach [expr {$pin in $wide ? ([dict get $tilerules lanes] - 1) * $pitch : 0}]
+        lappend ranges [list $pin $low $high $lists $reach]
     }
     set ranges [lsort -integer -index 2 [lsort -integer -index 1 $ranges]]
     while {1} {
         set used [dict create all $taken row $rowtaken]
         set places {}
+        set widened {}
         foreach range $ranges {
-            lassign $range pin low high lists
-            set at [expr {$x + $low}]
-            foreach other [lsort -integer [concat {*}[lmap list $lists {dict get $used $list}]]] {
-                if {$other > $at - $pitch && $other < $at + $pitch} {
-                    set at [expr {$other + $pitch}]
+            lassign $range pin low high lists reach
+            foreach span [lsort -unique -integer -decreasing [list $reach 0]] {
+                set at [expr {$x + $low}]
+                foreach other [lsort -integer [concat {*}[lmap list $lists {dict get $used $list}]]] {
+                    if {$other > $at - $pitch && $other < $at + $span + $pitch} {
+                        set at [expr {$other + $pitch}]
+                    }
+                }
+                if {$at + $span <= $x + $high} {
+                    break
                 }
             }
-            if {$at > $x + $high} {
+            if {$at + $span > $x + $high} {
                 break
             }
             dict set places $pin $at
-            foreach list $lists {
-                dict lappend used $list $at
+            for {set step 0} {$step <= $span} {incr step $pitch} {
+                foreach list $lists {
+                    dict lappend used $list [expr {$at + $step}]
+                }
+            }
+            if {$span} {
+                lappend widened $pin
             }
         }
         if {[dict size $places] == [llength $ranges]} {
             set taken [dict get $used all]
             set rowtaken [dict get $used row]
-            return [list $x $places]
+            return [list $x $places $widened]
         }
 
         # past every place taken before, only the cell's own pins are left
@@ -493,6 +525,29 @@ proc hav::slots {name x bx0 instance connections pins listname rowlistname strap
         }
         incr x [dict get $tilerules nudge]
     }
+}
+
+# Pins of a cell that may take a wide stub: those on a wide net, except
+# straps and, in a device row, a sub-tile's met4 port, which is a single
+# place on its own track.
+proc hav::widepins {connections pins wide strapped {above 0}} {
+    set chosen {}
+    dict for {pin net} $connections {
+        if {$net in $wide && ![dict exists $strapped $pin] && [dict exists $pins $pin]
+                && ($above || [lindex [dict get $pins $pin] 0] ne "metal4")} {
+            lappend chosen $pin
+        }
+    }
+    return $chosen
+}
+
+# how far right of its place a pin's stub reaches
+proc hav::reach {broad instance pin} {
+    variable tilerules
+    if {[dict exists $broad $instance] && $pin in [dict get $broad $instance]} {
+        return [expr {([dict get $tilerules lanes] - 1) * [dict get $tilerules pitch]}]
+    }
+    return 0
 }
 
 # lowest met3 of a capacitor cell under a point, the bottom plate's edge
