@@ -207,7 +207,26 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}} {wide {}}} {
             }
             lassign $bounds bx0 by0 bx1 by1
             set strapped [expr {[dict exists $straps $instance] ? [dict get $straps $instance] : {}}]
-            lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken $strapped [widepins $connections $pins $wide $strapped]] x places widened
+            set widths [widepins $connections $pins $wide $strapped]
+
+            # A cell with met3 of its own, such as a sub-tile, would meet the
+            # stubs that cross its row from below, so it moves right until
+            # none of them does.
+            set clear [expr {$row > 0 && [regexp {<< metal3 >>} [magtext $cell]]}]
+            set crossing $taken
+            while {1} {
+                if {$clear} {
+                    set x [clearance $x [expr {$bx1 - $bx0}] $crossing]
+                }
+                set before [list $taken $rowtaken]
+                lassign [slots $name $x $bx0 $instance $connections $pins taken rowtaken $strapped $widths] found places widened
+                if {!$clear || [clearance $found [expr {$bx1 - $bx0}] $crossing] == $found} {
+                    break
+                }
+                lassign $before taken rowtaken
+                set x $found
+            }
+            set x $found
             dict set broad $instance $widened
             place $cell $x $y 0 $instance $bx0 $by0
             lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$y - $by0}] $places]
@@ -525,6 +544,18 @@ proc hav::slots {name x bx0 instance connections pins listname rowlistname strap
         }
         incr x [dict get $tilerules nudge]
     }
+}
+
+# the lowest x from x up at which a cell of this width has no stub place
+# within the pitch of its edges
+proc hav::clearance {x width places} {
+    set pitch [dict get $hav::tilerules pitch]
+    foreach place [lsort -integer $places] {
+        if {$place > $x - $pitch && $place < $x + $width + $pitch} {
+            set x [expr {$place + $pitch}]
+        }
+    }
+    return $x
 }
 
 # Pins of a cell that may take a wide stub: those on a wide net, except
