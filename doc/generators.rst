@@ -605,6 +605,12 @@ the pitch in the order of their pins' right ends. A tile can be a cell of
 another tile. Its ports sit on its own tracks over a stub of the same net,
 which the outer tile extends up to its own channel.
 
+A tile can also name wide nets, the nets that carry the pulse current in the
+module tiles. A wide net's track takes ``lanes`` tracks of the channel and is
+drawn as one met4 wire across them. Each of its stubs takes as many places
+on the pitch where its pin is long enough, with a via array at each end, and
+one place where the pin is not (the ring tie, or a sub-tile's port).
+
 .. list-table:: Tile values (``hav::tilerules``)
    :header-rows: 1
 
@@ -616,7 +622,7 @@ which the outer tile extends up to its own channel.
      - between cells of a row, so that n-wells at different potentials stay
        2.3 µm apart
    * - margin
-     - 2.0
+     - 1.0
      - between a row and the channel
    * - pitch
      - 0.8
@@ -636,6 +642,9 @@ which the outer tile extends up to its own channel.
    * - shortest
      - 0.8
      - shortest track, for met4's minimum area
+   * - lanes
+     - 2 places
+     - taken by a wide net's track and stubs, which are 1.2 µm wide
 
 Guard-ring check
 ----------------
@@ -671,10 +680,13 @@ before it drops to met3. The layout values are kept once, in the dict
 Stubs all run through the channel, so no two of them may share an x. Each
 cell is placed at the lowest x from the left at which all of its pins find
 a place on the stub pitch, and the places are kept. A stub from a lower
-device row crosses the rows above it on met3, so only cells without met3
-(switches, pairs, mirrors and resistor strings) may stand there. Level
-converters and other tiles go in the bottom row, and MiM caps at the top.
-Nets share a channel track where their spans leave the pitch between them.
+device row crosses the rows above it on met3, so cells without met3
+(switches, pairs, mirrors and resistor strings) may stand anywhere there.
+A cell with met3 of its own, such as a latch or level converter tile, is
+moved right in an upper row until no stub from below passes within a pitch
+of it. Level converters usually go in the bottom row, since their ports
+leave few such gaps, and MiM caps at the top. Nets share a channel track
+where their spans leave the pitch between them.
 
 The rows above the channel start from the left each time, and a cell rests
 on the highest cell under it, so a stack of short cells can stand beside a
@@ -700,6 +712,23 @@ pins strap to rails instead of taking a stub.
        error amplifier, output stage and MiM caps beside the four strings
        and the ladder
      - 243.3 x 105.7 um, 25,826 um² (signoff)
+   * - ``pl_samt``
+     - the ph2 and ph1 converters at the bottom, M3, the bottom pull-down,
+       the series gate and the latch above them, then the channel, then C_S
+     - 322.4 x 253.0 um, 81,678 um² (signoff)
+   * - ``pl_omt``
+     - one row: the ph2 and ph1 converters, M7, the pass gate and the latch
+     - 444.6 x 23.3 um, 10,450 um² (signoff)
+
+The module tiles name their pulse-current nets wide: o, x, up, vddr and vss
+in ``pl_samt``, and o1, vpulse and vss in ``pl_omt``. The vss track of
+``pl_samt`` is 256 um long, about 10 ohm of met4 at 1.2 um where it would be
+30 ohm at 0.4 um. The two converters side by side are 322.4 um, 9 um more
+than C_S, and they set the width of ``pl_samt``. Its latch is a tile with
+met3 of its own, so it stands in the second row over the ph1 converter
+between the stubs of out and outb. ``pl_omt`` stays in one row, because two
+rows would add more channel and gap than the row gives up (13,850 um²
+against 10,450 um²).
 
 The ``ldo`` bench runs on the extracted tile too (row ``ldo_pm`` in
 ``signoff/tiles.toml``). The least phase margin is 60.2 degrees, at ff and
