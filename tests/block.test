@@ -95,7 +95,7 @@ test block-no-room {stubs closer than the pitch are refused} -body {
 test block-wide {a wide net takes a wide track and stub} -body {
     hav::tile test_tile_wide {a c} {
         {x1 {hav::switch -dev nfet_g5v0d10v5 -w 10 -fingers 4 -ring p} {d a g c s c b a}}
-    } {} {} {a}
+    } {} {} {wide {a}}
     set pitch [dict get $hav::tilerules pitch]
     set wire [dict get $hav::tilerules wire]
     set heights [lmap port {a c} {
@@ -107,3 +107,17 @@ test block-wide {a wide net takes a wide track and stub} -body {
     }]
     list $heights [lsort -integer $vias]
 } -result [list [list 240 80] [list 64 64 64 224]]
+
+# Two NMOS switches in p-tap rings, without and with the tight option. The
+# second switch's pins find places at the smaller gap too.
+test block-tight {cells in p-tap rings alone stand tapgap apart in a tight tile} -body {
+    set switch {hav::switch -dev nfet_g5v0d10v5 -w 4 -fingers 2 -ring p}
+    set cells [list [list x1 $switch {d a g c s c b c}] [list x2 $switch {d c g a s a b c}]]
+    hav::tile test_tile_loose {a c} $cells
+    hav::tile test_tile_tight {a c} $cells {} {} {tight 1}
+    set widths [lmap tile {test_tile_loose test_tile_tight} {
+        lassign [hav::cellbox $tile] x0 - x1
+        expr {$x1 - $x0}
+    }]
+    expr {[lindex $widths 0] - [lindex $widths 1]}
+} -result [expr {[dict get $hav::tilerules gap] - [dict get $hav::tilerules tapgap]}]

@@ -3,11 +3,16 @@
 namespace eval hav {
     # Tile layout values in internal units (5 nm). The gap keeps the 5 V
     # n-wells of neighbouring rings 2.3 um apart, above the kit's spacing for
-    # n-wells at different potentials. Stubs run on met3 and tracks on met4.
+    # n-wells at different potentials. Two cells in p-tap rings alone need
+    # only tapgap, which keeps the HVI that each cell's GDS carries 0.215 um
+    # past its ring 0.7 um from the next. A tile asks for it with its tight
+    # option.
+    # Stubs run on met3 and tracks on met4.
     # A wide net's stubs and track take lanes places on the pitch, drawn as
     # one wire with an array of vias.
     variable tilerules {
         gap 600
+        tapgap 240
         margin 200
         pitch 160
         wire 80
@@ -138,12 +143,16 @@ proc hav::strips {rects layer} {
 # those below them, and any cell may stand there. Rails names two nets
 # whose met1 pins in the device rows strap on met2 to rails beside their
 # row instead, the first's to a rail below and the second's to a rail
-# above, and the rails rise to the channel left of the rows. Nets named in
-# wide get wide tracks, and wide stubs where their pins have room. Ports are
-# labelled on their tracks in the order given. Returns the tile's name.
-proc hav::tile {name ports devices {capacitors {}} {rails {}} {wide {}}} {
+# above, and the rails rise to the channel left of the rows. Options are
+# wide, nets that get wide tracks and wide stubs where their pins have room,
+# and tight, which sets cells in p-tap rings alone tapgap apart in a device
+# row. Ports are labelled on their tracks in the order given. Returns the
+# tile's name.
+proc hav::tile {name ports devices {capacitors {}} {rails {}} {options {}}} {
     variable tilerules
     dict with tilerules {}
+    set wide [expr {[dict exists $options wide] ? [dict get $options wide] : {}}]
+    set tight [expr {[dict exists $options tight] && [dict get $options tight]}]
     setup
     if {[done $name]} {
         return $name
@@ -199,6 +208,7 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}} {wide {}}} {
         set x 0
         set height 0
         set rowtaken {}
+        set last {}
         lappend bases $y
         foreach entry $entries {
             lassign $entry device instance cell connections bounds pins at
@@ -206,6 +216,11 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}} {wide {}}} {
                 continue
             }
             lassign $bounds bx0 by0 bx1 by1
+            set ptap [ptaponly $cell]
+            if {$last ne ""} {
+                incr x [expr {$tight && $last && $ptap ? $tapgap : $gap}]
+            }
+            set last $ptap
             set strapped [expr {[dict exists $straps $instance] ? [dict get $straps $instance] : {}}]
             set widths [widepins $connections $pins $wide $strapped]
 
@@ -231,7 +246,7 @@ proc hav::tile {name ports devices {capacitors {}} {rails {}} {wide {}}} {
             place $cell $x $y 0 $instance $bx0 $by0
             lappend placed [list $instance $cell [expr {$x - $bx0}] [expr {$y - $by0}] $places]
             set height [expr {max($height, $by1 - $by0)}]
-            set x [expr {$x + $bx1 - $bx0 + $gap}]
+            set x [expr {$x + $bx1 - $bx0}]
         }
         if {$height} {
             set top [expr {$y + $height}]
@@ -546,6 +561,14 @@ proc hav::slots {name x bx0 instance connections pins listname rowlistname strap
     }
 }
 
+# whether a cell is drawn in a p-tap ring of its own with no n-well
+proc hav::ptaponly {cell} {
+    set text [magtext $cell]
+    set uses [lmap {- used} [regexp -all -inline -line {^use (\S+)} $text] {set used}]
+    return [expr {"hav_ptap_corner" in $uses && ![regexp {<< nwell >>} $text]
+        && [lsearch -not -glob $uses hav_*] < 0 && [lsearch -glob $uses hav_ntap_*] < 0}]
+}
+
 # the lowest x from x up at which a cell of this width has no stub place
 # within the pitch of its edges
 proc hav::clearance {x width places} {
@@ -621,7 +644,7 @@ proc hav::tile_lc {} {
         [list xb2p "$p -w 6 -fingers 2 -ring n" {d b2 g b1 s vddi b vddi}] \
         [list xb2n "$n -w 3 -fingers 2 -ring p" {d b2 g b1 s vss b vss}] \
         [list xb3p "$p -w 20 -fingers 4 -ring n" {d outb g b2 s vddi b vddi}] \
-        [list xb3n "$n -w 10 -fingers 4 -ring p" {d outb g b2 s vss b vss}]]]
+        [list xb3n "$n -w 10 -fingers 4 -ring p" {d outb g b2 s vss b vss}]] {} {} {tight 1}]
 }
 
 proc hav::tile_slsl {} {
@@ -634,7 +657,7 @@ proc hav::tile_slsl {} {
         [list xn2 "$n -w 1 -fingers 1 -ring p" {d qb g q s vss b vss}] \
         [list xns "$n -w 10 -fingers 2 -ring p" {d q g set s vss b vss}] \
         [list xnr "$n -w 2 -fingers 1 -ring p" {d qb g reset s vss b vss}] \
-        [list xnh "$n -w 2 -fingers 1 -ring p" {d rail g reset s q b vss}]]]
+        [list xnh "$n -w 2 -fingers 1 -ring p" {d rail g reset s q b vss}]] {} {} {tight 1}]
 }
 
 # C_DEC is the stacked array as hav::caparray draws it

@@ -10,7 +10,7 @@ proc hav::tile_omt {} {
         [list xm7 "$n -w 100 -fingers 10 -ring p" {d vpulse g p2 s vss b vss}] \
         [list xpn "$n -w 100 -fingers 10 -ring p" {d vpulse g p1 s o1 b vss}] \
         [list xpp "$p -w 200 -fingers 20 -ring n" {d vpulse g g s o1 b o1}] \
-        [list xl hav::tile_slsl {q g rail o1 set p1 reset p1b vss vss}]] {} {} {o1 vpulse vss}]
+        [list xl hav::tile_slsl {q g rail o1 set p1 reset p1b vss vss}]] {} {} {wide {o1 vpulse vss} tight 1}]
 }
 
 # Supply adder module. One tile serves SAM1 and SAM2, since SAM2 only has up
@@ -32,5 +32,5 @@ proc hav::tile_samt {} {
         [list xsn "$n -w 100 -fingers 10 -ring p" {d x g p1 s up b vss}] \
         [list xsp "$p -w 200 -fingers 20 -ring n" {d x g g s up b up}] \
         [list xl hav::tile_slsl {q g rail up set p1 reset p1b vss vss}]] [list \
-        [list xcs "hav::caparray -unit cap_mim_m3_1 -rows 10 -cols 15" {top o bot x}]] {} {o x up vddr vss}]
+        [list xcs "hav::caparray -unit cap_mim_m3_1 -rows 10 -cols 15" {top o bot x}]] {} {wide {o x up vddr vss} tight 1}]
 }
