@@ -605,11 +605,20 @@ the pitch in the order of their pins' right ends. A tile can be a cell of
 another tile. Its ports sit on its own tracks over a stub of the same net,
 which the outer tile extends up to its own channel.
 
-A tile can also name wide nets, the nets that carry the pulse current in the
-module tiles. A wide net's track takes ``lanes`` tracks of the channel and is
-drawn as one met4 wire across them. Each of its stubs takes as many places
+A tile's options can name wide nets, the nets that carry the pulse current
+in the module tiles. A wide net's track takes ``lanes`` tracks of the
+channel and is drawn as one met4 wire across them. Each of its stubs takes as many places
 on the pitch where its pin is long enough, with a via array at each end, and
-one place where the pin is not (the ring tie, or a sub-tile's port).
+one place where the pin is not (the ring tie, or a sub-tile's port). The
+option ``tight`` sets two neighbours that both sit in p-tap rings alone
+``tapgap`` apart instead of ``gap``. The level converter, the latch and the
+module tiles use it. The LDO does not. Its narrower converters and switches
+would move the cells above its channel into a larger arrangement (about
+30,700 um² by the cell's box), and its placement was tuned for phase margin.
+
+.. code-block:: tcl
+
+   hav::tile pl_omt {o1 vpulse ph1 ph2 vddl vddi vss} $devices {} {} {wide {o1 vpulse vss} tight 1}
 
 .. list-table:: Tile values (``hav::tilerules``)
    :header-rows: 1
@@ -621,6 +630,10 @@ one place where the pin is not (the ring tie, or a sub-tile's port).
      - 3.0
      - between cells of a row, so that n-wells at different potentials stay
        2.3 µm apart
+   * - tapgap
+     - 1.2
+     - between two cells in p-tap rings alone, with ``tight``, so that the
+       HVI of each, 0.215 µm past its ring, stays 0.7 µm from the next
    * - margin
      - 1.0
      - between a row and the channel
@@ -715,20 +728,20 @@ pins strap to rails instead of taking a stub.
    * - ``pl_samt``
      - the ph2 and ph1 converters at the bottom, M3, the bottom pull-down,
        the series gate and the latch above them, then the channel, then C_S
-     - 322.4 x 253.0 um, 81,678 um² (signoff)
+     - 315.2 x 253.0 um, 79,855 um² (signoff)
    * - ``pl_omt``
      - one row: the ph2 and ph1 converters, M7, the pass gate and the latch
-     - 444.6 x 23.3 um, 10,450 um² (signoff)
+     - 430.2 x 23.3 um, 10,112 um² (signoff)
 
 The module tiles name their pulse-current nets wide: o, x, up, vddr and vss
 in ``pl_samt``, and o1, vpulse and vss in ``pl_omt``. The vss track of
-``pl_samt`` is 256 um long, about 10 ohm of met4 at 1.2 um where it would be
-30 ohm at 0.4 um. The two converters side by side are 322.4 um, 9 um more
+``pl_samt`` is about 250 um long, 10 ohm of met4 at 1.2 um where it would be
+30 ohm at 0.4 um. The two converters side by side are 315.2 um, 1.6 um more
 than C_S, and they set the width of ``pl_samt``. Its latch is a tile with
 met3 of its own, so it stands in the second row over the ph1 converter
 between the stubs of out and outb. ``pl_omt`` stays in one row, because two
-rows would add more channel and gap than the row gives up (13,850 um²
-against 10,450 um²).
+rows would add more channel and gap than the row gives up (about 13,500 um²
+by the cell's box).
 
 The ``ldo`` bench runs on the extracted tile too (row ``ldo_pm`` in
 ``signoff/tiles.toml``). The least phase margin is 60.2 degrees, at ff and
