@@ -5,11 +5,10 @@ namespace eval hav {
     # n-wells of neighbouring rings 2.3 um apart, above the kit's spacing for
     # n-wells at different potentials. Two cells in p-tap rings alone need
     # only tapgap, which keeps the HVI that each cell's GDS carries 0.215 um
-    # past its ring 0.7 um from the next. A tile asks for it with its tight
-    # option.
-    # Stubs run on met3 and tracks on met4.
-    # A wide net's stubs and track take lanes places on the pitch, drawn as
-    # one wire with an array of vias.
+    # past its ring 0.7 um from the next, and a tile asks for it with its
+    # tight option. Stubs run on met3 and tracks on met4. A wide net's stubs
+    # and track take lanes places on the pitch, drawn as one wire with an
+    # array of vias.
     variable tilerules {
         gap 600
         tapgap 240
