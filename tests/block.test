@@ -76,7 +76,7 @@ test block-port-unused {a port that reaches no pin is refused} -body {
 test block-pin-unknown {a pin that the cell does not have is refused} -body {
     catch {hav::tile test_tile_pin {a} {{x1 {hav::switch -dev nfet_g5v0d10v5 -w 1 -fingers 1 -ring p} {d a q a}}}} message
     set message
-} -result {hav::tile: test_tile_pin: sw_n_w1_f1_l0p5_rp has no pin q}
+} -result {hav::tile: test_tile_pin: x1 has no pin q}
 
 # A pitch wider than a small switch leaves no room for the stubs of both
 # its source and its drain.
@@ -88,4 +88,36 @@ test block-no-room {stubs closer than the pitch are refused} -body {
     }} message]
     set hav::tilerules $rules
     list $status $message
-} -result {1 {hav::tile: test_tile_room: no room for the stub of x1/d}}
+} -result {1 {hav::tile: test_tile_room: the pins of x1 leave no room for the stub of d}}
+
+# The drain bus of a four-finger switch has room for a wide stub, and the
+# ring pin on the same net has room for one place only.
+test block-wide {a wide net takes a wide track and stub} -body {
+    hav::tile test_tile_wide {a c} {
+        {x1 {hav::switch -dev nfet_g5v0d10v5 -w 10 -fingers 4 -ring p} {d a g c s c b a}}
+    } {} {} {wide {a}}
+    set pitch [dict get $hav::tilerules pitch]
+    set wire [dict get $hav::tilerules wire]
+    set heights [lmap port {a c} {
+        lassign [dict get [hav::cellpins test_tile_wide] $port] - x0 y0 x1 y1
+        expr {$y1 - $y0}
+    }]
+    set vias [lmap rect [dict get [hav::magrects [file join $hav::build mag test_tile_wide.mag]] via3] {
+        expr {[lindex $rect 2] - [lindex $rect 0]}
+    }]
+    list $heights [lsort -integer $vias]
+} -result [list [list 240 80] [list 64 64 64 224]]
+
+# Two NMOS switches in p-tap rings, without and with the tight option. The
+# second switch's pins find places at the smaller gap too.
+test block-tight {cells in p-tap rings alone stand tapgap apart in a tight tile} -body {
+    set switch {hav::switch -dev nfet_g5v0d10v5 -w 4 -fingers 2 -ring p}
+    set cells [list [list x1 $switch {d a g c s c b c}] [list x2 $switch {d c g a s a b c}]]
+    hav::tile test_tile_loose {a c} $cells
+    hav::tile test_tile_tight {a c} $cells {} {} {tight 1}
+    set widths [lmap tile {test_tile_loose test_tile_tight} {
+        lassign [hav::cellbox $tile] x0 - x1
+        expr {$x1 - $x0}
+    }]
+    expr {[lindex $widths 0] - [lindex $widths 1]}
+} -result [expr {[dict get $hav::tilerules gap] - [dict get $hav::tilerules tapgap]}]
