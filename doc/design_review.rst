@@ -535,3 +535,57 @@ and on the proof deck, with its own Tcl fit.
      - low
      - The figure is corrected.
      - none needed
+
+Found while laying out the tiles
+--------------------------------
+
+These came up while the tiles were drawn and signed off, not from a
+reviewer. Each figure is signoff's, from ``signoff run signoff/tiles.toml``.
+
+.. list-table:: Faults found in the tiles
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The SAM tile with its converters, latch and switches in one row
+       under C_S came to 115,907 µm², since the row was 496 µm wide against
+       C_S's 313 µm. With C_DEC, the OM tile and the LDO the block would
+       have been 322,362 µm² before any top-level routing, past the
+       300,000 µm² limit.
+     - high
+     - The converters in a bottom row and the switches and latch in a
+       second row under C_S, 79,855 µm². The parts of the block now come to
+       250,986 µm².
+     - pl_samt.area_um2 in ``signoff/tiles.toml``; the area row once the
+       block is assembled
+   * - 31
+     - The module tiles carried the pulse current on single 0.4 µm met4
+       tracks with one via per stub, about 16 to 52 Ω end to end on o, x,
+       up and vss of a SAM tile (met4 sheet resistance over the track
+       lengths, not extracted).
+     - medium
+     - Wide nets: 1.2 µm tracks and stubs with via arrays for o, x, up,
+       vddr, vpulse, o1 and vss, about 10 Ω on the SAM's vss.
+     - tests/block.test (block-wide); the block's rows on an extraction
+       with wire resistance, which is not run yet
+   * - 32
+     - On the extracted LDO tile the phase margin fell from 77.8 to 58.0
+       degrees at ff, 125 °C, mostly from 39 fF of wiring on n1, the first
+       stage's output.
+     - medium
+     - xm2, whose gate is on n1, moved beside the pass device, 60.2
+       degrees.
+     - ldo_pm in ``signoff/tiles.toml`` (at least 45 degrees)
+   * - 33
+     - A tile with met3 of its own placed in an upper row was crossed by a
+       stub from the row below, which shorted vddl to vss through the
+       latch of a SAM tile. LVS found it.
+     - high
+     - The router moves such a cell right until no stub from below passes
+       within a pitch of it.
+     - LVS of every tile in ``signoff/tiles.toml``

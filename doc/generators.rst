@@ -592,18 +592,9 @@ of the cell's pins:
        ...
    }
 
-The cells go in a row from left to right, each inside its own guard ring,
-so a floating PMOS gets an n-well of its own tied to the net on its ``b``
-pin. Above the row runs a channel with one met4 track for every net, and
-capacitor arrays, when a tile has them, go in a second row above the
-channel. Each pin gets a vertical met3 stub to its track: a met1 pin goes
-up through a via1 and a short met2 jog, a met2 pin through a via2, and a
-capacitor's met3 plate straight down. A capacitor's top plate leaves on
-met4 past the edge of its bottom plate before it drops to met3. Stubs all
-reach the channel, so no two share an x position, and they are placed on
-the pitch in the order of their pins' right ends. A tile can be a cell of
-another tile. Its ports sit on its own tracks over a stub of the same net,
-which the outer tile extends up to its own channel.
+Every cell sits inside its own guard ring, so a floating PMOS gets an
+n-well of its own tied to the net on its ``b`` pin. How the rows, the
+channel and the stubs are laid out is described under "Tiles" below.
 
 A tile's options can name wide nets, the nets that carry the pulse current
 in the module tiles. A wide net's track takes ``lanes`` tracks of the
@@ -658,6 +649,9 @@ would move the cells above its channel into a larger arrangement (about
    * - lanes
      - 2 places
      - taken by a wide net's track and stubs, which are 1.2 µm wide
+   * - nudge
+     - 0.05
+     - step by which a cell moves right until its stubs find places
 
 Guard-ring check
 ----------------

@@ -500,3 +500,82 @@ stack node where the schematic has junction and gate capacitances that no
 hand value gives, so its band is wide. The V_DDR steps are compared on the
 schematic's resistor values, and they will be compared again on the
 extracted values once the layout exists.
+
+Tiles
+-----
+
+``hav::block pulser -coarse 3`` draws the block as seven tiles, each a
+layout cell named like its subcircuit in cells/, and ``signoff run
+signoff/tiles.toml`` signs every one off on its own: DRC on the kit's
+KLayout deck and Magic's full rules, LVS with pins and device sizes, and
+extraction. Each MOS device sits in its own guard ring, and each floating
+PMOS in its own n-well tied to its body net (o1 for the OM's pass gate, up
+for a SAM's series gate). C_S has no shield under it, and its bottom plate
+(met3) is on x. How a tile is routed is in the generator reference
+("Tiles").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Subcircuit
+     - Area (µm²)
+   * - ``pl_lcs``
+     - static level converter of one fine bit, five in the LDO
+     - 461
+   * - ``pl_lc``
+     - level converter of a phase request, two in each module
+     - 2,391
+   * - ``pl_slsl``
+     - latch, one in each module
+     - 715
+   * - ``pl_omt``
+     - output module with its converters and latch
+     - 10,112
+   * - ``pl_samt``
+     - supply adder module with its converters, latch and C_S
+     - 79,855
+   * - ``cap_m3_r11_c11_k2``
+     - C_DEC, 242 stacked MiM units
+     - 55,338
+   * - ``pl_ldo``
+     - the LDO with its ladder, strings, converters and switches
+     - 25,826
+
+The areas are signoff's box of each cell, from the run at the merge of the
+module tiles' compaction. The block needs the OM tile, two SAM tiles, C_DEC
+and the LDO, 250,986 µm² together, which leaves 49,000 µm² of the
+300,000 µm² limit for the top-level routing. The architecture's area table
+comes to about 270,000 µm² for the whole block, rings, routing and margins
+included (2 x 69,000 for C_S, 52,000 for C_DEC, 20,000 for the switches,
+latches and converters, 25,000 for the LDO and 30,000 for the rest). Each
+SAM tile is 79,855 µm² against the 69,000 µm² of its C_S in
+that table, because its converters and switches stand below C_S.
+
+Two figures are rerun on extracted tiles, at tt, ss at -40 °C and ff at
+125 °C. The level converter's delay into 500 µm of NMOS gate (``lc_delay``,
+at most 5 ns, half the dead time) is 3.09 to 3.16 ns. The LDO's phase margin
+on its extracted tile (``ldo_pm``, at least 45 degrees) is 60.2 degrees at
+worst, at ff, 125 °C with C_DEC alone, against 77.8 on the schematic. Most
+of that loss is the 39 fF of wiring on n1, the first stage's output.
+
+.. image:: pictures/pl_samt.png
+   :alt: pl_samt: converters and switches below the channel, C_S above
+
+.. image:: pictures/pl_omt.png
+   :alt: pl_omt in one row
+
+.. image:: pictures/pl_ldo.png
+   :alt: pl_ldo
+
+.. image:: pictures/pl_lc.png
+   :alt: pl_lc
+
+.. image:: pictures/pl_slsl.png
+   :alt: pl_slsl
+
+.. image:: pictures/pl_lcs.png
+   :alt: pl_lcs
+
+.. image:: pictures/cap_m3_r11_c11_k2.png
+   :alt: C_DEC
