@@ -51,13 +51,14 @@ proc charge::input {n cs cp cl} {
     return [expr {$cs * $above / ($cs + $above)}]
 }
 
+# the arguments of stack and printed, checked
+proc charge::checked {coarse vddr cs cp cl} {
+    return [list [coarse $coarse] [value $vddr V_DDR] [value $cs C_S] [value $cp C_P 1] [value $cl C_L 1]]
+}
+
 # Ideal rail: A_0 = V_DDR, and module n's step adds V_DDR T_n.
 proc charge::stack {coarse vddr cs cp cl} {
-    set coarse [coarse $coarse]
-    set vddr [value $vddr V_DDR]
-    set cs [value $cs C_S]
-    set cp [value $cp C_P 1]
-    set cl [value $cl C_L 1]
+    lassign [checked $coarse $vddr $cs $cp $cl] coarse vddr cs cp cl
     set amp $vddr
     for {set n 1} {$n <= $coarse} {incr n} {
         set amp [expr {$amp + $vddr * [transfer $n $cs $cp $cl]}]
@@ -68,11 +69,7 @@ proc charge::stack {coarse vddr cs cp cl} {
 # Equation (1) of the first reference paper as printed, its C_N read as C_S
 # in series with C_(N-1) + C_P
 proc charge::printed {coarse vddr cs cp cl} {
-    set coarse [coarse $coarse]
-    set vddr [value $vddr V_DDR]
-    set cs [value $cs C_S]
-    set cp [value $cp C_P 1]
-    set cl [value $cl C_L 1]
+    lassign [checked $coarse $vddr $cs $cp $cl] coarse vddr cs cp cl
     set amp $vddr
     set cn $cs
     for {set n 1} {$n <= $coarse} {incr n} {
