@@ -297,11 +297,12 @@ model: the same netlist with plain resistors ran in half the time. The
 time step is now at most 2 ns in the trains (0.5 mV, 0.007 LSB, against
 0.5 ns), and the ph2 level converters have one output chain each.
 
-In the CI run of commit 86d6141 the whole of ``.ci/run`` took 2273 s on 2
-cores, of which ``signoff run signoff/pulser.toml`` took 1768 s on the
-schematic. That leaves about 22 minutes for the block's DRC, LVS and
-extraction, its ladder fault (a ``codes`` run at seven corners) and any
-slowdown of the extracted netlist, which is too little at today's rate.
+In the CI run of commit b809ed4 the whole of ``.ci/run`` took 1812 s on 2
+cores, of which the pulser's spec rows took 1222 s on the schematic and the
+tiles' sign-off about 4 minutes (DRC 128 s, the removed-ring fault 26 s).
+That leaves about 30 minutes for the block's DRC, LVS and extraction, its
+ladder fault (a ``codes`` run at seven corners) and any slowdown of the
+extracted netlist, which is too little at today's rate.
 Merging the extracted fingers keeps the device count at the schematic's,
 and the resistor model's share of the time is the next lever to study.
 
