@@ -152,9 +152,10 @@ C_S and C_P are fitted to four simulated codes of the ``codes`` bench,
 fine 0 and 31 of coarse 1 and 2, by Gauss-Newton on the relative error,
 starting from the drawn C_S and 1 pF. V_DDR of every fine code is the ladder
 relation with the drawn ratios and V_REF = 0.842 V, C_DEC is its drawn value
-at the run's capacitor corner and C_L is the bench's 10 pF. Coarse 0 and
-fine 15 and 16 of every coarse setting are held out, and the 72 codes that
-``codes`` takes as linear in V_DDR between fine 0 and 31 are a third group.
+at the run's capacitor corner and C_L is the bench's 10 pF. The other
+simulated codes (coarse 0, and fine 15 and 16 of every coarse setting) are
+not used in the fit, and the 72 codes that ``codes`` takes as linear in
+V_DDR between fine 0 and 31 are a third group.
 ``codes`` prints the largest error of each group (model_err_fit_pct,
 model_err_held_pct, model_err_linear_pct) and model_err_pct over all 96.
 
