@@ -67,10 +67,7 @@ proc hav::block {args} {
 # bounding box of a cell in its own coordinates
 proc hav::cellbox {cell} {
     load $cell -silent
-    select top cell
-    set bounds [box values]
-    select clear
-    return $bounds
+    return [around 0]
 }
 
 # Ports of a generated cell from its .mag file, each {name layer x0 y0 x1

@@ -3,8 +3,19 @@
 namespace eval hav {
     variable resunits {
         res_xhigh_po {leaf hav_xres_unit model sky130_fd_pr__res_xhigh_po_1p41 body xpolyres
-                      contact xpolycontact spacing 100 lextra 0.16}
+                      contact xpolycontact spacing 100 lextra 0.16 join {40 200}}
     }
+}
+
+# Body and contact extents of a unit's leaf and the column pitch, the body's
+# width and its spacing. join is the met1 band over a contact, from its
+# outer edge inward, where columns meet.
+proc hav::resleaf {info} {
+    load [dict get $info leaf] -silent
+    set body [extent [dict get $info body]]
+    set contact [extent [dict get $info contact]]
+    set pitch [expr {[lindex $body 2] - [lindex $body 0] + [dict get $info spacing]}]
+    return [list $body $contact $pitch]
 }
 
 # Units of a ladder, each a list of columns {top bottom}. A 2R is two
@@ -68,11 +79,10 @@ proc hav::r2r {args} {
     }
     set segment [segment $command p]
 
-    # pitch from the leaf: the resistor's width and its spacing
-    load [dict get $info leaf] -silent
-    lassign [extent [dict get $info body]] rx0 ry0 rx1 ry1
-    lassign [extent [dict get $info contact]] cx0 cy0 cx1 cy1
-    set pitch [expr {$rx1 - $rx0 + [dict get $info spacing]}]
+    lassign [resleaf $info] body contact pitch
+    lassign $body rx0 ry0 rx1 ry1
+    lassign $contact cx0 cy0 cx1 cy1
+    lassign [dict get $info join] outer inner
     set centre [expr {($rx0 + $rx1) / 2}]
 
     # columns: dummies, the ladder in centroid order, dummies
@@ -143,18 +153,18 @@ proc hav::r2r {args} {
         lassign $column top bottom
         set x [expr {$index * $pitch + $centre}]
         set ty [dict get $tracky above,$top]
-        rect metal1 [expr {$x - 30}] [expr {$cy1 - 40}] [expr {$x + 30}] $ty
+        rect metal1 [expr {$x - 30}] [expr {$cy1 - $outer}] [expr {$x + 30}] $ty
         rect metal1 [expr {$x - 37}] [expr {$ty - 6}] [expr {$x + 37}] [expr {$ty + 80}]
         rect via1 [expr {$x - 37}] $ty [expr {$x + 37}] [expr {$ty + 74}]
         if {[dict exists $tracky below,$bottom]} {
             set ty [dict get $tracky below,$bottom]
-            rect metal1 [expr {$x - 30}] [expr {$ty + 74}] [expr {$x + 30}] [expr {$cy0 + 40}]
+            rect metal1 [expr {$x - 30}] [expr {$ty + 74}] [expr {$x + 30}] [expr {$cy0 + $outer}]
             rect metal1 [expr {$x - 37}] [expr {$ty - 6}] [expr {$x + 37}] [expr {$ty + 80}]
             rect via1 [expr {$x - 37}] $ty [expr {$x + 37}] [expr {$ty + 74}]
         } elseif {[lindex $columns [expr {$index + 1}] 1] eq $bottom} {
             # the two bottoms of a 2R joined on met1 under the contacts
             set next [expr {($index + 1) * $pitch}]
-            rect metal1 [expr {$index * $pitch + $rx0}] [expr {$cy0 + 40}] [expr {$next + $rx1}] [expr {$cy0 + 200}]
+            rect metal1 [expr {$index * $pitch + $rx0}] [expr {$cy0 + $outer}] [expr {$next + $rx1}] [expr {$cy0 + $inner}]
         }
         incr index
     }
@@ -240,12 +250,12 @@ proc hav::rstring {args} {
         return $name
     }
     set segment [segment $command p]
-    load [dict get $info leaf] -silent
-    lassign [extent [dict get $info body]] rx0 ry0 rx1 ry1
-    lassign [extent [dict get $info contact]] cx0 cy0 cx1 cy1
-    set pitch [expr {$rx1 - $rx0 + [dict get $info spacing]}]
-    set top [list [expr {$cy1 - 200}] [expr {$cy1 - 40}]]
-    set bottom [list [expr {$cy0 + 40}] [expr {$cy0 + 200}]]
+    lassign [resleaf $info] body contact pitch
+    lassign $body rx0 ry0 rx1 ry1
+    lassign $contact cx0 cy0 cx1 cy1
+    lassign [dict get $info join] outer inner
+    set top [list [expr {$cy1 - $inner}] [expr {$cy1 - $outer}]]
+    set bottom [list [expr {$cy0 + $outer}] [expr {$cy0 + $inner}]]
 
     # columns {top bottom}: unit k runs between taps k and k+1
     set columns [lrepeat $dummies {t0 t0}]
