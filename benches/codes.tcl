@@ -8,6 +8,11 @@ source [file join $pulser::root benches ldo.tcl]
 
 namespace eval codesbench {
     variable fines {0 15 16 31}
+
+    # The model's tau is the loop's at the current with which the LDO puts
+    # back a pulse's charge, in uA. The rail recovers from a step's droop
+    # far faster than the loop's tau at no load.
+    variable recovery 1000
 }
 
 proc codesbench::run {} {
@@ -159,22 +164,20 @@ proc codesbench::model {dir table simulated} {
 
 # The model's inputs at this corner: V_DDR by the ladder relation, C_L,
 # C_DEC at the corner's capacitor parameters, tau from the ldo bench's loop
-# at code 31 with C_DEC alone and with both C_S, and the time from each
-# coarse setting's last step to the middle of its reading window.
+# at code 31 and the recovery current, with C_DEC alone and with both C_S,
+# and the time from each coarse setting's last step to the middle of its
+# reading window.
 proc codesbench::setup {dir header} {
-    set lines [ldo::deck $header $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD)]
-    lappend lines .control "set num_threads=1"
-    foreach code $ldo::codes {
-        foreach {load withcs} $ldo::loads {
-            lappend lines {*}[ldo::case $code $load $withcs]
-        }
-    }
-    lappend lines .endc .end
-    set loop [ldo::margins [pulser::ngspice $dir loop [join $lines \n]]]
+    variable recovery
+    set load $recovery
+    set state [dict get [ldo::states $dir $header $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD) 31] 31 $load]
+    set deck [ldo::casedeck $header $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD) 31 $load $state]
+    set loop [ldo::margins [pulser::ngspice $dir loop $deck] [dict create 31 [dict create $load [dict get $state vout]]] \
+        [list [list 31 dec $load] [list 31 all $load]]]
     set taus {}
-    foreach load {dec all} {
+    foreach cap {dec all} {
         foreach case [dict get $loop cases] {
-            if {[dict get $case code] == 31 && [dict get $case load] eq $load} {
+            if {[dict get $case cap] eq $cap} {
                 lappend taus [expr {1.0 / (2 * acos(-1) * [dict get $case ugf])}]
             }
         }

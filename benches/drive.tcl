@@ -32,27 +32,6 @@ proc drive::samples {count} {
     return $lines
 }
 
-# the numbers of the one echoed line that starts with a word
-proc drive::echoed {output word} {
-    set found {}
-    foreach line [split $output \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq $word} {
-            lappend found [lrange $words 1 end]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "the run echoed [llength $found] '$word' lines, expected 1"
-    }
-    set values [lindex $found 0]
-    foreach value $values {
-        if {![pulser::number $value]} {
-            error "cannot read '$word $values'"
-        }
-    }
-    return $values
-}
-
 # Settling time in us after a step at a time in ns: the first sample from
 # which every later one stays within one LSB of the last.
 proc drive::settling {samples step} {
@@ -104,7 +83,7 @@ proc drive::run {} {
         "echo got_peak \$&top" {*}[samples $powerup] {*}[limits::lines $devices powerup] .endc .end]
     set output [pulser::ngspice $dir powerup [join $lines \n]]
     dict set pieces powerup [limits::read $output $devices powerup]
-    set rails [echoed $output got_samples]
+    set rails [pulser::echoed $output got_samples]
     set final [lindex $rails end]
     if {abs($final - [pulser::vddr 31]) > 0.1} {
         error "V_DDR ends power-up at $final V, off the ladder relation's [format %.4f [pulser::vddr 31]] V"
@@ -120,7 +99,7 @@ proc drive::run {} {
     if {$within < 0} {
         error "V_DDR is not within one LSB of its final value by the end of power-up"
     }
-    puts [format "powerup_overshoot_lsb = %.4f" [expr {([echoed $output got_peak] - $final) / $lsb}]]
+    puts [format "powerup_overshoot_lsb = %.4f" [expr {([pulser::echoed $output got_peak] - $final) / $lsb}]]
     puts [format "powerup_us = %.3f" $within]
 
     # the top-code train from the idle operating point, eight periods
@@ -141,19 +120,27 @@ proc drive::run {} {
         "let rise = t90 - t10" "echo got_rise \$&rise" \
         "let power = -v(vddi) * i(vddi)" "meas tran energy integ power from=${base}n to=[expr {$base + $pulser::period}]n" \
         "echo got_energy \$&energy"
+    lassign [pulser::reading 2 [expr {$train - 1}]] from to
+    lappend lines "let wend = ${to}e-9" {*}[pulser::peak 2 wend] \
+        "meas tran vstart find v(vpulse) at=[expr {$to - $pulser::movement}]n" "meas tran vend find v(vpulse) at=${to}n" \
+        "let move = vend - vstart" "echo got_move \$&move"
     lassign [pulser::shoot 2] shootlines names
     lappend lines {*}$shootlines "echo got_shoot [join [lmap name $names {string cat \$& $name}]]" \
         {*}[limits::lines $devices train] .endc .end
     set output [pulser::ngspice $dir train [join $lines \n]]
     dict set pieces train [limits::read $output $devices train]
-    set amps [echoed $output got_amps]
+    set amps [pulser::echoed $output got_amps]
     set last [lindex $amps end]
-    puts [format "iq_ua = %.3f" [expr {[echoed $output got_idle] * 1e6}]]
+    puts [format "iq_ua = %.3f" [expr {[pulser::echoed $output got_idle] * 1e6}]]
     puts [format "amp_v = %.5f" $last]
     puts [format "train_drift_lsb = %.4f" [expr {abs($last - [lindex $amps 1]) / ($last * [pulser::lsbshare 31])}]]
-    puts [format "rise_ns = %.3f" [expr {[echoed $output got_rise] * 1e9}]]
+    puts [format "rise_ns = %.3f" [expr {[pulser::echoed $output got_rise] * 1e9}]]
+    puts [format "overshoot_lsb = %.4f" [pulser::overshoot [pulser::echoed $output got_peak] 31]]
+    set move [pulser::echoed $output got_move]
+    puts [format "move_mv = %.4f" [expr {$move * 1e3}]]
+    puts [format "move_lsb = %.4f" [expr {$move / ($last * [pulser::lsbshare 31])}]]
     set largest 0.0
-    foreach name $names charge [echoed $output got_shoot] {
+    foreach name $names charge [pulser::echoed $output got_shoot] {
         if {$charge < 0} {
             error "the shoot-through window of $name lies past the end of the train"
         }
@@ -162,7 +149,7 @@ proc drive::run {} {
         set largest [expr {max($largest, $charge * 1e12)}]
     }
     puts [format "shoot_pc = %.4g" $largest]
-    set energy [echoed $output got_energy]
+    set energy [pulser::echoed $output got_energy]
 
     # full-scale steps: 31 to 0 with the phases idle, 0 to 31 while pulsing
     set settle {}
@@ -173,7 +160,7 @@ proc drive::run {} {
             {*}[limits::lines $devices $piece] .endc .end]
         set output [pulser::ngspice $dir $piece [join $lines \n]]
         dict set pieces $piece [limits::read $output $devices $piece]
-        set rails [echoed $output got_samples]
+        set rails [pulser::echoed $output got_samples]
         if {abs([lindex $rails end] - [pulser::vddr $to]) > 0.1} {
             error "V_DDR ends the $piece step at [lindex $rails end] V, off the ladder relation's [format %.4f [pulser::vddr $to]] V"
         }
@@ -202,7 +189,7 @@ proc drive::run {} {
         "echo got_energy \$&energy" {*}[limits::lines $devices live] .endc .end
     set output [pulser::ngspice $dir live [join $lines \n]]
     dict set pieces live [limits::read $output $devices live]
-    set logic [echoed $output got_energy]
+    set logic [pulser::echoed $output got_energy]
     puts [format "energy_pj = %.3f" [expr {($energy + $logic) * 1e12}]]
     puts [format "energy_ratio = %.4f" [expr {($energy + $logic) / ([pulser::seconds $pulser::load] * $last * $last)}]]
 

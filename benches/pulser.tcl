@@ -591,6 +591,41 @@ proc pulser::train {coarse fine {limit 0}} {
     return $lines
 }
 
+# the numbers of the one echoed line that starts with a word
+proc pulser::echoed {output word} {
+    set found {}
+    foreach line [split $output \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $word} {
+            lappend found [lrange $words 1 end]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the run echoed [llength $found] '$word' lines, expected 1"
+    }
+    set values [lindex $found 0]
+    foreach value $values {
+        if {![number $value]} {
+            error "cannot read '$word $values'"
+        }
+    }
+    return $values
+}
+
+# V_DDR's highest point from the last step of the pulse that starts at the
+# vector base to the time in the vector named by end, echoed as got_peak
+proc pulser::peak {coarse end} {
+    variable delay
+    variable dead
+    return [list "let pstart = base + [expr {$coarse * $delay + $dead}]e-9" \
+        "meas tran vpeak max v(vddr) from=\$&pstart to=\$&$end" "echo got_peak \$&vpeak"]
+}
+
+# V_DDR's rise above the ladder relation at a fine code, in its LSB
+proc pulser::overshoot {peak fine} {
+    return [expr {($peak - [vddr $fine]) / (([vddr 31] - [vddr 0]) / 31.0)}]
+}
+
 # Shoot-through: the charge through the devices that must be off, over the
 # 100 ns after the other phase's request turns on, on the pulse that starts
 # at the vector base; a window past the vector reached counts as -1.

@@ -20,8 +20,17 @@ proc top::run {} {
 
     set edges [pulser::logicedges [pulser::ngspice $dir logic [pulser::logicdeck $::env(SIGNOFF_HEADER)]]]
     set lines [pulser::trainhead $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $edges $::env(SIGNOFF_VDD)]
-    lappend lines .control "set num_threads=1" {*}[pulser::train $coarse $fine] .endc .end
-    set trains [pulser::trains [pulser::ngspice $dir train [join $lines \n]]]
+    lappend lines .control "set num_threads=1" {*}[pulser::train $coarse $fine] {*}[pulser::peak $coarse wend] \
+        "meas tran vidle find v(vddr) at=[expr {$pulser::t0 / 2}]n" "echo got_idle \$&vidle" .endc .end
+    set output [pulser::ngspice $dir train [join $lines \n]]
+
+    # An operating point on the xhigh_po model's false branch starts the
+    # train far off the ladder relation.
+    set idle [pulser::echoed $output got_idle]
+    if {abs($idle - [pulser::vddr $fine]) > 0.1} {
+        error "V_DDR starts the train at $idle V, off the ladder relation's [format %.4f [pulser::vddr $fine]] V"
+    }
+    set trains [pulser::trains $output]
     if {[llength $trains] != 1} {
         error "the train session echoed [llength $trains] trains, expected 1"
     }
@@ -39,6 +48,7 @@ proc top::run {} {
     puts [format "rise_ns = %.3f" [expr {[dict get $train rise] * 1e9}]]
     puts [format "move_mv = %.4f" [expr {[dict get $train move] * 1e3}]]
     puts [format "move_lsb = %.4f" [expr {[dict get $train move] / ($amp > 0 ? $amp : [dict get $train amp]) / [pulser::lsbshare $fine]}]]
+    puts [format "overshoot_lsb = %.4f" [pulser::overshoot [pulser::echoed $output got_peak] $fine]]
     set largest 0.0
     dict for {edge charge} [dict get $train shoot] {
         puts [format "shoot_%s_pc = %.4g" $edge $charge]

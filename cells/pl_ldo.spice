@@ -33,22 +33,24 @@ xbl vrb pb vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 m=4
 xbc vrb bb cap_m3_r1_c1
 
 * error amplifier: vrb on the mirror's diode side, fb on its output
-xet et pb vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 m=2
+xet et pb vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 m=4
 xepair ea n1 vrb fb et vddi pr_p_w2_l1_m4_abba_d1_rn
 xemirror ea n1 vss vss mr_n_1to1_w0p5_l2_d1_rp
 
-* A long NMOS in triode, its gate on vddi, loads n1 towards a replica of the
-* second stage with about 350 kohm. It sets the first stage's gain, and with
-* it keeps the pole at n1 well above the loop's crossover, while at balance
-* it carries no current. The kit's models stop at 20 um of length.
-xrl n1 vddi nrep vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 m=1
-xrep nrep nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 m=1
+* An NMOS in triode, its gate on vddi, loads n1 with about 40 kohm towards a
+* replica of the second stage, whose diode adds about 100 kohm at no load and
+* less as a load draws the pair off balance. The second stage's gm grows with
+* the load current, and the loop's crossover with it, so n1 is kept this low
+* that its pole stays above the crossover at 1 mA. The tail of 16 uA leaves
+* the pair room to carry the replica's current there.
+xrl n1 vddi nrep vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.5 nf=1 m=1
+xrep nrep nrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 m=1
 xrepb nrep pb vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 nf=1 m=1
 
 * output stage: the second stage into a PMOS diode mirrored twenty times into
 * the pass device, a bleed that keeps the pass device's gm up at every code,
 * and the sink
-xm2 na n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 m=1
+xm2 na n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 m=1
 xmd na na vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 m=1
 xpass vout na vddi vddi sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 m=20
 xbleed vout nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 m=2

@@ -589,3 +589,52 @@ reviewer. Each figure is signoff's, from ``signoff run signoff/tiles.toml``.
      - The router moves such a cell right until no stub from below passes
        within a pitch of it.
      - LVS of every tile in ``signoff/tiles.toml``
+
+Review of the LDO at full load
+------------------------------
+
+The third review ("Design review of the architecture", section "Review of
+steps 7 to 9") found the LDO unstable under load and a slower loop no way
+out. We rebuilt the ``ldo`` bench for DC loads and changed the LDO
+("Changes to the plan", section "The LDO at full load"). Before the change
+was built into the tile, the changed plan and the specification went to
+one reviewer who had no part in it. The reviewer ran the ``ldo`` bench at
+five corners on the schematic, loads of 0.3, 1.5 and 2 mA besides the
+bench's own, a 0 to 1 mA load step at ss, 125 °C and the ``drive`` bench at
+ff, 125 °C, and found no fault. Two figures of the plan were off (n1 rises
+by 0.63 V at ss, 125 °C, not 0.4 V, and the product of G_m and the fb error
+at 1 mA is 1.55 mA rather than about 2 mA), and the plan now gives the
+reviewer's values. The reviewer did not run the extracted tile.
+
+.. list-table:: Findings about the LDO at full load
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The ``ldo`` bench broke the loop with no load on V_DDR. With a DC
+       load the extracted LDO tile had 41 to 44 degrees at 60 µA, 24 to 32
+       at 200 µA and -3.7 at 1 mA (ss, -40 °C, code 31), and an 8-pulse
+       top-code train on it overshot V_DDR by 2.8 LSB after the last step.
+     - high
+     - The bench runs codes 0 and 31 with C_DEC alone and with both C_S,
+       each at DC loads of 0, 0.1 and 1 mA, and prints τ at 70 µA. The
+       LDO's load at n1 falls from about 350 to 40 kΩ and its tail rises to
+       16 µA. ``top`` and ``drive`` print V_DDR's overshoot.
+     - ldo_pm in ``signoff/pulser.toml`` and, on the extracted tile, in
+       ``signoff/tiles.toml``; overshoot_lsb of ``top`` and ``drive``, and
+       its hand check in ``tests/pulserhand.tcl``
+   * - 35
+     - A slower loop buys margin only by moving τ at the top code's load
+       from 150 ns to over 360 ns, and a charge model of the top-code train
+       then drifted 0.84 LSB from the 2nd to the 8th pulse.
+     - high
+     - No slower loop. The old LDO was four times faster than it needed to
+       be at 70 µA (τ of 34 ns), and the new one keeps τ at 70 µA between
+       55 and 91 ns over the corners.
+     - tau_ns of ``ldo``; drive.train_drift_lsb, 0.0142 LSB at worst on the
+       schematic (ss, 125 °C)

@@ -716,9 +716,10 @@ pins strap to rails instead of taking a stub.
    * - ``pl_ldo``
      - five ``pl_lcs`` at the bottom, the ladder switches, bias, reference
        buffer and sink amplifier above them, then the channel, then the
-       error amplifier, output stage and MiM caps beside the four strings
-       and the ladder
-     - 243.3 x 105.7 um, 25,826 um² (signoff)
+       error amplifier between its replica and the feedback strings, the
+       ladder and the bias strings, with the output stage and the MiM caps
+       resting on them
+     - 243.3 x 116.3 um, 28,305 um² (Magic's box)
    * - ``pl_samt``
      - the ph2 and ph1 converters at the bottom, M3, the bottom pull-down,
        the series gate and the latch above them, then the channel, then C_S

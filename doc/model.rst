@@ -135,9 +135,12 @@ e^(-after/τ) of the droop, and the stack carries that restoration to the
 output through T_N.
 
 τ is 1/(2π f_u), with f_u from the ``ldo`` bench at code 31 with C_DEC
-alone and with both C_S, interpolated linearly in the rail's capacitance
-after the last step (C_DEC, the modules still on the rail and the stack's
-input). ``codes`` runs those loop cases again at its own corner.
+alone and with both C_S, each at a DC load of 1 mA, the current with which
+the LDO puts back a pulse's charge. It is interpolated linearly in the
+rail's capacitance after the last step (C_DEC, the modules still on the
+rail and the stack's input). ``codes`` walks the load and runs those loop
+cases again at its own corner. Before the LDO was changed for full load
+the cases had no DC load ("The fit after the LDO change" below).
 
 At tt, coarse 2, fine 31 with the drawn values (C_S 121.8 pF, C_P 1 pF,
 C_DEC 196.5 pF, τ 85 ns, 325 ns from the last step to the window) and
@@ -324,3 +327,122 @@ relation, which the model takes as exact, and the output's own parasitic
 and the charge injected as switches open, which the model has no place for.
 Both are circuit levers (loop gain of the LDO, switch sizes at the output)
 rather than model terms, and they stay open in the pending list.
+
+The fit after the LDO change
+----------------------------
+
+The LDO now regulates with a lower load at the first stage's output
+("Changes to the plan", section "The LDO at full load"). Its crossover at
+no load fell from about 2 to 1 MHz with C_DEC alone, its DC error against
+the ladder relation grew at code 0 (10 to 25 mV high, against about 7 mV
+before), and it still recovers from a step's droop within a few tens of
+nanoseconds, since the droop drives its second stage hard. Every attempt
+below was a full ``codes`` run at all seven corners on the schematic of
+``pulser``; a corner passes when the fitted C_S lies in the drawn spread of
+107.39 to 137.10 pF and the fitted C_P between zero and a tenth of the
+drawn C_S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corners that pass
+     - Corners that fail
+   * - τ at no load, as before the change
+     - none
+     - all seven, C_S 185 pF at tt
+   * - τ at the top code's average load of 70 µA
+     - tt, tt at -40 °C, ff at -40 °C
+     - C_S 146.6, 137.8 and 149.3 pF at 125 °C (tt, ss, ff), C_P
+       -0.09 pF at ss, -40 °C
+   * - the LDO's DC error: 2 µA of bias into the second stage, the bleed cut
+       to 4 µA, τ at 70 µA
+     - the same and ss, -40 °C
+     - C_S 159.8, 165.2 and 148.9 pF at 125 °C
+   * - the same bias, τ at 1 mA
+     - tt, tt at -40 °C, ff at -40 and 125 °C
+     - C_S 137.9 and 139.9 pF at tt and ss, 125 °C, C_P -0.17 pF at ss,
+       -40 °C
+   * - no extra bias, τ at 1 mA (kept)
+     - tt at -40, 27 and 125 °C, ff at -40 and 125 °C
+     - C_P -0.56 and -0.42 pF at ss, -40 and 125 °C, with C_S 115.9 and
+       119.3 pF inside the spread
+
+The extra bias was dropped because it cost the extracted tile's margin at
+no load ("Changes to the plan", section "The LDO at full load") and did not
+help the fit. The charge that the output switches inject as they open, the
+other circuit lever of "Attempts at the corners outside the spread", was
+not tried. It needs a dummy switch on the complement of ph2 in every
+module, which the level converters of ph2 do not provide, and it belongs to
+the post-extraction closure of the block.
+
+With τ at 1 mA (``signoff sim signoff/pulser.toml codes --schematic`` on
+the schematic of this change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - τ, C_DEC / all (ns)
+     - C_S drawn (pF)
+     - C_S fit (pF)
+     - C_P fit (pF)
+     - Model error, fit / held / all (%)
+     - cal_err (LSB)
+   * - tt
+     - 22.1 / 48.8
+     - 121.81
+     - 114.74
+     - 0.06
+     - 0.73 / 0.75 / 0.75
+     - 0.978
+   * - tt, -40 °C
+     - 20.8 / 46.0
+     - 121.81
+     - 113.80
+     - 0.02
+     - 0.60 / 0.68 / 0.68
+     - 0.933
+   * - tt, 125 °C
+     - 24.7 / 54.5
+     - 121.81
+     - 125.71
+     - 0.63
+     - 0.99 / 1.27 / 1.27
+     - 1.076
+   * - ss, -40 °C
+     - 21.6 / 47.4
+     - 137.10
+     - 115.94
+     - -0.56 (outside)
+     - 0.53 / 0.77 / 0.77
+     - 1.006
+   * - ss, 125 °C
+     - 26.1 / 57.4
+     - 137.10
+     - 119.32
+     - -0.42 (outside)
+     - 0.84 / 0.87 / 0.87
+     - 1.070
+   * - ff, -40 °C
+     - 19.2 / 42.7
+     - 107.39
+     - 108.26
+     - 0.48
+     - 0.66 / 0.81 / 0.81
+     - 0.868
+   * - ff, 125 °C
+     - 22.6 / 50.1
+     - 107.39
+     - 128.81
+     - 1.69
+     - 1.12 / 1.72 / 1.72
+     - 1.163
+
+The model error stays under 1.8 % at every corner against the 3 % row, but
+ss at -40 and 125 °C print 99 since their fit needs a C_P below zero, and
+the row stays on the pending list. cal_err_lsb, a stretch row, lies
+between 0.87 and 1.16 LSB, above the 0.70 to 0.84 LSB of the old LDO,
+because the larger error of V_DDR at code 0 shows in the coarse-0 requests.
+ff at -40 °C passes by 0.87 pF of fitted C_S over the spread's lower end.
+

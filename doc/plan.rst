@@ -364,3 +364,114 @@ at an interval's end, and the check evaluates it there and at both ends of
 the range. In the short form the simulated amplitude of most codes is the
 linear reading, which interp_err_lsb bounds. The figure is also given for
 the requests whose code is outside the fit.
+
+The LDO at full load
+--------------------
+
+The architecture asks for an adaptive bias of the pass device's driver, so
+that the inner poles rise with the load current. We did not build one,
+because the ``ldo`` bench, run at DC loads of 0, 0.1 and 1 mA, showed that
+the old LDO had loop gain to spare at every load. From fb to the pass
+device's current the loop has a transconductance G_m = gm1 R_n1 gm2 20, and
+its crossover is β G_m / 2πC with β = 0.478 and C the capacitance on V_DDR.
+The second stage's gm2 rose from 10.5 to 81 µS between no load and 1 mA
+(tt, code 31), so the crossover with C_DEC alone rose from 2.0 to 12.5 MHz,
+past the pole at n1 (about 350 kΩ on 40 fF), while at the top code's average
+load of 70 µA it was already 4.7 MHz, a τ of 34 ns against the 150 ns that
+the drift row needs. At 1 mA the margin was 41.8 degrees at tt and 17.7 at
+ss, -40 °C.
+
+So G_m is taken out at n1, which lowers the crossover and raises the pole
+at n1 together, and the layout keeps n1 and fb short:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - Now
+     - Reason
+   * - ``xrl``, n1's load
+     - 0.42 / 20 µm, about 350 kΩ
+     - 0.42 / 2.5 µm, about 40 kΩ
+     - lower crossover, higher pole at n1
+   * - ``xet``, the pair's tail
+     - 8 µA
+     - 16 µA
+     - at 1 mA n1 sits about 0.4 V above the replica, and the pair must
+       carry that current through xrl
+   * - ``xm2`` and its replica ``xrep``
+     - 1 / 1 µm
+     - 4 / 1 µm
+     - n1 rose by 1.0 V from no load to 1 mA with the old stage, which
+       through 40 kΩ would ask more than the tail; now it rises by 0.4 to
+       0.63 V (ss at -40 and 125 °C)
+   * - the tile's upper row
+     - pair at the left, strings at the right
+     - pair between the replica and the feedback strings, second stage
+       above it
+     - wiring on n1 from 50 to 37 fF, on fb from 94 to 68 fF
+
+An adaptive bias would not have helped here. Raising the driver's current
+with the load raises gm2 and the crossover further, and the pole at n1 does
+not move. An adaptive tail raises gm1 as well. What bounds this loop is its
+load regulation: with a square-law second stage the fb error at a load I is
+the integral of dI / G_m, so G_m at 1 mA times the fb error at 1 mA comes
+to a little under 2 mA whatever the sizes (1.55 mA at ss, 125 °C). A crossover at 1 mA low enough for the
+pole at n1 therefore costs droop at 1 mA, about 0.2 V on V_DDR at code 31
+(90 mV on fb). The LDO passes through that state only while it puts back a
+pulse's charge, when the three steps have taken V_DDR down by 0.1 to 0.3 V
+anyway, so it costs nothing in steady operation. The LDO's current rises
+by the 8 µA of the larger tail.
+
+The length of xrl sets the trade between margin and recovery. The ``ldo``
+and ``top`` benches on the schematic (``signoff sim signoff/pulser.toml
+ldo --schematic``) and on the extracted tile in place of the schematic LDO
+(``benches/study/tileldo.sh``), at tt, ss at -40 and 125 °C and ff at
+125 °C, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - xrl length
+     - least margin, schematic
+     - least margin, extracted tile
+     - τ at 70 µA
+     - plateau movement, extracted tile
+   * - 2 µm
+     - 78.3 degrees
+     - 65.1 degrees
+     - 107 ns
+     - 0.105 LSB
+   * - 2.5 µm
+     - 74.2 degrees
+     - 56.9 degrees
+     - 91 ns
+     - 0.075 LSB
+   * - 3 µm
+     - 70.4 degrees
+     - 49.6 degrees
+     - 80 ns
+     - 0.054 LSB
+
+Each worst figure is at ss, 125 °C. The tile then had its bias strings
+beside the pair, with 32 fF on n1 but a box of 36,956 µm². We took 2.5 µm,
+and the tile's final order, with the bias strings at the right end, has a
+box of 28,305 µm² and 37 fF on n1. Its least margin after extraction is
+53.0 degrees (ss, 125 °C), 8 degrees over the 45 degree row, with τ at
+60 % of its bound and the plateau's movement under the 0.1 LSB that the
+architecture asks for (``benches/study/tileldo.sh`` at all seven corners).
+
+The lower load at n1 costs DC accuracy. The pass device's current moves
+with the divider's by 11 µA from code 0 to 31, and the loop needs an error
+at fb of that current over its transconductance at no load, which fell
+with the load at n1. V_DDR comes out 10 to 25 mV above the ladder relation
+at code 0 and within 4 mV of it at code 31, the larger errors at 125 °C
+(the ``ldo`` bench's walk at no load), where the old LDO was within about
+7 mV at both ends. We tried a 2 µA bias into the second stage beside the
+pass device's mirror, with the bleed cut to 4 µA to keep the LDO's current.
+It halved the error at code 0, but the pole at the pass device's gate fell
+with the bleed while the crossover at no load rose to about 2 MHz, and the
+extracted tile's least margin fell to 50.8 degrees (ff, -40 °C, code 0, no
+load). The fit of the amplitude model fared no better with it ("Amplitude
+model", section "The fit after the LDO change"), so it was not kept.

@@ -219,8 +219,9 @@ can break the loop on one wire.
        ``vrb`` is both the error amplifier's reference and the legs' return
    * - error amplifier
      - PMOS pair (``hav::pair -w 2 -l 1 -m 4``) on an NMOS mirror
-       (``hav::mirror -ratio 1:1 -w 0.5 -l 2``), 8 uA of tail, loaded by a
-       20 um NMOS in triode towards a replica of the second stage
+       (``hav::mirror -ratio 1:1 -w 0.5 -l 2``), 16 uA of tail, loaded by a
+       2.5 um NMOS in triode (about 40 kohm) towards a replica of the
+       second stage
    * - output stage
      - an NMOS second stage into a PMOS diode mirrored twenty times into the
        40 um pass device, an 8 uA bleed, and a 20 um NMOS sink driven by a
@@ -238,11 +239,22 @@ codes.
 
 The loop's dominant pole is V_DDR itself, on C_DEC's 200 pF or, while the
 phases are idle, on C_DEC and both C_S (440 pF). The triode load at n1 sets
-the first stage's gain and keeps the pole at n1 well above the crossover. It
-carries no current at balance, since its other end is a replica of the
-second stage biased near the second stage's own current. An earlier load of
-two 20 um devices in series left the node between them floating while vddi
-rose, and at power-up the simulation drove it to 11 V.
+the first stage's gain and the pole at n1. The second stage's gm grows
+with the load current, and the crossover with it, so the load is low
+enough that the pole at n1 stays above the crossover at 1 mA ("Changes to
+the plan", section "The LDO at full load"). The load carries no current at
+balance, since its other end is a replica of the second stage biased near
+the second stage's own current. Under load n1 rises above the replica by up
+to 0.63 V at 1 mA, and the pair's 16 uA of tail carries that current
+through the load. An earlier load of two 20 um devices in series left the
+node between them floating while vddi rose, and at power-up the simulation
+drove it to 11 V.
+
+Under a steady load the LDO droops, because its loop has no integrator: at
+1 mA V_DDR sits about 0.19 V under its unloaded value at tt (code 31), and
+at 70 uA about 34 mV. The LDO passes through such loads only while it puts
+back the charge of a pulse's steps, which take V_DDR down by 0.1 to 0.3 V
+themselves, and between pulses it returns to the ladder relation.
 
 The soft start sits in front of the buffer, so the error amplifier's
 reference and the legs rise together and V_DDR's target scales with them at
@@ -262,8 +274,8 @@ netlist it hands them. They share ``benches/pulser.tcl``.
      - Prints
    * - ``top``
      - one train at coarse 2, fine 31
-     - ``amp_v``, the rise, the plateau's movement over its last 100 ns, the
-       shoot-through charge of every edge
+     - ``amp_v``, the rise, the plateau's movement over its last 100 ns,
+       V_DDR's overshoot, the shoot-through charge of every edge
    * - ``codes``
      - V_DDR at all 32 fine codes, trains at fine 0, 15, 16 and 31 of each
        coarse setting
@@ -274,12 +286,17 @@ netlist it hands them. They share ``benches/pulser.tcl``.
        the idle operating point, the 31 to 0 step with the phases idle, the
        0 to 31 step while pulsing, one period with the logic live
      - ``rise_ns``, ``settle_us``, ``iq_ua``, ``train_drift_lsb``,
-       ``energy_ratio``, the power-up overshoot, shoot-through on every edge,
-       and the device-limit figures over every piece
+       ``energy_ratio``, the power-up overshoot, V_DDR's overshoot and the
+       plateau's movement on the 8th pulse, shoot-through on every edge, and
+       the device-limit figures over every piece
    * - ``ldo``
      - the LDO alone, its loop broken at the sense line, codes 0 and 31 with
-       C_DEC alone and with both C_S
-     - ``pm_deg``, the crossover and DC gain of each case
+       C_DEC alone and with both C_S, each at DC loads of 0, 0.1 and 1 mA
+       drawn from vout, and code 31 at the top code's average load of
+       70 uA
+     - ``pm_deg``, the least margin over the three loads, ``tau_ns`` at
+       70 uA with C_DEC alone, and the margin, crossover and DC gain of each
+       case
    * - ``mc``
      - the LDO alone with C_DEC, one mismatch sample a run, walking up
        through every code
@@ -308,7 +325,18 @@ The loop gain is measured by double injection at the break between vout and
 sense: a series voltage source, then a shunt current source, each alone, give
 T = -(B^2 + B - A D)/(B^2 - A D), with A the series source's current and B
 the voltage at sense in the first run and D that voltage in the second. This
-keeps the break's own loading and leaves the operating point untouched.
+keeps the break's own loading and leaves the operating point untouched. The
+DC load is a current source on vout. A fresh operating point at 1 mA, or
+one continued from a DC sweep in steps of 10 uA, landed on the xhigh_po
+model's false states, so a transient first walks the load up through every
+level of each code (2 us of hold at each), and the node voltages at the end
+of each hold become the nodesets of that case's operating point, which must
+land within 5 mV of the walk.
+
+V_DDR's overshoot (``overshoot_lsb``) is its highest point from the last
+step of the last pulse to the end of that pulse's plateau, over the ladder
+relation at the code, in steps of V_REF/32 (26.3 mV). It is negative when
+V_DDR stays under the relation, as the LDO's own error puts it at code 31.
 
 The device-limit check (``tcl/model/limits.tcl``) reads every 5 V MOS and
 MiM capacitor from the netlist and computes, after each piece of ``drive``,
@@ -540,12 +568,13 @@ for a SAM's series gate). C_S has no shield under it, and its bottom plate
      - 55,338
    * - ``pl_ldo``
      - the LDO with its ladder, strings, converters and switches
-     - 25,826
+     - 28,305
 
 The areas are signoff's box of each cell, from the run at the merge of the
-module tiles' compaction. The block needs the OM tile, two SAM tiles, C_DEC
-and the LDO, 250,986 µm² together, which leaves 49,000 µm² of the
-300,000 µm² limit for the top-level routing. The architecture's area table
+module tiles' compaction, and for ``pl_ldo`` from its layout after the LDO
+was changed for full load (Magic's box of the cell). The block needs the OM
+tile, two SAM tiles, C_DEC and the LDO, 253,465 µm² together, which leaves
+46,500 µm² of the 300,000 µm² limit for the top-level routing. The architecture's area table
 comes to about 270,000 µm² for the whole block, rings, routing and margins
 included (2 x 69,000 for C_S, 52,000 for C_DEC, 20,000 for the switches,
 latches and converters, 25,000 for the LDO and 30,000 for the rest). Each
@@ -555,9 +584,13 @@ that table, because its converters and switches stand below C_S.
 Two figures are rerun on extracted tiles, at tt, ss at -40 °C and ff at
 125 °C. The level converter's delay into 500 µm of NMOS gate (``lc_delay``,
 at most 5 ns, half the dead time) is 3.09 to 3.16 ns. The LDO's phase margin
-on its extracted tile (``ldo_pm``, at least 45 degrees) is 60.2 degrees at
-worst, at ff, 125 °C with C_DEC alone, against 77.8 on the schematic. Most
-of that loss is the 39 fF of wiring on n1, the first stage's output.
+on its extracted tile (``ldo_pm``, at least 45 degrees, the least over both
+codes, both capacitor loads and the three DC loads) is 56.05 degrees at
+worst, at ss, -40 °C, against 75.59 on the schematic at that corner. The
+loss is the wiring on n1, the first stage's output (37 fF), and on fb
+(68 fF). The tile places the error amplifier between the replica and the
+feedback strings to keep both short. An order with the bias strings beside
+the pair kept n1 at 32 fF, for 3 more degrees, but its box was 36,956 µm².
 
 .. image:: pictures/pl_samt.png
    :alt: pl_samt: converters and switches below the channel, C_S above

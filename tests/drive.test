@@ -93,32 +93,32 @@ test drive-settle-none {no sample fails} -body {
 set drive_output [drive_text drive_output.txt]
 
 test drive-echoed-one {one line gives its numbers} -body {
-    drive::echoed $drive_output got_samples
+    pulser::echoed $drive_output got_samples
 } -result {1.10323 0.933905 0.934771}
 
 test drive-echoed-none {no line fails} -body {
-    drive::echoed $drive_output got_peak
+    pulser::echoed $drive_output got_peak
 } -returnCodes error -result {the run echoed 0 'got_peak' lines, expected 1}
 
 test drive-echoed-prefix {a line whose first word only begins with the word does not count} -body {
-    drive::echoed [string map {got_samples got_samples_old} $drive_output] got_samples
+    pulser::echoed [string map {got_samples got_samples_old} $drive_output] got_samples
 } -returnCodes error -result {the run echoed 0 'got_samples' lines, expected 1}
 
 test drive-echoed-two {two lines fail} -body {
-    drive::echoed "$drive_output\ngot_samples 1.10323 0.933905 0.934771" got_samples
+    pulser::echoed "$drive_output\ngot_samples 1.10323 0.933905 0.934771" got_samples
 } -returnCodes error -result {the run echoed 2 'got_samples' lines, expected 1}
 
 test drive-echoed-garbled {a value that is not a number fails} -body {
-    drive::echoed [string map {0.933905 0.93390S} $drive_output] got_samples
+    pulser::echoed [string map {0.933905 0.93390S} $drive_output] got_samples
 } -returnCodes error -result {cannot read 'got_samples 1.10323 0.93390S 0.934771'}
 
 test drive-echoed-nan {nan fails} -body {
-    drive::echoed [string map {0.934771 nan} $drive_output] got_samples
+    pulser::echoed [string map {0.934771 nan} $drive_output] got_samples
 } -returnCodes error -result {cannot read 'got_samples 1.10323 0.933905 nan'}
 
 # The word alone gives no numbers, and the settling refuses an empty list.
 test drive-echoed-empty {a line with the word alone gives no samples, which fails the settling} -body {
-    set samples [drive::echoed [drive_replace $drive_output got_samples got_samples] got_samples]
+    set samples [pulser::echoed [drive_replace $drive_output got_samples got_samples] got_samples]
     list [llength $samples] [catch {drive::settling $samples 1000}]
 } -result {0 1}
 
@@ -169,72 +169,144 @@ test mc-readings-twice {code 17 twice and no code 18 fails in the DNL} -body {
     dnl::compute [mc::readings [drive_replace $drive_walk "rail 18 " "rail 17 1.39064"]] rising
 } -returnCodes error -result {dnl: code 17 is given twice}
 
-# Loop margins of an ldo session
-set drive_loop [drive_text ldo_loop.txt]
+# V_DDR's overshoot counts from the ladder relation at the train's code in
+# steps of V_REF / 32, and a peak under the relation is negative
+test pulser-overshoot {a peak of 1.75 V at code 31 and one of 1.7 V} -body {
+    list [format %.4f [pulser::overshoot 1.75 31]] [format %.4f [pulser::overshoot 1.7 31]] [format %.4f [pulser::overshoot 0.9447 0]]
+} -result {0.5992 -1.3010 0.9940}
 
-proc drive_margins {text} {
-    set result [ldo::margins $text]
+test pulser-peak {V_DDR's peak is read from the last step of coarse 2, 50 ns into the pulse} -body {
+    pulser::peak 2 wend
+} -result {{let pstart = base + 50e-9} {meas tran vpeak max v(vddr) from=$&pstart to=$&wend} {echo got_peak $&vpeak}}
+
+# Loop margins of the ldo sessions, with vout where the walk left it
+set drive_loop [drive_text ldo_loop.txt]
+set drive_walked {0 {0 0.932602 100 0.88604 1000 0.741585} 31 {0 1.73118 70 1.69724 100 1.68742 1000 1.54212}}
+
+proc drive_margins {text {walked {}}} {
+    if {$walked eq {}} {
+        set walked $::drive_walked
+    }
+    set result [ldo::margins $text $walked]
     set cases [lmap case [dict get $result cases] {
-        list [dict get $case code] [dict get $case load] [format %.4f [dict get $case pm]]
+        list [dict get $case code] [dict get $case cap] [dict get $case load] [format %.4f [dict get $case pm]]
     }]
-    return [list $cases [format %.4f [dict get $result least]]]
+    return [list [llength $cases] [format %.4f [dict get $result least]] [format %.2f [expr {[dict get $result tau] * 1e9}]]]
 }
 
-test ldo-margins-run {the tt session's four cases and their least margin} -body {
+test ldo-margins-run {the tt sessions' fourteen cases, their least margin over the three loads and tau} -body {
     drive_margins $drive_loop
-} -result {{{0 dec 83.5695} {0 all 87.4586} {31 dec 81.2955} {31 all 86.3027}} 81.2955}
+} -result {14 77.0040 70.30}
 
-test ldo-margins-figures {the crossing and the gain of a case} -body {
-    set case [lindex [dict get [ldo::margins $drive_loop] cases] 2]
-    list [dict get $case ugf] [dict get $case gain]
-} -result {1.72326E+06 43.1078}
+test ldo-margins-case {the crossing and the gain of a case} -body {
+    set case [lindex [dict get [ldo::margins $drive_loop $drive_walked] cases] 12]
+    list [dict get $case code] [dict get $case cap] [dict get $case load] [dict get $case ugf] [dict get $case gain]
+} -result {31 dec 1000 7.19974E+06 37.3132}
 
+# The tt sessions' least margin is at code 31, 1 mA, C_DEC alone. One
+# degree less in the first case, then in the last, takes its place.
 test ldo-margins-first {a least margin in the first case} -body {
-    lindex [drive_margins [drive_replace $drive_loop "loop 0 dec " "loop 0 dec 872577 -98.7046 39.2009 5.71949E-05"]] 1
-} -result 81.2954
+    lindex [drive_margins [drive_replace $drive_loop "loop 0 dec 0 " "loop 0 dec 0 882410 -103.9961 39.3009 6.38701E-05 0.932602"]] 1
+} -result 76.0039
 
 test ldo-margins-last {a least margin in the last case} -body {
-    lindex [drive_margins [drive_replace $drive_loop "loop 31 all " "loop 31 all 773640 -98.7046 42.9908 6.88614E-05"]] 1
-} -result 81.2954
+    lindex [drive_margins [drive_replace $drive_loop "loop 31 all 1000 " "loop 31 all 1000 3.25917E+06 -103.9961 37.3115 0.00112387 1.54212"]] 1
+} -result 76.0039
+
+test ldo-margins-past {a case just past 45 degrees is the least} -body {
+    lindex [drive_margins [drive_replace $drive_loop "loop 0 all 100 " "loop 0 all 100 1.15113E+06 -135.01 38.1476 0.000167104 0.88604"]] 1
+} -result 44.9900
+
+test ldo-margins-average {the average load's case sets tau and not the least margin} -body {
+    drive_margins [drive_replace $drive_loop "loop 31 dec 70 " "loop 31 dec 70 1.0e+06 -170 39.3707 0.000148393 1.69724"]
+} -result {14 77.0040 159.15}
 
 test ldo-margins-no-crossing {a case without a crossing fails} -body {
-    ldo::margins [drive_replace $drive_loop "loop 31 dec " "loop 31 dec -1 -999 43.1078 6.88614E-05"]
-} -returnCodes error -result {the loop at code 31 with load dec has no unity-gain crossing between 1 kHz and 1 GHz}
+    ldo::margins [drive_replace $drive_loop "loop 31 dec 1000 " "loop 31 dec 1000 -1 -999 37.3132 0.00112387 1.54212"] $drive_walked
+} -returnCodes error -result {the loop at code 31 with dec and 1000 uA has no unity-gain crossing between 1 kHz and 1 GHz}
 
 test ldo-margins-no-phase {a crossing without its phase fails} -body {
-    ldo::margins [drive_replace $drive_loop "loop 31 dec " "loop 31 dec 1.72326E+06 -999 43.1078 6.88614E-05"]
-} -returnCodes error -result {the loop at code 31 with load dec has no unity-gain crossing between 1 kHz and 1 GHz}
+    ldo::margins [drive_replace $drive_loop "loop 31 dec 1000 " "loop 31 dec 1000 7.19974E+06 -999 37.3132 0.00112387 1.54212"] $drive_walked
+} -returnCodes error -result {the loop at code 31 with dec and 1000 uA has no unity-gain crossing between 1 kHz and 1 GHz}
 
 test ldo-margins-garbled {a garbled phase fails} -body {
-    ldo::margins [drive_replace $drive_loop "loop 31 dec " "loop 31 dec 1.72326E+06 -98.7O45 43.1078 6.88614E-05"]
-} -returnCodes error -result {cannot read 'loop 31 dec 1.72326E+06 -98.7O45 43.1078 6.88614E-05'}
+    ldo::margins [drive_replace $drive_loop "loop 31 dec 1000 " "loop 31 dec 1000 7.19974E+06 -101.7l6 37.3132 0.00112387 1.54212"] $drive_walked
+} -returnCodes error -result {cannot read 'loop 31 dec 1000 7.19974E+06 -101.7l6 37.3132 0.00112387 1.54212'}
 
-test ldo-margins-short {a line without its current fails} -body {
-    ldo::margins [drive_replace $drive_loop "loop 31 dec " "loop 31 dec 1.72326E+06 -98.7045 43.1078"]
-} -returnCodes error -result {cannot read 'loop 31 dec 1.72326E+06 -98.7045 43.1078'}
+test ldo-margins-short {a line without its vout fails} -body {
+    ldo::margins [drive_replace $drive_loop "loop 31 dec 1000 " "loop 31 dec 1000 7.19974E+06 -101.716 37.3132 0.00112387"] $drive_walked
+} -returnCodes error -result {cannot read 'loop 31 dec 1000 7.19974E+06 -101.716 37.3132 0.00112387'}
 
 test ldo-margins-missing {a missing case fails} -body {
-    ldo::margins [drive_replace $drive_loop "loop 0 all " ""]
-} -returnCodes error -result {the session gave 3 loop cases, expected 4}
+    ldo::margins [drive_replace $drive_loop "loop 31 all 1000 " ""] $drive_walked
+} -returnCodes error -result {the sessions gave 13 loop cases, expected 14}
 
-test ldo-margins-extra {a fifth case fails} -body {
-    ldo::margins "$drive_loop\nloop 31 all 773640 -93.6973 42.9908 6.88614E-05"
-} -returnCodes error -result {the session gave the case at code 31 with load all twice}
+test ldo-margins-extra {a case given twice fails} -body {
+    ldo::margins "$drive_loop\nloop 31 all 1000 3.25917E+06 -94.9611 37.3115 0.00112387 1.54212" $drive_walked
+} -returnCodes error -result {the sessions gave the case at code 31 with all and 1000 uA twice}
 
-test ldo-margins-none {a session without loop lines fails} -body {
-    ldo::margins "No. of Data Rows : 241"
-} -returnCodes error -result {the session gave 0 loop cases, expected 4}
+test ldo-margins-none {sessions without loop lines fail} -body {
+    ldo::margins "No. of Data Rows : 241" $drive_walked
+} -returnCodes error -result {the sessions gave 0 loop cases, expected 14}
 
-# Misses: the count alone stands for every case, so a case given twice in place
-# of another, or a code that the bench does not run, passes.
 test ldo-margins-twice {a case given twice in place of another fails} -body {
-    set text [drive_replace $drive_loop "loop 31 all " "loop 0 dec 872577 -96.4305 39.2009 5.71949E-05"]
-    ldo::margins $text
-} -returnCodes error -match glob -result {*}
+    ldo::margins [drive_replace $drive_loop "loop 31 all 1000 " "loop 0 dec 0 882410 -96.2888 39.3009 6.38701E-05 0.932602"] $drive_walked
+} -returnCodes error -result {the sessions gave the case at code 0 with dec and 0 uA twice}
 
-test ldo-margins-unknown {a code that the bench does not run fails} -body {
-    ldo::margins [drive_replace $drive_loop "loop 0 dec " "loop 15 dec 872577 -96.4305 39.2009 5.71949E-05"]
-} -returnCodes error -match glob -result {*}
+test ldo-margins-unknown-code {a code that the bench does not run fails} -body {
+    ldo::margins [drive_replace $drive_loop "loop 0 dec 0 " "loop 15 dec 0 882410 -96.2888 39.3009 6.38701E-05 1.3"] $drive_walked
+} -returnCodes error -result {'loop 15 dec 0 882410 -96.2888 39.3009 6.38701E-05 1.3' names a case the bench does not run}
+
+test ldo-margins-unknown-load {a load that the bench does not run fails} -body {
+    ldo::margins [drive_replace $drive_loop "loop 0 dec 100 " "loop 0 dec 300 2.56652E+06 -95.4099 38.1647 0.000167104 0.88604"] $drive_walked
+} -returnCodes error -result {'loop 0 dec 300 2.56652E+06 -95.4099 38.1647 0.000167104 0.88604' names a case the bench does not run}
+
+# An operating point on the xhigh_po model's false branch, or one that the
+# walk did not lead to, must not pass as a case.
+test ldo-margins-false {vout far off the ladder relation fails} -body {
+    ldo::margins [drive_replace $drive_loop "loop 31 dec 1000 " "loop 31 dec 1000 7.19974E+06 -101.716 37.3132 0.00201198 -0.686068"] $drive_walked
+} -returnCodes error -result {the operating point at code 31 with dec and 1000 uA left vout at -0.6861 V, off the ladder relation by more than 0.5 V}
+
+test ldo-margins-just-past {vout 0.501 V off the ladder relation fails} -body {
+    ldo::margins [drive_replace $drive_loop "loop 31 dec 1000 " "loop 31 dec 1000 7.19974E+06 -101.716 37.3132 0.00112387 1.23316"] $drive_walked
+} -returnCodes error -result {the operating point at code 31 with dec and 1000 uA left vout at 1.2332 V, off the ladder relation by more than 0.5 V}
+
+test ldo-margins-just-within {vout 0.499 V off the ladder relation passes} -body {
+    set text [drive_replace $drive_loop "loop 31 dec 1000 " "loop 31 dec 1000 7.19974E+06 -101.716 37.3132 0.00112387 1.23516"]
+    set text [drive_replace $text "loop 31 all 1000 " "loop 31 all 1000 3.25917E+06 -94.9611 37.3115 0.00112387 1.23516"]
+    lindex [drive_margins $text [dict replace $drive_walked 31 {0 1.73118 70 1.69724 100 1.68742 1000 1.23516}]] 0
+} -result 14
+
+test ldo-margins-off-walk {vout 6 mV from the walk's state fails} -body {
+    ldo::margins [drive_replace $drive_loop "loop 31 dec 1000 " "loop 31 dec 1000 7.19974E+06 -101.716 37.3132 0.00112387 1.54812"] $drive_walked
+} -returnCodes error -result {the operating point at code 31 with dec and 1000 uA left vout at 1.5481 V, the walk at 1.5421 V}
+
+test ldo-margins-near-walk {vout 4 mV from the walk's state passes} -body {
+    lindex [drive_margins [drive_replace $drive_loop "loop 31 dec 1000 " "loop 31 dec 1000 7.19974E+06 -101.716 37.3132 0.00112387 1.54612"]] 0
+} -result 14
+
+test ldo-margins-subset {the codes bench's two cases give no least margin and no tau} -body {
+    set result [ldo::margins [join [lsearch -all -inline [split $drive_loop \n] "loop 31 * 0 *"] \n] {} {{31 dec 0} {31 all 0}}]
+    list [llength [dict get $result cases]] [dict exists $result least] [dict exists $result tau]
+} -result {2 1 0}
+
+# The load's walk: the current steps through every load of code 31 and
+# holds each, and the states are read at the end of each hold.
+test ldo-walk {the walk's load current and the times of its states} -body {
+    list [ldo::walk] [ldo::times]
+} -result {{pwl(0 0 2u 0u 2.5u 70u 4.5u 70u 5u 100u 7u 100u 7.5u 1000u 9.5u 1000u)} {0 2 70 4.5 100 7.0 1000 9.5}}
+
+test ldo-nodes {the plain nodes of an operating point} -body {
+    ldo::nodes "vout = 1.73\nvddi = 3.3\nxldo.fb = 8.4e-01\nm.xldo.xba.msky130_fd_pr__pfet_g5v0d10v5#body = 3.3\nvddi#branch = -7e-05"
+} -result {vout 1.73 xldo.fb 8.4e-01}
+
+test ldo-nodes-garbled {a garbled node voltage fails} -body {
+    ldo::nodes "vout = 1.73\nxldo.fb = 8.4e-0l"
+} -returnCodes error -result {cannot read 'xldo.fb = 8.4e-0l'}
+
+test ldo-nodes-no-vout {an operating point without vout fails} -body {
+    ldo::nodes "xldo.fb = 8.4e-01"
+} -returnCodes error -result {the operating point printed no vout}
 
 # Alone, exit non-zero on a failure because cleanupTests does not. Under all.tcl, leave the totals to it.
 if {[info script] eq $::argv0} {

@@ -35,7 +35,14 @@ namespace eval pulserhand {
     variable trainband 0.1
     variable energyceiling 1.5
     variable pmband 3.0
+    variable pmload 1000
     variable steptolerance 0.1
+
+    # The rerun of the ldo deck must land within the walk's band of its
+    # state, and the overshoot read from the same waveform within a
+    # hundredth of an LSB (0.26 mV).
+    variable walkband 0.005
+    variable overshootband 0.01
 
     # The scan's step is under 0.002 of the smallest fine LSB, so a band of
     # 0.01 LSB holds it and the rounding of calibration.txt. The model band
@@ -1145,12 +1152,14 @@ proc pulserhand::energy {report} {
     return $result
 }
 
-# Phase margin at code 31 with C_DEC alone by the series voltage source
-# alone (Middlebrook). The return arrives at vout, so T = -v(vout) / v(sense).
-# At the crossover vout's impedance is far below the divider's, and the
-# break's loading no longer counts.
-
-proc pulserhand::loop_deck {text files} {
+# Phase margin at code 31 with C_DEC alone and 1 mA drawn from vout, by the
+# series voltage source alone (Middlebrook). The return arrives at vout, so
+# T = -v(vout) / v(sense). At the crossover vout's impedance is far below
+# the divider's, and the break's loading no longer counts. The deck is the
+# bench's own for that case, whose nodesets hold the state that its walk of
+# the load reached, and the operating point must land there again.
+proc pulserhand::loop_deck {text files load} {
+    variable walkband
     set lines {}
     foreach line [repoint $text $files "ldo deck"] {
         if {[string trim $line] eq ".control"} {
@@ -1161,14 +1170,22 @@ proc pulserhand::loop_deck {text files} {
     if {[llength [lsearch -all -regexp $lines {^vinject vout sense }]] != 1} {
         error "the ldo deck has no series source vinject from vout to sense"
     }
-    if {[llength [lsearch -all -regexp $lines {^\.param\s.*\mcode=.*\mwithcs=.*\minject=}]] != 1} {
-        error "the ldo deck has no parameters code, withcs and inject"
+    if {[llength [lsearch -all -regexp $lines {^iload vout 0 }]] != 1} {
+        error "the ldo deck has no load iload on vout"
     }
-    lappend lines .control "set num_threads=1" "alterparam code = 31" "alterparam withcs = 0" \
-        "alterparam inject = 0" reset op "echo op_begin" "print all" "echo op_end" "ac dec 40 1k 1g" \
+    if {[llength [lsearch -all -regexp $lines {^\.param\s.*\mcode=.*\mwithcs=}]] != 1} {
+        error "the ldo deck has no parameters code and withcs"
+    }
+    set walked [regexp -all -inline {\mv\(vout\)=(\S+)} [join [lsearch -all -inline -regexp $lines {^\.nodeset\s}] \n]]
+    if {[llength $walked] != 2 || ![pulser::number [lindex $walked 1]]} {
+        error "the ldo deck sets no nodeset of vout, the state of its walk"
+    }
+    lappend lines .control "set num_threads=1" "alterparam code = 31" "alterparam withcs = 0" reset \
+        "alter iload dc = ${load}e-6" "alter vinject acmag = 1" "alter iinject acmag = 0" \
+        op "echo op_begin" "print all" "echo op_end" "ac dec 40 1k 1g" \
         "let t = -v(vout) / v(sense)" "let db_t = db(t)" "let ph_t = 180 * cph(t) / pi" "let ugf = -1" "let at = -999" \
         "meas ac ugf when db_t=0 fall=1" "meas ac at find ph_t when db_t=0 fall=1" "echo middlebrook \$&ugf \$&at" .endc .end
-    return [join $lines \n]
+    return [list [join $lines \n] [expr {double([lindex $walked 1])}]]
 }
 
 proc pulserhand::middlebrook {output} {
@@ -1182,22 +1199,129 @@ proc pulserhand::middlebrook {output} {
 proc pulserhand::ldo_pm {report} {
     variable corner
     variable pmband
+    variable pmload
+    variable walkband
+    set name [format "pm_dec_%du_c31_deg" $pmload]
     set log [dict get [reported $report ldo ldo_pm pm_deg] log]
-    set measured [figure $log pm_dec_c31_deg]
-    set files [run_files $report ldo {loop.sp header.spice cells.spice}]
+    set measured [figure $log $name]
+    set deck loop_31_$pmload.sp
+    set files [run_files $report ldo [list $deck header.spice cells.spice]]
     set vdd [supply [dict get $files header.spice]]
+    lassign [loop_deck [read_text [dict get $files $deck] "ldo deck"] $files $pmload] text walked
     set folder [scratch loop]
     try {
-        set output [simulate $report $folder loop [loop_deck [read_text [dict get $files loop.sp] "ldo deck"] $files]]
+        set output [simulate $report $folder loop $text]
     } finally {
         file delete -force $folder
     }
-    on_ladder [operating_point $output $vdd] vout 31
+    set nodes [operating_point $output $vdd]
+    if {![dict exists $nodes vout]} {
+        error "the operating point has no node vout"
+    }
+    set vout [dict get $nodes vout]
+    if {abs($vout - $walked) > $walkband} {
+        error [format "the operating point is false: vout is %.4f V at %d uA, the walk left it at %.4f V" $vout $pmload $walked]
+    }
     set ours [middlebrook $output]
     set result [near [dict get $ours pm] $measured 0.0 $pmband]
-    dict set result line [format "ldo_pm %s: ldo %.2f deg (double injection, code 31, C_DEC alone), ours %.2f deg (series voltage alone, crossing at %.4f MHz), difference %+.2f deg, band %.2f deg: %s" \
-        $corner $measured [dict get $ours pm] [expr {[dict get $ours ugf] / 1e6}] [dict get $result difference] $pmband \
+    dict set result line [format "ldo_pm %s: ldo %.2f deg (double injection, code 31, C_DEC alone, %d uA), ours %.2f deg (series voltage alone, crossing at %.4f MHz, vout %.4f V), difference %+.2f deg, band %.2f deg: %s" \
+        $corner $measured $pmload [dict get $ours pm] [expr {[dict get $ours ugf] / 1e6}] $vout [dict get $result difference] $pmband \
         [verdict [dict get $result agrees]]]
+    return $result
+}
+
+# Overshoot: V_DDR's highest point from the last step of the top code's last
+# pulse to the end of its plateau, read from a rerun of the top deck with
+# V_DDR written out, against the ladder relation at code 31 worked by hand,
+# V_REF (1 + 1/11 + 31/32), in steps of V_REF / 32
+proc pulserhand::peak_deck {text folder} {
+    set lines {}
+    set includes {}
+    set peaks 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)$} [string trim $line] -> path]} {
+            set name [file tail $path]
+            if {$name ni {header.spice cells.spice}} {
+                error "the top deck includes $path, neither header.spice nor cells.spice"
+            }
+            lappend includes $name
+            set line ".include [file join $folder $name]"
+        }
+        lappend lines $line
+        if {[regexp {^meas tran vpeak max v\(vddr\) from=} [string trim $line]]} {
+            incr peaks
+            lappend lines "wrdata [file join $folder vddr.txt] v(vddr)" "echo peakwindow \$&pstart \$&wend"
+        }
+    }
+    if {[lsort $includes] ne {cells.spice header.spice}} {
+        error "the top deck includes [join $includes {, }], expected header.spice and cells.spice once each"
+    }
+    if {$peaks != 1} {
+        error "the top deck reads V_DDR's peak $peaks times, expected once"
+    }
+    return [join $lines \n]
+}
+
+# The highest value of a written waveform between two times, with the
+# waveform interpolated at both ends
+proc pulserhand::highest {points from to} {
+    set best {}
+    set previous {}
+    foreach {time value} $points {
+        if {$previous ne {}} {
+            lassign $previous before level
+            foreach edge [list $from $to] {
+                if {$before < $edge && $time > $edge} {
+                    set at [expr {$level + ($value - $level) * ($edge - $before) / ($time - $before)}]
+                    set best [expr {$best eq {} ? $at : max($best, $at)}]
+                }
+            }
+        }
+        if {$time >= $from && $time <= $to} {
+            set best [expr {$best eq {} ? $value : max($best, $value)}]
+        }
+        set previous [list $time $value]
+    }
+    if {$best eq {}} {
+        error "the written V_DDR has no point between [format %.4g $from] and [format %.4g $to] s"
+    }
+    return $best
+}
+
+proc pulserhand::overshoot {report} {
+    variable corner
+    variable overshootband
+    set log [dict get [reported $report top amp_top amp_v] log]
+    set measured [figure $log overshoot_lsb]
+    set folder [file join [file dirname $report] spec top $corner]
+    foreach name {train.sp header.spice cells.spice} {
+        if {![file isfile [file join $folder $name]]} {
+            error "no top deck file at [file join $folder $name]"
+        }
+    }
+    set scratch [scratch peak]
+    try {
+        file copy [file join $folder header.spice] [file join $scratch header.spice]
+        file copy [file join $folder cells.spice] [file join $scratch cells.spice]
+        set text [peak_deck [read_text [file join $folder train.sp] "top deck"] $scratch]
+        set output [simulate $report $scratch train $text]
+        set found [regexp -all -inline -line {^peakwindow (\S+) (\S+)$} $output]
+        if {[llength $found] != 3 || ![pulser::number [lindex $found 1]] || ![pulser::number [lindex $found 2]]} {
+            error "the rerun of the top deck printed no window for V_DDR's peak"
+        }
+        lassign [lrange $found 1 2] from to
+        set peak [highest [waveform [file join $scratch vddr.txt]] $from $to]
+    } finally {
+        file delete -force $scratch
+    }
+    set vref 0.842
+    set target [expr {$vref * (1.0 + 1.0 / 11.0 + 31.0 / 32.0)}]
+    set lsb [expr {$vref / 32.0}]
+    set ours [expr {($peak - $target) / $lsb}]
+    set result [near $ours $measured 0.0 $overshootband]
+    dict set result line [format "overshoot %s: top %.4f LSB, ours %.4f LSB (V_DDR's highest %.5f V from %.1f to %.1f ns of the top deck rerun, against %.5f V in steps of %.3f mV), difference %+.4f LSB, band %.4f LSB: %s" \
+        $corner $measured $ours $peak [expr {$from * 1e9}] [expr {$to * 1e9}] $target [expr {$lsb * 1e3}] \
+        [dict get $result difference] $overshootband [verdict [dict get $result agrees]]]
     return $result
 }
 
@@ -1438,7 +1562,7 @@ proc pulserhand::main {arguments} {
         set report [file normalize [lindex $arguments 0]]
     }
     set agrees 1
-    foreach {check name} {bottom amp_bottom top amp_top dnl dnl interp mc_method rise rise shoot shoot_om_fall
+    foreach {check name} {bottom amp_bottom top amp_top dnl dnl interp mc_method rise rise shoot shoot_om_fall overshoot overshoot
             iq iq settle settle_down train train energy energy ldo_pm ldo_pm vddr_steps vddr_steps
             calibration calibration model_fit model_err} {
         if {[catch {$check $report} result]} {

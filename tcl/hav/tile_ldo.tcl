@@ -43,27 +43,28 @@ proc hav::tile_ldo {} {
             {*}[lindex $between $k]
     }
 
-    # Above the channel the error amplifier and the output stage stack
-    # under the MiM caps beside the resistors, and xrepb and xst rest on
-    # the strings.
+    # Above the channel the error amplifier sits between the replica and
+    # the feedback strings, and the second stage rests on it, so that n1
+    # and fb stay short: their wiring capacitance sets the loop's margin at
+    # 1 mA. xrepb and xst rest on the bias strings.
     set above [list \
-        [list xet "$p -w 4 -fingers 2 -l 2 -ring n" {d et g pb s vddi b vddi}] \
-        [list xepair "hav::pair -dev pfet_g5v0d10v5 -w 2 -l 1 -m 4 -pattern ABBA -dummies 1 -ring n" \
-             {da ea db n1 ga vrb gb fb s et b vddi}] \
+        [list xet "$p -w 8 -fingers 4 -l 2 -ring n" {d et g pb s vddi b vddi}] \
+        [list xrep "$n -w 4 -fingers 1 -l 1 -ring p" {d nrep g nrep s vss b vss}] \
+        [list xrl "$n -w 0.42 -fingers 1 -l 2.5 -ring p" {d n1 g vddi s nrep b vss}] \
         [list xemirror "hav::mirror -dev nfet_g5v0d10v5 -ratio 1:1 -w 0.5 -l 2 -ring p" \
              {din ea dout n1 s vss b vss}] \
-        [list xrl "$n -w 0.42 -fingers 1 -l 20 -ring p" {d n1 g vddi s nrep b vss}] \
-        [list xrep "$n -w 1 -fingers 1 -l 1 -ring p" {d nrep g nrep s vss b vss}] \
-        [list xrs "$string 2" {t0 vref t2 soft sub vss}] \
-        [list xrb "$string 4" {t0 vddi t4 nb sub vss}] \
+        [list xepair "hav::pair -dev pfet_g5v0d10v5 -w 2 -l 1 -m 4 -pattern ABBA -dummies 1 -ring n" \
+             {da ea db n1 ga vrb gb fb s et b vddi}] \
         [list xr1 "$string 1" {t0 sense t1 fb sub vss}] \
-        [list xr2 "$string 11" {t0 fb t11 vss sub vss}] \
         [list xladder "hav::r2r -unit res_xhigh_po -bits 5 -dummies 2" \
              {out fb b0 leg0 b1 leg1 b2 leg2 b3 leg3 b4 leg4 term vrb dum vss sub vss}] \
+        [list xr2 "$string 11" {t0 fb t11 vss sub vss}] \
+        [list xrs "$string 2" {t0 vref t2 soft sub vss}] \
+        [list xrb "$string 4" {t0 vddi t4 nb sub vss}] \
         row \
         [list xpass "$p -w 40 -fingers 20 -ring n" {d vout g na s vddi b vddi}] \
         [list xmd "$p -w 2 -fingers 1 -ring n" {d na g na s vddi b vddi}] \
-        [list xm2 "$n -w 1 -fingers 1 -l 1 -ring p" {d na g n1 s vss b vss}] \
+        [list xm2 "$n -w 4 -fingers 1 -l 1 -ring p" {d na g n1 s vss b vss}] \
         [list xbleed "$n -w 4 -fingers 2 -l 2 -ring p" {d vout g nb s vss b vss}] \
         [list xsink "$n -w 20 -fingers 10 -ring p" {d vout g sk s vss b vss}] \
         [list xrepb "$p -w 0.5 -fingers 1 -l 6 -ring n" {d nrep g pb s vddi b vddi}] \
