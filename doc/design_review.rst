@@ -589,6 +589,16 @@ reviewer. Each figure is signoff's, from ``signoff run signoff/tiles.toml``.
      - The router moves such a cell right until no stub from below passes
        within a pitch of it.
      - LVS of every tile in ``signoff/tiles.toml``
+   * - 34
+     - While the LDO tile's cells were reordered for short n1 and fb, one
+       order (xrepb first in the second row above the channel, the bias
+       strings at the right end of the first) gave a tile whose vss and
+       vout were shorted. ``signoff extract signoff/tiles.toml pl_ldo``
+       found it in LVS.
+     - medium
+     - Not fixed in the router. The order in use does not give it.
+     - LVS of every tile in ``signoff/tiles.toml``; the router's fault is
+       open
 
 Review of the LDO at full load
 ------------------------------
@@ -615,7 +625,7 @@ reviewer's values. The reviewer did not run the extracted tile.
      - Severity
      - Fix
      - Covered by
-   * - 34
+   * - 35
      - The ``ldo`` bench broke the loop with no load on V_DDR. With a DC
        load the extracted LDO tile had 41 to 44 degrees at 60 µA, 24 to 32
        at 200 µA and -3.7 at 1 mA (ss, -40 °C, code 31), and an 8-pulse
@@ -628,7 +638,7 @@ reviewer's values. The reviewer did not run the extracted tile.
      - ldo_pm in ``signoff/pulser.toml`` and, on the extracted tile, in
        ``signoff/tiles.toml``; overshoot_lsb of ``top`` and ``drive``, and
        its hand check in ``tests/pulserhand.tcl``
-   * - 35
+   * - 36
      - A slower loop buys margin only by moving τ at the top code's load
        from 150 ns to over 360 ns, and a charge model of the top-code train
        then drifted 0.84 LSB from the 2nd to the 8th pulse.

@@ -361,10 +361,10 @@ so the replayed edges lie on a 10 ps grid.
 Figures on the schematic
 ------------------------
 
-From ``signoff run signoff/pulser.toml`` at commit fc14b8d, on the schematic
-of ``pulser`` with its LDO. Every corner is monotonic over all 96 codes, and
-all 40 mismatch samples of ``mc`` pass (the largest V_DDR DNL among them is
-0.155 LSB; one walk ran again at 1 ns).
+From ``signoff run signoff/pulser.toml`` at commit 1b743dc, on the schematic
+of ``pulser`` with its LDO changed for full load. Every corner is monotonic
+over all 96 codes, and all 40 mismatch samples of ``mc`` pass (the largest
+V_DDR DNL among them is 0.154 LSB; no walk ran again).
 
 .. list-table::
    :header-rows: 1
@@ -379,68 +379,68 @@ all 40 mismatch samples of ``mc`` pass (the largest V_DDR DNL among them is
      - ldo.pm_deg
      - drive.energy_ratio
    * - tt, 27 C
-     - 4.661
-     - 0.922
-     - 0.027
-     - 0.018
+     - 4.652
+     - 0.925
+     - 0.016
+     - 0.012
      - 41.2
-     - 67.9
-     - 78.4
-     - 2.06
+     - 75.5
+     - 77.0
+     - 2.18
    * - tt, -40 C
-     - 4.668
-     - 0.922
+     - 4.657
+     - 0.924
+     - 0.015
+     - 0.012
+     - 41.0
+     - 74.5
+     - 78.0
+     - 2.16
+   * - tt, 125 C
+     - 4.650
+     - 0.930
+     - 0.027
+     - 0.013
+     - 41.5
+     - 77.2
+     - 76.3
+     - 2.22
+   * - ss, -40 C
+     - 4.703
+     - 0.921
      - 0.017
      - 0.011
-     - 41.0
-     - 67.1
-     - 78.7
-     - 2.04
-   * - tt, 125 C
-     - 4.652
-     - 0.923
-     - 0.041
-     - 0.027
-     - 41.5
-     - 69.4
-     - 78.6
-     - 2.10
-   * - ss, -40 C
-     - 4.717
-     - 0.920
-     - 0.029
-     - 0.024
      - 41.1
-     - 57.8
-     - 78.9
-     - 1.86
+     - 64.1
+     - 75.6
+     - 1.96
    * - ss, 125 C
-     - 4.702
-     - 0.921
-     - 0.048
-     - 0.035
+     - 4.692
+     - 0.927
+     - 0.033
+     - 0.021
      - 41.7
-     - 59.9
-     - 79.1
-     - 1.91
+     - 66.8
+     - 74.2
+     - 2.02
    * - ff, -40 C
-     - 4.614
-     - 0.923
+     - 4.603
+     - 0.926
      - 0.017
-     - 0.007
-     - 40.9
-     - 79.7
-     - 78.1
-     - 2.28
+     - 0.009
+     - 41.0
+     - 88.5
+     - 79.1
+     - 2.42
    * - ff, 125 C
-     - 4.595
-     - 0.925
-     - 0.035
-     - 0.019
+     - 4.599
+     - 0.934
+     - 0.029
+     - 0.012
      - 41.4
-     - 82.0
-     - 77.8
-     - 2.35
+     - 91.3
+     - 77.3
+     - 2.49
    * - Limit
      - at least 4.2
      - at most 1.0
@@ -452,24 +452,35 @@ all 40 mismatch samples of ``mc`` pass (the largest V_DDR DNL among them is
      - below 0.8 (stretch)
 
 The top code keeps 0.40 V of margin at ff, 125 C, and the bottom code
-0.075 V. The LDO's current leaves 18 uA at ff, 125 C. The largest device
-voltages over every piece of ``drive`` are 4.742 V of |V_GS| and 4.745 V of
-|V_GD| and reverse body bias (all at ss, -40 C, in the OM's latch), against
-5.5 V, and 1.753 V across a MiM capacitor, against 5.0 V. The 8-period train
-from idle drifts by at most 0.0003 fine LSB. Power-up overshoots V_DDR's
-final value by 0.13 to 0.69 LSB, and the largest shoot-through charge is
-0.0035 pC (ff, 125 C). Opening the ph1 pull-down of the OM's latch (the
-planted latch fault) takes the top code to 2.19 to 2.54 V over the corners.
+0.066 V. The LDO's current leaves 8.7 uA at ff, 125 C, where the old LDO
+left 18 uA, since its tail now carries 16 uA. The largest device voltages
+over every piece of ``drive`` are 4.736 V of |V_GS| and 4.739 V of |V_GD|
+and reverse body bias (all at ss, 125 C), against 5.5 V, and 1.736 V across
+a MiM capacitor, against 5.0 V. The 8-period train from idle drifts by at
+most 0.014 fine LSB (ss, 125 C). Power-up overshoots V_DDR's final value by
+0.06 to 0.26 LSB, and the largest shoot-through charge is 0.0034 pC (ff,
+125 C). After the last step of the top-code train V_DDR stays under the
+ladder relation at every corner (overshoot_lsb from -0.39 to -0.13), and
+the plateau moves by at most 0.086 LSB over its last 100 ns (ss, 125 C).
+Opening the ph1 pull-down of the OM's latch (the planted latch fault) takes
+the top code to 2.19 to 2.54 V over the corners.
+
+With the extracted LDO tile in place of the schematic LDO
+(``benches/study/tileldo.sh``, at every corner), the least margin is 53.0
+degrees (ss, 125 C, code 0, 1 mA, C_DEC alone), τ at 70 uA is 55 to 90 ns,
+the top code reads 4.597 to 4.701 V, V_DDR stays under the ladder relation
+after the last step, the plateau moves by at most 0.070 LSB and the train
+drifts by 0.015 LSB at ss, 125 C.
 
 ``settle_us`` reads 1.098 us at every corner, against 5 us. That is the
 sampling of the bench, not the loop: V_DDR is sampled once a microsecond
 while the phases are idle, and the first sample after the step is already
 within 1 LSB. A rerun of the down step at tt with every time point settles in
-0.207 us.
+0.315 us.
 
-The energy ratio is a stretch row and is missed by a factor of 2.3 to 2.9.
-The LDO's quiescent current over the 1 us period costs 224 pJ at tt, more
-than C_L V_pp^2 itself (217 pJ), so the row stays out of reach while the LDO
+The energy ratio is a stretch row and is missed by a factor of 2.4 to 3.1.
+The LDO's quiescent current over the 1 us period costs 249 pJ at tt, more
+than C_L V_pp^2 itself (216 pJ), so the row stays out of reach while the LDO
 draws tens of microamperes, whatever the switches' sizes.
 
 ``tests/pulserhand.tcl`` compares the figures at tt with hand values and
@@ -483,43 +494,47 @@ second simulations. After this run it gave:
      - Second value
      - Band
    * - bottom amplitude
-     - 0.92199 V
-     - 0.92505 V, V_DDR(0) at the operating point
+     - 0.92528 V
+     - 0.93260 V, V_DDR(0) at the operating point
      - 1 %
    * - top amplitude
-     - 4.66087 V
-     - 4.57819 V, the stack on ideal switches and capacitors
+     - 4.65211 V
+     - 4.58467 V, the stack on ideal switches and capacitors
      - 5 %
    * - DNL and interpolation error
-     - 0.02654 and 0.01823 LSB
+     - 0.01626 and 0.01230 LSB
      - the same from the printed amplitudes
      - 0.0001 LSB
    * - rise
      - 41.2 ns
      - 40 ns, 2 T_D1
      - 5 ns
+   * - V_DDR's overshoot
+     - -0.2794 LSB
+     - -0.2796 LSB, V_DDR written out by a rerun of the top deck
+     - 0.01 LSB
    * - I(vddi)
-     - 67.908 uA
-     - 67.907 uA, the LDO alone at one operating point
+     - 75.512 uA
+     - 75.511 uA, the LDO alone at one operating point
      - 3 %
    * - settling after the step down
      - 1.098 us
-     - 0.207 us from every time point
+     - 0.315 us from every time point
      - the bench's sampling window
    * - train drift
-     - 4.66089 V at the last pulse
-     - 4.66087 V from ``top``
+     - 4.65186 V at the last pulse
+     - 4.65211 V from ``top``
      - 0.1 fine LSB
    * - energy
-     - 447.8 pJ
-     - 377.9 pJ of floor (C_L's charge and the LDO's current)
+     - 471.7 pJ
+     - 402.7 pJ of floor (C_L's charge and the LDO's current)
      - 1 to 1.5 times the floor
-   * - phase margin
-     - 78.43 degrees
-     - 78.27 degrees with the series source alone
+   * - phase margin at code 31, 1 mA, C_DEC alone
+     - 78.28 degrees
+     - 78.24 degrees with the series source alone, from the walk's state
      - 3 degrees
    * - V_DDR step
-     - 25.50 mV, the worst of 31
+     - 25.33 mV, the worst of 31
      - 26.31 mV from the netlist's resistor values
      - 10 %
 

@@ -731,11 +731,13 @@ proc pulserhand::waveform {path} {
     return $points
 }
 
-# The deck with its includes pointed at the copies and the current written out
-proc pulserhand::shoot_deck {text folder current} {
+# The top deck with its includes pointed at the copies in folder, and lines
+# added after the one control line that matches pattern; what names that
+# line in the error when it is missing or repeated
+proc pulserhand::top_rerun {text folder pattern added what} {
     set lines {}
     set includes {}
-    set meases 0
+    set matches 0
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.include\s+(\S+)$} [string trim $line] -> path]} {
             set name [file tail $path]
@@ -746,18 +748,24 @@ proc pulserhand::shoot_deck {text folder current} {
             set line ".include [file join $folder $name]"
         }
         lappend lines $line
-        if {[regexp "^meas tran q_$current integ i_q_$current from=" [string trim $line]]} {
-            incr meases
-            lappend lines "wrdata [file join $folder current.txt] i_q_$current" "echo window \$&qbeg \$&qend"
+        if {[regexp $pattern [string trim $line]]} {
+            incr matches
+            lappend lines {*}$added
         }
     }
     if {[lsort $includes] ne {cells.spice header.spice}} {
         error "the top deck includes [join $includes {, }], expected header.spice and cells.spice once each"
     }
-    if {$meases != 1} {
-        error "the top deck integrates q_$current $meases times, expected once"
+    if {$matches != 1} {
+        error "the top deck $what $matches times, expected once"
     }
     return [join $lines \n]
+}
+
+# The deck with its includes pointed at the copies and the current written out
+proc pulserhand::shoot_deck {text folder current} {
+    return [top_rerun $text $folder "^meas tran q_$current integ i_q_$current from=" \
+        [list "wrdata [file join $folder current.txt] i_q_$current" "echo window \$&qbeg \$&qend"] "integrates q_$current"]
 }
 
 proc pulserhand::shoot_charge {report deck header cells current} {
@@ -1235,31 +1243,8 @@ proc pulserhand::ldo_pm {report} {
 # V_DDR written out, against the ladder relation at code 31 worked by hand,
 # V_REF (1 + 1/11 + 31/32), in steps of V_REF / 32
 proc pulserhand::peak_deck {text folder} {
-    set lines {}
-    set includes {}
-    set peaks 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.include\s+(\S+)$} [string trim $line] -> path]} {
-            set name [file tail $path]
-            if {$name ni {header.spice cells.spice}} {
-                error "the top deck includes $path, neither header.spice nor cells.spice"
-            }
-            lappend includes $name
-            set line ".include [file join $folder $name]"
-        }
-        lappend lines $line
-        if {[regexp {^meas tran vpeak max v\(vddr\) from=} [string trim $line]]} {
-            incr peaks
-            lappend lines "wrdata [file join $folder vddr.txt] v(vddr)" "echo peakwindow \$&pstart \$&wend"
-        }
-    }
-    if {[lsort $includes] ne {cells.spice header.spice}} {
-        error "the top deck includes [join $includes {, }], expected header.spice and cells.spice once each"
-    }
-    if {$peaks != 1} {
-        error "the top deck reads V_DDR's peak $peaks times, expected once"
-    }
-    return [join $lines \n]
+    return [top_rerun $text $folder {^meas tran vpeak max v\(vddr\) from=} \
+        [list "wrdata [file join $folder vddr.txt] v(vddr)" "echo peakwindow \$&pstart \$&wend"] "reads V_DDR's peak"]
 }
 
 # The highest value of a written waveform between two times, with the
