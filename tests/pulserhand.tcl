@@ -768,23 +768,36 @@ proc pulserhand::shoot_deck {text folder current} {
         [list "wrdata [file join $folder current.txt] i_q_$current" "echo window \$&qbeg \$&qend"] "integrates q_$current"]
 }
 
-proc pulserhand::shoot_charge {report deck header cells current} {
-    set folder [scratch shoot]
+# A rerun of the top deck in a scratch folder, with the deck's own header
+# and cells. deck is the text that a rerun procedure made for that folder,
+# word the echo of the window and file the waveform it writes. Returns the
+# window's ends and the waveform's points.
+proc pulserhand::top_window {report folder deck word file what} {
+    set scratch [scratch $word]
     try {
-        file copy $header [file join $folder header.spice]
-        file copy $cells [file join $folder cells.spice]
-        set text [shoot_deck [read_text $deck "top deck"] $folder $current]
-        set output [simulate $report $folder train $text]
-        set found [regexp -all -inline -line {^window (\S+) (\S+)$} $output]
+        file copy [file join $folder header.spice] [file join $scratch header.spice]
+        file copy [file join $folder cells.spice] [file join $scratch cells.spice]
+        set output [simulate $report $scratch train [{*}$deck $scratch]]
+        set found [regexp -all -inline -line "^$word (\\S+) (\\S+)\$" $output]
         if {[llength $found] != 3 || ![pulser::number [lindex $found 1]] || ![pulser::number [lindex $found 2]]} {
-            error "the rerun of the top deck printed no window for q_$current"
+            error "the rerun of the top deck printed no window for $what"
         }
         lassign [lrange $found 1 2] from to
-        set result [trapezoid [waveform [file join $folder current.txt]] $from $to]
+        set points [waveform [file join $scratch $file]]
     } finally {
-        file delete -force $folder
+        file delete -force $scratch
     }
-    return [dict merge $result [dict create from $from to $to]]
+    return [list $from $to $points]
+}
+
+proc pulserhand::shoot_charge {report deck header cells current} {
+    if {[file dirname $header] ne [file dirname $deck] || [file dirname $cells] ne [file dirname $deck]} {
+        error "the top deck's header and cells are not beside it"
+    }
+    set text [read_text $deck "top deck"]
+    set rerun [list apply {{text current folder} {shoot_deck $text $folder $current} pulserhand} $text $current]
+    lassign [top_window $report [file dirname $deck] $rerun window current.txt q_$current] from to points
+    return [dict merge [trapezoid $points $from $to] [dict create from $from to $to]]
 }
 
 # 2 % of the larger charge, so that either one may be the larger
@@ -1284,21 +1297,9 @@ proc pulserhand::overshoot {report} {
             error "no top deck file at [file join $folder $name]"
         }
     }
-    set scratch [scratch peak]
-    try {
-        file copy [file join $folder header.spice] [file join $scratch header.spice]
-        file copy [file join $folder cells.spice] [file join $scratch cells.spice]
-        set text [peak_deck [read_text [file join $folder train.sp] "top deck"] $scratch]
-        set output [simulate $report $scratch train $text]
-        set found [regexp -all -inline -line {^peakwindow (\S+) (\S+)$} $output]
-        if {[llength $found] != 3 || ![pulser::number [lindex $found 1]] || ![pulser::number [lindex $found 2]]} {
-            error "the rerun of the top deck printed no window for V_DDR's peak"
-        }
-        lassign [lrange $found 1 2] from to
-        set peak [highest [waveform [file join $scratch vddr.txt]] $from $to]
-    } finally {
-        file delete -force $scratch
-    }
+    set text [read_text [file join $folder train.sp] "top deck"]
+    lassign [top_window $report $folder [list peak_deck $text] peakwindow vddr.txt "V_DDR's peak"] from to points
+    set peak [highest $points $from $to]
     set vref 0.842
     set target [expr {$vref * (1.0 + 1.0 / 11.0 + 31.0 / 32.0)}]
     set lsb [expr {$vref / 32.0}]
