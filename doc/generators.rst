@@ -719,7 +719,7 @@ pins strap to rails instead of taking a stub.
        error amplifier between its replica and the feedback strings, the
        ladder and the bias strings, with the output stage and the MiM caps
        resting on them
-     - 243.3 x 116.3 um, 28,305 um² (Magic's box)
+     - 243.3 um wide, 28,410 um² (signoff)
    * - ``pl_samt``
      - the ph2 and ph1 converters at the bottom, M3, the bottom pull-down,
        the series gate and the latch above them, then the channel, then C_S

@@ -376,10 +376,10 @@ device's current the loop has a transconductance G_m = gm1 R_n1 gm2 20, and
 its crossover is β G_m / 2πC with β = 0.478 and C the capacitance on V_DDR.
 The second stage's gm2 rose from 10.5 to 81 µS between no load and 1 mA
 (tt, code 31), so the crossover with C_DEC alone rose from 2.0 to 12.5 MHz,
-past the pole at n1 (about 350 kΩ on 40 fF), while at the top code's average
-load of 70 µA it was already 4.7 MHz, a τ of 34 ns against the 150 ns that
-the drift row needs. At 1 mA the margin was 41.8 degrees at tt and 17.7 at
-ss, -40 °C.
+past the pole at n1, whose load of about 350 kΩ stays fixed, while at the
+top code's average load of 70 µA it was already 4.7 MHz, a τ of 34 ns
+against the 150 ns that the drift row needs. At 1 mA the least margin was
+34.2 degrees at tt and 17.7 at ss, -40 °C (both at code 0).
 
 So G_m is taken out at n1, which lowers the crossover and raises the pole
 at n1 together, and the layout keeps n1 and fb short:
@@ -417,11 +417,12 @@ with the load raises gm2 and the crossover further, and the pole at n1 does
 not move. An adaptive tail raises gm1 as well. What bounds this loop is its
 load regulation: with a square-law second stage the fb error at a load I is
 the integral of dI / G_m, so G_m at 1 mA times the fb error at 1 mA comes
-to a little under 2 mA whatever the sizes (1.55 mA at ss, 125 °C). A crossover at 1 mA low enough for the
-pole at n1 therefore costs droop at 1 mA, about 0.2 V on V_DDR at code 31
-(90 mV on fb). The LDO passes through that state only while it puts back a
-pulse's charge, when the three steps have taken V_DDR down by 0.1 to 0.3 V
-anyway, so it costs nothing in steady operation. The LDO's current rises
+to a little under 2 mA whatever the sizes (1.55 mA at ss, 125 °C). A
+crossover at 1 mA low enough for the pole at n1 therefore costs droop at
+1 mA, 0.19 V on V_DDR at code 31 and tt (about 0.1 V at fb). The LDO
+passes through that state only while it puts back a pulse's charge, when
+the three steps have taken V_DDR down by 0.1 to 0.3 V anyway, so it costs
+nothing in steady operation. The LDO's current rises
 by the 8 µA of the larger tail.
 
 The length of xrl sets the trade between margin and recovery. The ``ldo``
@@ -457,7 +458,7 @@ ldo --schematic``) and on the extracted tile in place of the schematic LDO
 Each worst figure is at ss, 125 °C. The tile then had its bias strings
 beside the pair, with 32 fF on n1 but a box of 36,956 µm². We took 2.5 µm,
 and the tile's final order, with the bias strings at the right end, has a
-box of 28,305 µm² and 37 fF on n1. Its least margin after extraction is
+box of 28,410 µm² and 37 fF on n1. Its least margin after extraction is
 53.0 degrees (ss, 125 °C), 8 degrees over the 45 degree row, with τ at
 60 % of its bound and the plateau's movement under the 0.1 LSB that the
 architecture asks for (``benches/study/tileldo.sh`` at all seven corners).
@@ -475,3 +476,9 @@ with the bleed while the crossover at no load rose to about 2 MHz, and the
 extracted tile's least margin fell to 50.8 degrees (ff, -40 °C, code 0, no
 load). The fit of the amplitude model fared no better with it ("Amplitude
 model", section "The fit after the LDO change"), so it was not kept.
+
+The walks cost CI time. The ``ldo`` bench takes about 20 s a corner on one
+thread against 2 s before, and ``codes`` walks the load once more at code
+31 for its τ. In the CI run of commit 2bea5e2 the whole of ``.ci/run`` took
+2387 s on 2 cores, of which the pulser's rows took 1656 s, against 1812 and
+1222 s at commit b809ed4. The rest of the rise was not broken down by bench.

@@ -583,18 +583,18 @@ for a SAM's series gate). C_S has no shield under it, and its bottom plate
      - 55,338
    * - ``pl_ldo``
      - the LDO with its ladder, strings, converters and switches
-     - 28,305
+     - 28,410
 
 The areas are signoff's box of each cell, from the run at the merge of the
-module tiles' compaction, and for ``pl_ldo`` from its layout after the LDO
-was changed for full load (Magic's box of the cell). The block needs the OM
-tile, two SAM tiles, C_DEC and the LDO, 253,465 µm² together, which leaves
-46,500 µm² of the 300,000 µm² limit for the top-level routing. The architecture's area table
-comes to about 270,000 µm² for the whole block, rings, routing and margins
-included (2 x 69,000 for C_S, 52,000 for C_DEC, 20,000 for the switches,
-latches and converters, 25,000 for the LDO and 30,000 for the rest). Each
-SAM tile is 79,855 µm² against the 69,000 µm² of its C_S in
-that table, because its converters and switches stand below C_S.
+module tiles' compaction, and for ``pl_ldo`` from the CI run of commit
+2bea5e2, after the LDO was changed for full load. The block needs the OM
+tile, two SAM tiles, C_DEC and the LDO, 253,570 µm² together, which leaves
+46,430 µm² of the 300,000 µm² limit for the top-level routing. The
+architecture's area table comes to about 270,000 µm² for the whole block,
+rings, routing and margins included (2 x 69,000 for C_S, 52,000 for C_DEC,
+20,000 for the switches, latches and converters, 25,000 for the LDO and
+30,000 for the rest). Each SAM tile is 79,855 µm² against the 69,000 µm² of
+its C_S in that table, because its converters and switches stand below C_S.
 
 Two figures are rerun on extracted tiles, at tt, ss at -40 °C and ff at
 125 °C. The level converter's delay into 500 µm of NMOS gate (``lc_delay``,
@@ -605,7 +605,8 @@ worst, at ss, -40 °C, against 75.59 on the schematic at that corner. The
 loss is the wiring on n1, the first stage's output (37 fF), and on fb
 (68 fF). The tile places the error amplifier between the replica and the
 feedback strings to keep both short. An order with the bias strings beside
-the pair kept n1 at 32 fF, for 3 more degrees, but its box was 36,956 µm².
+the pair kept n1 at 32 fF, for 3 more degrees, but its box was 36,956 µm²
+against 28,410 µm².
 
 .. image:: pictures/pl_samt.png
    :alt: pl_samt: converters and switches below the channel, C_S above
