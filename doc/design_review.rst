@@ -607,8 +607,8 @@ The third review ("Design review of the architecture", section "Review of
 steps 7 to 9") found the LDO unstable under load and a slower loop no way
 out. We rebuilt the ``ldo`` bench for DC loads and changed the LDO
 ("Changes to the plan", section "The LDO at full load"). Before the change
-was built into the tile, the changed plan and the specification went to
-one reviewer who had no part in it. The reviewer ran the ``ldo`` bench at
+was committed, the changed plan and the specification went to one
+reviewer who had no part in it. The reviewer ran the ``ldo`` bench at
 five corners on the schematic, loads of 0.3, 1.5 and 2 mA besides the
 bench's own, a 0 to 1 mA load step at ss, 125 °C and the ``drive`` bench at
 ff, 125 °C, and found no fault. Two figures of the plan were off (n1 rises
@@ -645,6 +645,6 @@ reviewer's values. The reviewer did not run the extracted tile.
      - high
      - No slower loop. The old LDO was four times faster than it needed to
        be at 70 µA (τ of 34 ns), and the new one keeps τ at 70 µA between
-       55 and 91 ns over the corners.
+       55 and 90 ns over the corners.
      - tau_ns of ``ldo``; drive.train_drift_lsb, 0.0142 LSB at worst on the
        schematic (ss, 125 °C)

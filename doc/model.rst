@@ -335,8 +335,8 @@ The LDO now regulates with a lower load at the first stage's output
 ("Changes to the plan", section "The LDO at full load"). Its crossover at
 no load fell from about 2 to 1 MHz with C_DEC alone, its DC error against
 the ladder relation grew at code 0 (10 to 25 mV high, against about 7 mV
-before), and it still recovers from a step's droop within a few tens of
-nanoseconds, since the droop drives its second stage hard. Every attempt
+before), and its τ at 1 mA, the current with which it puts back a step's
+droop, is 19 to 26 ns over the corners with C_DEC alone. Every attempt
 below was a full ``codes`` run at all seven corners on the schematic of
 ``pulser``; a corner passes when the fitted C_S lies in the drawn spread of
 107.39 to 137.10 pF and the fitted C_P between zero and a tenth of the

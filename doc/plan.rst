@@ -463,22 +463,22 @@ box of 28,410 µm² and 37 fF on n1. Its least margin after extraction is
 60 % of its bound and the plateau's movement under the 0.1 LSB that the
 architecture asks for (``benches/study/tileldo.sh`` at all seven corners).
 
-The lower load at n1 costs DC accuracy. The pass device's current moves
-with the divider's by 11 µA from code 0 to 31, and the loop needs an error
-at fb of that current over its transconductance at no load, which fell
-with the load at n1. V_DDR comes out 10 to 25 mV above the ladder relation
-at code 0 and within 4 mV of it at code 31, the larger errors at 125 °C
-(the ``ldo`` bench's walk at no load), where the old LDO was within about
-7 mV at both ends. We tried a 2 µA bias into the second stage beside the
-pass device's mirror, with the bleed cut to 4 µA to keep the LDO's current.
-It halved the error at code 0, but the pole at the pass device's gate fell
-with the bleed while the crossover at no load rose to about 2 MHz, and the
-extracted tile's least margin fell to 50.8 degrees (ff, -40 °C, code 0, no
-load). The fit of the amplitude model fared no better with it ("Amplitude
+The lower load at n1 costs DC accuracy. The pass device's current moves with
+the divider's by 11 µA from code 0 to 31, and the loop needs an error at fb
+of that current over its transconductance at no load, which fell with the
+load at n1. V_DDR comes out 10 to 25 mV above the ladder relation at code 0
+and within 4 mV of it at code 31, the larger errors at 125 °C (the ``ldo``
+bench's walk at no load), where the old LDO was within about 7 mV at both
+ends. We tried a 2 µA bias into the second stage beside the pass device's
+mirror, with the bleed cut to 4 µA to keep the LDO's current. It cut the
+error at code 0 by about a third, but the pole at the pass device's gate
+fell with the bleed while the crossover at no load rose to about 2 MHz, and
+the extracted tile's least margin fell to 50.8 degrees (ff, -40 °C, code 0,
+no load). The fit of the amplitude model fared no better with it ("Amplitude
 model", section "The fit after the LDO change"), so it was not kept.
 
 The walks cost CI time. The ``ldo`` bench takes about 20 s a corner on one
-thread against 2 s before, and ``codes`` walks the load once more at code
+thread against about 3 s before, and ``codes`` walks the load once more at code
 31 for its τ. In the CI run of commit 2bea5e2 the whole of ``.ci/run`` took
 2387 s on 2 cores, of which the pulser's rows took 1656 s, against 1812 and
 1222 s at commit b809ed4. The rest of the rise was not broken down by bench.

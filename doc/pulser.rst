@@ -239,16 +239,16 @@ codes.
 
 The loop's dominant pole is V_DDR itself, on C_DEC's 200 pF or, while the
 phases are idle, on C_DEC and both C_S (440 pF). The triode load at n1 sets
-the first stage's gain and the pole at n1. The second stage's gm grows
-with the load current, and the crossover with it, so the load is low
-enough that the pole at n1 stays above the crossover at 1 mA ("Changes to
-the plan", section "The LDO at full load"). The load carries no current at
-balance, since its other end is a replica of the second stage biased near
-the second stage's own current. Under load n1 rises above the replica by up
-to 0.63 V at 1 mA, and the pair's 16 uA of tail carries that current
-through the load. An earlier load of two 20 um devices in series left the
-node between them floating while vddi rose, and at power-up the simulation
-drove it to 11 V.
+the first stage's gain and the pole at n1. The second stage's gm grows with
+the load current, and the crossover with it, so the load is low enough that
+the pole at n1 stays above the crossover at 1 mA ("Changes to the plan",
+section "The LDO at full load"). The load carries no current at balance,
+since its other end is a replica of the second stage biased near the second
+stage's own current. Under load n1 rises above the replica, by 0.45 V at
+1 mA (ss, 125 C), and the pair's 16 uA of tail carries that current through
+the load. An earlier load of two 20 um devices in series left the node
+between them floating while vddi rose, and at power-up the simulation drove
+it to 11 V.
 
 Under a steady load the LDO droops, because its loop has no integrator: at
 1 mA V_DDR sits about 0.19 V under its unloaded value at tt (code 31), and
