@@ -140,7 +140,6 @@ proc ldo::nodes {output} {
 # operating point. Returns code -> load -> nodes, for the given codes or
 # for both of the bench.
 proc ldo::states {dir header netlist vdd {codes {}}} {
-    variable away
     if {![llength $codes]} {
         set codes $ldo::codes
     }
@@ -176,8 +175,14 @@ proc ldo::states {dir header netlist vdd {codes {}}} {
         }
     }
     lappend lines .endc .end
-    set output [pulser::ngspice $dir walk [join $lines \n]]
+    return [walked [pulser::ngspice $dir walk [join $lines \n]] $codes $names]
+}
 
+# The states that a walk's session echoed: code -> load -> nodes, each code
+# with every load of its own and each state with every node, and vout near
+# the ladder relation
+proc ldo::walked {output codes names} {
+    variable away
     set states {}
     foreach line [split $output \n] {
         if {![string match "state *" $line]} {
@@ -191,7 +196,7 @@ proc ldo::states {dir header netlist vdd {codes {}}} {
     foreach code $codes {
         foreach load [levels $code] {
             if {![dict exists $states $code $load]
-                    || [dict size [dict get $states $code $load]] != [llength $names]} {
+                    || [lsort [dict keys [dict get $states $code $load]]] ne [lsort $names]} {
                 error "the walk gave no whole state at code $code and $load uA"
             }
             set vout [dict get $states $code $load vout]

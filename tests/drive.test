@@ -296,6 +296,47 @@ test ldo-walk {the walk's load current and the times of its states} -body {
     list [ldo::walk] [ldo::times]
 } -result {{pwl(0 0 2u 0u 2.5u 70u 4.5u 70u 5u 100u 7u 100u 7.5u 1000u 9.5u 1000u)} {0 2 70 4.5 100 7.0 1000 9.5}}
 
+# A walk's session at both codes with two nodes, as the bench echoes it
+proc drive_walk {} {
+    set lines {"No. of Data Rows : 2376"}
+    foreach {code loads} {0 {0 100 1000} 31 {0 70 100 1000}} {
+        foreach load $loads {
+            set vout [expr {[pulser::vddr $code] - $load * 1e-4}]
+            lappend lines "level               =  $vout" "state $code $load vout $vout" "state $code $load xldo.fb 0.84"
+        }
+    }
+    return [join $lines \n]
+}
+
+test ldo-walked {every state of the walk, by code, load and node} -body {
+    set states [ldo::walked [drive_walk] {0 31} {vout xldo.fb}]
+    list [dict keys $states] [dict keys [dict get $states 31]] [format %.4f [dict get $states 31 1000 vout]] [dict get $states 0 100 xldo.fb]
+} -result {{0 31} {0 70 100 1000} 1.6342 0.84}
+
+test ldo-walked-garbled {a garbled state fails} -body {
+    ldo::walked [string map {"state 31 70 xldo.fb 0.84" "state 31 70 xldo.fb 0.8q"} [drive_walk]] {0 31} {vout xldo.fb}
+} -returnCodes error -result {cannot read 'state 31 70 xldo.fb 0.8q'}
+
+test ldo-walked-missing {a state without one of its nodes fails} -body {
+    ldo::walked [string map {"state 0 1000 xldo.fb 0.84" ""} [drive_walk]] {0 31} {vout xldo.fb}
+} -returnCodes error -result {the walk gave no whole state at code 0 and 1000 uA}
+
+test ldo-walked-other-node {a node in place of another fails} -body {
+    ldo::walked [string map {"state 0 1000 xldo.fb" "state 0 1000 xldo.vrb"} [drive_walk]] {0 31} {vout xldo.fb}
+} -returnCodes error -result {the walk gave no whole state at code 0 and 1000 uA}
+
+test ldo-walked-no-average {code 31 without the average load fails} -body {
+    ldo::walked [string map {"state 31 70 " "state 0 70 "} [drive_walk]] {0 31} {vout xldo.fb}
+} -returnCodes error -result {the walk gave no whole state at code 31 and 70 uA}
+
+test ldo-walked-false {vout 0.501 V off the ladder relation fails, 0.499 V passes} -body {
+    set far [format %.6f [expr {[pulser::vddr 31] - 0.501}]]
+    set near [format %.6f [expr {[pulser::vddr 31] - 0.499}]]
+    set off [catch {ldo::walked [string map [list "state 31 100 vout [expr {[pulser::vddr 31] - 0.01}]" "state 31 100 vout $far"] [drive_walk]] {0 31} {vout xldo.fb}} message]
+    set states [ldo::walked [string map [list "state 31 100 vout [expr {[pulser::vddr 31] - 0.01}]" "state 31 100 vout $near"] [drive_walk]] {0 31} {vout xldo.fb}]
+    list $off $message [dict get $states 31 100 vout]
+} -result {1 {the walk left vout at 1.2332 V at code 31 and 100 uA, off the ladder relation by more than 0.5 V} 1.235233}
+
 test ldo-nodes {the plain nodes of an operating point} -body {
     ldo::nodes "vout = 1.73\nvddi = 3.3\nxldo.fb = 8.4e-01\nm.xldo.xba.msky130_fd_pr__pfet_g5v0d10v5#body = 3.3\nvddi#branch = -7e-05"
 } -result {vout 1.73 xldo.fb 8.4e-01}
