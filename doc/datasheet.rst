@@ -2,8 +2,13 @@ Datasheet
 =========
 
 Every figure here comes from the extracted netlists that signoff writes, at
-the corners of the locked limits files. The pulser is not laid out yet, so this
-page covers the primitives only, and its schematic figures are in "Pulser".
+the corners of the locked limits files. Where a bench has a supply, it is at
+3.3 V, which is V_DDI for the pulser. The pulser is not characterised at
+another supply. At 3.6 V (ff) the LDO's quiescent current exceeds the 100 uA
+limit, and at 3.0 V (ss, -40 °C) its phase margin falls below 45 degrees
+("Design review", section "Review of the pulser's documents"). The pulser is
+not laid out yet, so this page covers the primitives only, and its schematic
+figures are in "Pulser".
 
 Switch
 ------

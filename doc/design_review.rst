@@ -648,3 +648,23 @@ reviewer's values. The reviewer did not run the extracted tile.
        55 and 90 ns over the corners.
      - tau_ns of ``ldo``; drive.train_drift_lsb, 0.0142 LSB at worst on the
        schematic (ss, 125 °C)
+
+Review of the pulser's documents
+--------------------------------
+
+.. list-table:: Findings about the pulser's documents
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Extracted pl_lc falls slower than it rises, unlike the schematic. At
+       3.6 V (ff) iq exceeds 100 µA. At 3.0 V (ss, -40 °C) ldo_pm is under
+       45 degrees.
+     - low
+     - Stated in "Pulser" and "Datasheet"
+     - no run of ours

@@ -181,7 +181,8 @@ the later control module's delay line will make, and makes ph1 as their AND
 and ph2 as their NOR. The library's delay cells would need a dozen cells per
 module for 10 ns, which ``drive`` would have to simulate live. The dead time
 at the switch gates, after the level converters, is 8.96 to 9.84 ns at every
-corner (latch bench).
+corner on the schematic (latch bench). The extracted converter's slower
+falling output makes it shorter ("Pulser", section "Control logic").
 
 Simulation cost of the pulser
 -----------------------------

@@ -125,10 +125,13 @@ converter takes one 1.8 V phase request to ``out`` (the same sense) and
 one request line only. Its cross-coupled latch has 4 um NMOS inputs against
 1 um PMOS loads of 1 um length, which the NMOS overcome with 1.8 V on their
 gates at ss, -40 C. Both outputs pass through three inverters tapered by
-three, which keeps the two senses' delays equal. One converter design serves
-every gate, up to the largest load, M3 and the bottom pull-down of a SAM
-(500 um of gate). The dead time measured at the gates (below) shows that the
-converters' skew stays near 1 ns.
+three. One converter design serves every gate, up to the largest load, M3
+and the bottom pull-down of a SAM (500 um of gate). On the schematic the two
+senses' delays are equal, and the dead time measured at the gates (below)
+puts the converters' skew near 1 ns. Neither holds for the converter as laid
+out. The extracted ``pl_lc`` is slower on its falling output, which waits for
+the 1 um PMOS load to pull the latch node up against the wiring capacitance
+that the layout adds to it.
 
 The latch of each module sits between its rail (o1 for the OM, o2 for SAM1,
 vddr for SAM2) and vss, and its output ``q`` drives the gate of the module's
@@ -186,8 +189,10 @@ the top module's request falls, 400 ns after EN.
      - 410
 
 The latch bench measures the dead time at the switch gates, between the
-level converters' outputs at half of V_DDI. It is 8.96 to 9.84 ns over every
-corner, module and fine code.
+level converters' outputs at half of V_DDI. On the schematic it is 8.96 to
+9.84 ns over every corner, module and fine code. The extracted converter's
+falling output is slower than its rising one, so after extraction the skew
+is larger and the dead time shorter.
 
 LDO
 ---
@@ -362,7 +367,11 @@ Figures on the schematic
 ------------------------
 
 From ``signoff run signoff/pulser.toml`` at commit 1b743dc, on the schematic
-of ``pulser`` with its LDO changed for full load. Every corner is monotonic
+of ``pulser`` with its LDO changed for full load. Every figure is at
+V_DDI = 3.3 V. The pulser is not characterised at another supply. At 3.6 V
+(ff) the LDO's quiescent current exceeds the 100 µA limit, and at 3.0 V (ss,
+-40 °C) its phase margin falls below 45 degrees ("Design review", section
+"Review of the pulser's documents"). Every corner is monotonic
 over all 96 codes, and all 40 mismatch samples of ``mc`` pass (the largest
 V_DDR DNL among them is 0.154 LSB; no walk ran again).
 
@@ -598,7 +607,10 @@ its C_S in that table, because its converters and switches stand below C_S.
 
 Two figures are rerun on extracted tiles, at tt, ss at -40 °C and ff at
 125 °C. The level converter's delay into 500 µm of NMOS gate (``lc_delay``,
-at most 5 ns, half the dead time) is 3.09 to 3.16 ns. The LDO's phase margin
+at most 5 ns, half the dead time) is 3.09 to 3.16 ns. It is the largest
+delay of either output on either edge, so it does not show the difference
+between the rising and the falling delay, which sets the dead time at the
+gates. The LDO's phase margin
 on its extracted tile (``ldo_pm``, at least 45 degrees, the least over both
 codes, both capacitor loads and the three DC loads) is 56.05 degrees at
 worst, at ss, -40 °C, against 75.59 on the schematic at that corner. The
